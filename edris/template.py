@@ -39,8 +39,8 @@ ED_HV_VALUES = {
     "well_edge_um":      2.73,
     "nwell_overhang_um": 0.31,
     "tgo_overhang_um":   0.31,
-    "psd_overhang_um":   0.05,
-    "active_margin_um":  0.13,
+    "tie_band_um":       0.55,
+    "active_margin_um":  0.18,
     "tap_pitch_um":      20.0,
     "latchup_um":        20.0,
 }
@@ -52,6 +52,8 @@ NW_SPACE_UM        = 0.31   # NW.d1 inside DigiBnd
 TGO_EXTENSION_UM   = 0.27   # TGO.a
 PSD_ENCLOSURE_UM   = 0.18   # pSD.c
 PSD_GATE_UM        = 0.40   # pSD.i1 and pSD.j1
+PSD_WIDTH_UM       = 0.31   # pSD.a
+M1_WIDE_SPACE_UM   = 0.22   # M1.e
 LATCHUP_LIMIT_UM   = 20.0   # LU.a and LU.b
 
 
@@ -73,7 +75,7 @@ class Template:
     well_edge_um:      float
     nwell_overhang_um: float
     tgo_overhang_um:   float
-    psd_overhang_um:   float
+    tie_band_um:       float
     active_margin_um:  float
     tap_pitch_um:      float
     latchup_um:        float
@@ -142,8 +144,13 @@ class Template:
             raise TemplateError("NWell overhang leaves P+Activ short of NW.c1")
         if self.tgo_overhang_um + self.active_margin_um < TGO_EXTENSION_UM:
             raise TemplateError("ThickGateOx overhang leaves Activ short of TGO.a")
-        if self.psd_overhang_um + self.active_margin_um < PSD_ENCLOSURE_UM:
-            raise TemplateError("pSD overhang leaves P+Activ short of pSD.c")
+        if self.active_margin_um < PSD_ENCLOSURE_UM:
+            raise TemplateError("active margin leaves P+Activ short of pSD.c at the cell side")
+
+        if self.tie_band_um < PSD_WIDTH_UM:
+            raise TemplateError(f"tie band {self.tie_band_um} um is narrower than pSD.a")
+        if self.tie_band_um > self.rail_width_um / 2 + M1_WIDE_SPACE_UM:
+            raise TemplateError("tie band reaches past the room under the VSS rail")
 
         edge = self.well_edge_um
         room = PSD_GATE_UM + NW_SPACE_UM

@@ -1,0 +1,97 @@
+# ---------------------------------------------------------------------------
+# Makefile -- build, test and sign off the ed_hv library
+# ---------------------------------------------------------------------------
+
+PY              = .venv/bin/python
+VENV_STAMP      = .venv/.installed
+SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TEST_STAGES     = .venv tools unit build signoff-all
+
+.PHONY: all .venv tools gds lef trial build views signoff-ed_hv signoff-all \
+        unit test clean
+
+all: tools gds lef signoff-ed_hv
+
+# ---------------------------------------------------------------------------
+# Python environment
+# ---------------------------------------------------------------------------
+
+.venv: $(VENV_STAMP)
+
+$(VENV_STAMP): requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ---------------------------------------------------------------------------
+# Tools
+# ---------------------------------------------------------------------------
+
+tools:
+	bash scripts/check_tools.sh
+
+# ---------------------------------------------------------------------------
+# Build
+# ---------------------------------------------------------------------------
+
+gds: $(VENV_STAMP)
+	$(PY) -m edris.build --out build/gds
+
+lef: gds $(VENV_STAMP)
+	$(PY) -m edris.lef --gds-dir build/gds --out build/lef
+
+trial: $(VENV_STAMP)
+	$(PY) -m edris.flexcell --out build/trial --drc
+
+build: gds lef trial
+
+# Run views by hand after a layout change, since sign-off compares the
+# committed views with rebuilt ones.
+views: lef
+	mkdir -p views/lef
+	cp build/lef/*.lef views/lef/
+
+# ---------------------------------------------------------------------------
+# Sign-off
+# ---------------------------------------------------------------------------
+
+signoff-ed_hv: gds lef
+	bash scripts/signoff_stage.sh signoff/ed_hv.toml
+
+signoff-all: gds lef
+	@if [ -z "$(SIGNOFF_CONFIGS)" ]; then \
+	    echo "edris: no sign-off configuration in signoff/" >&2; \
+	    exit 1; \
+	fi
+	@failed=""; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	    bash scripts/signoff_stage.sh $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then \
+	    echo "edris: sign-off failed for:$$failed" >&2; \
+	    exit 1; \
+	fi
+
+# ---------------------------------------------------------------------------
+# Tests
+# ---------------------------------------------------------------------------
+
+unit: $(VENV_STAMP)
+	$(PY) -m pytest -q tests
+
+test:
+	@for stage in $(TEST_STAGES); do \
+	    start=$$(date +%s); \
+	    if ! $(MAKE) --no-print-directory $$stage; then \
+	        echo "stage $$stage: failed after $$(( $$(date +%s) - start )) s" >&2; \
+	        exit 1; \
+	    fi; \
+	    echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
+	done
+
+# ---------------------------------------------------------------------------
+# Clean
+# ---------------------------------------------------------------------------
+
+clean:
+	rm -rf build

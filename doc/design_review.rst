@@ -1,0 +1,205 @@
+=======================
+Design review findings
+=======================
+
+The findings of Design review of the architecture are tracked by the
+project in the table below, together with one fault found while the Edris
+architecture was being written and one case from a second reading of that
+plan. At present the ed_hv template, ed_hv_inv_1 and ed_hv_tap are being
+built and CI runs the sign-off stage, and no other part exists yet.
+
+1. Findings
+===========
+
+Rows 1 to 13 are the findings of the design review, row P1 is the fault found
+during planning, and row S1 is the case from the second reading. Section
+numbers in the fix column refer to the Edris architecture. The fifteen rows
+are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A signoff run that is killed at a time-out or stopped by a traceback
+       ends without a verdict line. A CI stage that looks only for the
+       failing verdicts would then let it pass.
+     - high
+     - A stage passes only when signoff exits with status 0 and its last line
+       is SIGNOFF PASS or SIGNOFF OPEN (section 13).
+     - ``tests/test_stage.py`` puts a stand-in signoff first on PATH. The
+       first stand-in prints nothing and exits with status 137, the second
+       prints half a log and exits with status 0, and the stage fails in both
+       cases. The same rule is applied to each CI sign-off stage by
+       ``scripts/signoff_stage.sh``.
+   * - 2
+     - With the 1.2 V corners in the ed_hv configuration, all cells are
+       judged there, and the header's gate sits at 1.2 V. A 10/0.45 um hv
+       NMOS then passes 4.6 fA at VIN 1.2 V (44 uA with a 3.3 V gate), and
+       the control block is timed at a VAON that does not occur.
+     - high
+     - The 1.2 V corners are placed in a separate configuration, ed_hv_1v2,
+       which leaves out ed_hv_hdrsw_8 (section 6).
+     - To be carried by the ed_hv_1v2 configuration, with ``signoff run``
+       whole on ed_hv and on ed_hv_1v2. The configuration is not built, and
+       the item is held in signoff/pending.
+   * - 3
+     - ring_hv left through a thick-oxide inverter on VDD, which trips at
+       0.58 to 0.66 V across corners. At VRHV of 0.3 to 0.4 V the ring runs
+       while the pad stays high, and the bench reports the inverter's trip
+       point as the ring's floor.
+     - high
+     - A current-mirror level shifter with thick-oxide input devices is used
+       (section 9).
+     - To be carried by the ring_hv bench and a spec row that holds the pad
+       floor within one step of the ring-node floor at all corners. Not
+       built, held in signoff/pending.
+   * - 4
+     - A cross-coupled shifter behind ring_lv cannot pull its output low at
+       VRLV 0.2 V. A 1/0.13 um lv NMOS conducts 3.9 nA (tt, 27 C) down to
+       8 pA (ss, -40 C), against 184 to 238 uA per um of PMOS on 1.32 V.
+     - high
+     - Only current-mirror level shifters are used (section 9).
+     - To be carried by the ring_lv bench and a spec row that requires the
+       pad to toggle at VRLV 0.2 V at all corners. Not built, held in
+       signoff/pending.
+   * - 5
+     - An inverter with sg13g2_inv_1 sizes still has a gain of 2.3 at 0.1 V,
+       so ring_lv oscillates at 0.15 V, the lowest step of the sweep. The
+       bench then prints the end of the range as the floor.
+     - medium
+     - Sweeps start at 0.05 V, and "below range" is printed when the lowest
+       step still passes (section 9).
+     - To be carried by the floor finder's unit test, with a pass at the
+       lowest step. Not built, held in signoff/pending.
+   * - 6
+     - An 11-stage ring runs near 1.7 GHz at 1.2 V, while
+       sg13g2_IOPadOut4mA needs 9.2 ns for a transition into 10 pF. Because
+       the pad swings to IOVDD, a threshold of 80 % of VDD accepts a toggle
+       that has shrunk to 30 % of the pad's swing.
+     - medium
+     - A divider on VDD keeps the pad at or below 25 MHz, the bench states a
+       10 pF load, and the swing is judged against IOVDD (section 9).
+     - To be carried by the ring benches at VRLV 1.2 V and VRHV 3.3 V, which
+       print the ring-node frequency divided by N within 1 %. Not built, held
+       in signoff/pending.
+   * - 7
+     - shift_64 drove an sg13g2_IOPadAnalog directly. At VSR 1.0 V an hv PMOS
+       delivers 7.9 uA into about 0.5 pF of pad and tester load, so the
+       measured highest clock was that of the pad, near 1 MHz.
+     - medium
+     - The output passes through a thick-oxide level-down on VDD and an
+       sg13g2_IOPadOut4mA (sections 2 and 9).
+     - To be carried by the shift_64 bench at VSR 1.0 V, run at the stated
+       load and at twice that load, with the highest clock moving by less
+       than 10 %. Not built, held in signoff/pending.
+   * - 8
+     - One pattern through 64 extracted stages costs 10 to 25 CPU minutes.
+       The search for floor and clock needs about 12 runs at each of three
+       corners, which comes to 6 to 15 CPU hours.
+     - high
+     - The search runs on a four-stage slice that carries the chain's loads
+       and skew, and the whole chain then runs once per corner (section 9).
+     - To be carried by the shift_64 spec rows, passing at three corners
+       within the stage budget. Not built, held in signoff/pending.
+   * - 9
+     - A sense pad on an array's switched node leaks 117 to 263 pA at 25 C,
+       against about 35 pA for the hv array, and it switches with the header
+       and does not cancel. The hv leakage is then misread by a factor of 3
+       to 7.
+     - high
+     - The switched node carries no sense pad. The header's drop at leakage
+       currents is below 1 mV (section 9).
+     - To be carried by an xor3_hv bench on the extracted structure with the
+       pads' SPICE models, holding closed minus open within 25 % of the
+       eight-group Liberty sum at each sweep point. Not built, held in
+       signoff/pending.
+   * - 10
+     - A DC-triggered clamp leaks through its trigger stack, and the leakage
+       rises exponentially with the rail. A stack triggering at 2.9 V leaked
+       29 pA at 0.4 V and 0.56 uA at 1.32 V, and a five-device 3.3 V stack
+       triggered anywhere from 4.7 to 6.2 V across corners.
+     - medium
+     - The array pads use a low-leakage flavour, and N is sized against clamp
+       and header leakage at each sweep point. Leakage rows run at ff and
+       125 C and trigger rows at ss and -40 C (sections 9 and 10).
+     - To be carried by the ed_io leakage rows, one per flavour at its
+       highest supply at ff and 125 C, and by a structures bench that prints
+       the array-to-clamp ratio at 0.2, 0.4 and 1.2 V. Not built, held in
+       signoff/pending.
+   * - 11
+     - The CI table came to 101 minutes on two cores against a limit of
+       60 minutes. It also left out ed_lv, edris_ctrl, the leakage tests, the
+       fault replays and the later corners.
+     - high
+     - All configurations, corners and faults are budgeted in CPU minutes
+       with two cores as the design case. Stage times are printed, and a
+       pending row stands while the measured time is over the limit
+       (section 15).
+     - ``.ci/run`` prints the time of each stage and the core count from
+       nproc. The two-core time stands as a row in signoff/pending until it
+       is measured under 60 minutes.
+   * - 12
+     - With 7 by 7 tables and a 10-step bisection, two corners of ed_hv take
+       171 CPU minutes (5,894 transients per corner at 0.26 to 0.97 s each).
+       That is five to seven times the estimate.
+     - high
+     - Delay tables are 5 by 5 and constraint tables 4 by 4, each table is
+       one deck, and the characteriser reports its transient count and CPU
+       time per cell and corner (section 6).
+     - To be carried by the characteriser's report in the CI log, compared
+       with the stage budget. The characteriser is not built, and the item
+       is held in signoff/pending.
+   * - 13
+     - Kit flip-flops have setup and hold close to zero (1.6 ps and
+       -2.7 ps). A fixed 10-step bisection over 2 ns resolves only 2 ps, and
+       the 30 % window that signoff tests cannot be met.
+     - medium
+     - Bisection continues until the bracket is below 10 % of the value or
+       0.1 ps, with a cap on the iteration count (section 6).
+     - To be carried by the bisection unit test with synthetic boundaries at
+       1.5 ps and -2.0 ps, and by ``signoff run --only arcs`` on
+       ed_hv_dfrbp_1. Neither is built, and both are held in
+       signoff/pending.
+   * - P1
+     - A thick-oxide PMOS header passes only 2.8 nA per 10 um at a 10 mV
+       drop from a 0.4 V supply, far below the lv array's leakage. It cannot
+       gate the low-voltage domain.
+     - high
+     - ed_hv_hdrsw_8 is a thick-oxide NMOS high-side switch with its gate on
+       VAON (section 5).
+     - To be carried by the header bench, which states the on-resistance at
+       VIN of 0.2, 0.4 and 1.2 V at all corners. ed_hv_hdrsw_8 is not built,
+       and the bench is held in signoff/pending.
+   * - S1 (second reading)
+     - The ring rows check that the pad toggles but not the frequency read
+       there, although gate speed is taken as pad frequency times the
+       divider ratio. A double toggle of the first divider flip-flop on the
+       slow shifter edges at VRLV 0.2 V (ring period about 16 us), or cycles
+       dropped at 1.2 V, would pass the floor rows with the speed wrong by a
+       factor of two or more.
+     - medium
+     - The plan had no such check when it was read (sections 1 and 9). A rule
+       is to be added to the description of the ring structures. The pad
+       period must equal the ring-node period times the divider ratio within
+       1 %, at 0.2, 0.3 and 0.4 V and at the highest supply, at all corners.
+     - To be carried by the ring benches and a spec row for that rule.
+       Nothing has been simulated for this case, as the rings are not built.
+       The rule is held in signoff/pending until the ring benches exist.
+
+2. How rows move
+================
+
+The test column of a row changes when the part that carries its test is
+built and the test runs in CI. Until then the row is held by the entry in
+signoff/pending for that part, which is a cell, a configuration, a structure
+bench, a spec row or a project item. Row 11 stays pending until the two-core
+time printed by ``.ci/run`` is under 60 minutes, and row S1 stays pending
+until the ring benches exist. When a test passes in CI, its pending entry is
+removed and the test column names the test or run as it stands in the
+repository.

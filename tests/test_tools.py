@@ -1,0 +1,77 @@
+# ---------------------------------------------------------------------------
+# test_tools.py -- tool check names what is missing
+# ---------------------------------------------------------------------------
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT  = Path(__file__).resolve().parent.parent
+CHECK = ROOT / "scripts" / "check_tools.sh"
+TOOLS = ["ngspice", "magic", "netgen", "yosys", "openroad", "klayout", "signoff"]
+
+
+# ---------------------------------------------------------------------------
+# Helpers
+# ---------------------------------------------------------------------------
+
+def tool_dir(tmp_path, absent):
+    """Link every tool but absent into a new folder."""
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    for tool in TOOLS:
+        if tool == absent:
+            continue
+        found = shutil.which(tool)
+        assert found, f"tool '{tool}' is not on PATH"
+        (bin_dir / tool).symlink_to(found)
+    return bin_dir
+
+
+def run_check(env):
+    bash = shutil.which("bash")
+    assert bash, "bash is not on PATH"
+    return subprocess.run([bash, str(CHECK)], env=env, capture_output=True,
+                          text=True, timeout=60)
+
+
+# ---------------------------------------------------------------------------
+# Cases
+# ---------------------------------------------------------------------------
+
+def test_all_present():
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+
+    result = run_check(dict(os.environ))
+
+    assert result.returncode == 0, result.stderr
+    for tool in TOOLS:
+        assert tool in result.stdout
+
+
+def test_missing_tool_named(tmp_path):
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+
+    bin_dir = tool_dir(tmp_path, "netgen")
+    result  = run_check(dict(os.environ, PATH=str(bin_dir)))
+
+    assert result.returncode == 1
+    assert result.stderr.splitlines() == [
+        "edris: required tool 'netgen' is not on PATH"]
+
+
+def test_unset_kit_root_named(tmp_path):
+    env = dict(os.environ)
+    env.pop("PDK_ROOT", None)
+
+    result = run_check(env)
+
+    assert result.returncode == 1
+    assert "PDK_ROOT is not set" in result.stderr
+
+
+def test_missing_kit_named(tmp_path):
+    result = run_check(dict(os.environ, PDK_ROOT=str(tmp_path)))
+
+    assert result.returncode == 1
+    assert "'ihp-sg13g2'" in result.stderr
