@@ -99,7 +99,7 @@ def test_inverter_abstract(dirs, capsys):
     assert "SITE ed_hv_site ;" in lines
     assert "FOREIGN ed_hv_inv_1 0 0 ;" in lines
     pins = [line.split()[1] for line in lines if line.startswith("PIN ")]
-    assert pins == ["A", "VDD", "VSS", "Y"]
+    assert pins == ["A", "Y", "VDD", "VSS"]
     assert rects(pin_block(text, "A")) == [["0.59", "1.4", "0.91", "4.63"]]
     assert rects(pin_block(text, "VSS")) == [["0", "-0.61", "1.5", "0.61"]]
     assert rects(pin_block(text, "VDD")) == [["0", "4.85", "1.5", "6.07"]]
