@@ -62,8 +62,8 @@ fi
 if [ -z "$last" ]; then
     echo "edris: sign-off $name failed: signoff printed no verdict (empty output)" >&2
     failed=1
-elif [ "$last" != "SIGNOFF PASS" ] && [ "$last" != "SIGNOFF OPEN" ]; then
-    echo "edris: sign-off $name failed: last line is '$last', not SIGNOFF PASS or SIGNOFF OPEN" >&2
+elif ! [[ "$last" =~ ^SIGNOFF\ (PASS|OPEN)(\ |$) ]]; then
+    echo "edris: sign-off $name failed: last line is '$last', not a SIGNOFF PASS or SIGNOFF OPEN verdict" >&2
     failed=1
 fi
 

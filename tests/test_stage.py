@@ -19,6 +19,14 @@ CASES = {
     "pass":          (HALF_LOG + ["SIGNOFF PASS"], 0,   True),
     "fail":          (HALF_LOG + ["SIGNOFF FAIL"], 1,   False),
     "pass_exit_1":   (HALF_LOG + ["SIGNOFF PASS"], 1,   False),
+    "open_summary":  (HALF_LOG + ["SIGNOFF OPEN ed_hv (not signed off): 9 passed; open: routed"], 0, True),
+    "pass_summary":  (HALF_LOG + ["SIGNOFF PASS ed_hv"],  0, True),
+    "partial":       (HALF_LOG + ["SIGNOFF PARTIAL ed_hv (not signed off): 4 passed"], 0, False),
+    "fail_exit_0":   (HALF_LOG + ["SIGNOFF FAIL ed_hv (not signed off)"], 0, False),
+    "error_exit_0":  (HALF_LOG + ["SIGNOFF ERROR ed_hv"], 0, False),
+    "opened":        (HALF_LOG + ["SIGNOFF OPENED"],     0, False),
+    "verdict_quoted": (HALF_LOG + ["note: SIGNOFF PASS"], 0, False),
+    "verdict_early": (["SIGNOFF PASS"] + HALF_LOG,        0, False),
 }
 
 

@@ -1,0 +1,162 @@
+=================
+ed_hv row template
+=================
+
+The ed_hv cells sit in rows of their own site, ed_hv_site, on thick-oxide
+sg13_hv devices. Every value below is defined once in ``edris/template.py``,
+which the klayout.db generators, the c4m-flexcell canvas and the LEF writer
+read. Rule names and sections are those of the SG13G2 Layout Rules
+(Rev. 0.4). Rules that carry a DigiBnd variant are quoted at their DigiBnd
+value (section 8.1 DigiBnd Layer), because every ed_hv cell is covered by
+DigiBnd.
+
+1. Figures
+==========
+
+The template's figures, with the rule that sets each one, are given in the
+following table. Lengths are in um, and y is measured from the cell's bottom
+edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Figure
+     - Value
+     - Rule and reason
+   * - Metal1 track
+     - 0.42
+     - The horizontal Metal1 pitch of the kit's technology LEF. Cell heights
+       are whole numbers of it, so that abutted rows keep the track grid.
+   * - Height
+     - 5.46 (13 tracks)
+     - Between the rails there must be room for an NMOS row, a PMOS row and
+       0.80 um around the well edge, which pSD.i1 and pSD.j1 (0.40 each way
+       from a thick-oxide gate to the pSD edge) demand. 13 tracks leave 1.0
+       and 1.9 um devices in ed_hv_inv_1.
+   * - Site width
+     - 0.50
+     - One Metal2 pitch. c4m-flexcell needs its 1.00 um grid on thick-oxide
+       devices (the Edris architecture, section 3), which is two sites, and
+       klayout.db cells can use the half steps. Every cell width is a whole
+       number of sites.
+   * - Metal2 tracks
+     - pitch 0.50, offset 0.25
+     - Vertical tracks on the site centres. Mn.a (0.20) plus Mn.b (0.21) fit
+       the pitch. Every signal pin must cover at least one track, which the
+       LEF writer checks.
+   * - Metal1 rails
+     - 1.22, centred on the edge
+     - VSS runs from -0.61 to 0.61 and VDD from 4.85 to 6.07, half inside
+       each of two abutted rows. Other Metal1 keeps M1.e (0.22) from a rail,
+       because a rail is wider than 0.3 um.
+   * - NWell edge
+     - 2.73
+     - The same in every cell. NWell runs from there to 0.31 past the top
+       edge and past both sides, so that P+Activ at the active margin meets
+       NW.c1 (0.31) and the tap's NWell tie meets NW.e1 (0.24) in a cell
+       checked alone. Abutted rows share NWell across the VDD edge.
+   * - pSD edge
+     - 2.73
+     - pSD covers the PMOS half from the NWell edge to the top edge and runs
+       exactly to both sides. It is not extended past the sides, because an
+       overhang left 0.10 um necks where two rows met at a diagonal (pSD.a in
+       the abutment check). The tap opens a notch over its NWell tie that
+       the next row closes into a hole of at least 0.25 um2 (pSD.l).
+   * - Tie band
+     - 0 to 0.55
+     - A pSD band under the VSS rail in every cell, so that the tap's
+       substrate tie lies in a band that tiles along the row. N+Activ keeps
+       pSD.d (0.18) from it, and an NFET gate keeps pSD.j1 (0.40).
+   * - Active margin
+     - 0.18
+     - Activ keeps this far from the cell sides. Act.b (0.21) is met across
+       every junction, and pSD.c (0.18) is met at a side where pSD ends.
+   * - ThickGateOx
+     - whole cell, 0.31 past it
+     - The oxide covers the cell and overhangs it on every side, so that
+       Activ at the active margin meets TGO.a (0.27) and abutted cells merge
+       into one region (TGO.e, TGO.f, both 0.86).
+   * - DigiBnd
+     - the whole drawing
+     - Grants the relaxed NW.c1, NW.d1, NW.e1 and NW.f1 of section 8.1.
+   * - Tap pitch
+     - at most 20
+     - LU.a and LU.b (section 7.2 Latch-up Guidelines) allow at most 20 um
+       from any P+Activ in NWell or N+Activ in PWell to a tie of its well.
+       ed_hv_tap holds both ties. With taps at most 20 um apart, every active
+       area lies within 20 um of a tap even at a row end, where a tap stands
+       on one side only. The template refuses a larger pitch.
+
+The kit's latch-up rules are off in its default DRC run. A cell checked
+alone reports LU.a and LU.b without a tap beside it, and signoff's drc places
+each row cell between taps.
+
+2. Pin tracks
+=============
+
+The Metal2 tracks that each signal pin covers are given in the following
+table, as ``make lef`` prints them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width
+     - Pin
+     - Tracks covered
+   * - ed_hv_inv_1
+     - 1.50 (3 sites)
+     - A
+     - 1 (x = 0.75)
+   * - ed_hv_inv_1
+     - 1.50 (3 sites)
+     - Y
+     - 1 (x = 1.25)
+   * - ed_hv_tap
+     - 1.00 (2 sites)
+     - none
+     - none
+
+3. Inverter trials
+==================
+
+ed_hv_inv_1 was drawn two ways on this template, and the smaller clean one
+is kept. The outcomes are given in the following table beside the kit's
+inverter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 12 42
+
+   * - Trial
+     - Size (um)
+     - Area (um2)
+     - Outcome and the run that gave it
+   * - c4m-flexcell inv_x1 on the ed_hv canvas
+     - 2.00 x 5.46
+     - 10.92
+     - Clean in the kit's DRC deck with density off, but its output pin
+       (x 0.98 to 1.19) covers no Metal2 track (``make trial``,
+       build/trial/report.txt).
+   * - c4m-flexcell stock 3.3 V inv_x1, for comparison
+     - 2.00 x 5.53
+     - 11.06
+     - Clean in the kit's DRC deck with density off. Its height is off the
+       ed_hv track grid (``python -m edris.flexcell --stock --drc``).
+   * - klayout.db ed_hv_inv_1 (kept)
+     - 1.50 x 5.46
+     - 8.19
+     - drc, abutment, lvs, pex, lef and original pass (``signoff run
+       signoff/ed_hv.toml``, figure ed_hv_inv_1.area_um2).
+   * - kit sg13g2_inv_1, thin oxide
+     - 1.44 x 3.78
+     - 5.4432
+     - The area in the kit's typ_1p20V_25C Liberty.
+
+The kept inverter is 1.50 times the kit's area, and the c4m-flexcell one is
+2.01 times. 1.50 um is the narrowest width the rules allow on this site. A
+one-finger thick-oxide device needs a source contact, a 0.45 um gate and a
+drain contact with Cnt.f (0.11) on either side of the gate, 0.83 um between
+contact centres, plus Cnt.c and the active margin on each side. That is
+more than two sites.
