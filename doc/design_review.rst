@@ -184,10 +184,11 @@ are given in the following table.
        dropped at 1.2 V, would pass the floor rows with the speed wrong by a
        factor of two or more.
      - medium
-     - The plan had no such check when it was read (sections 1 and 9). A rule
-       is to be added to the description of the ring structures. The pad
-       period must equal the ring-node period times the divider ratio within
-       1 %, at 0.2, 0.3 and 0.4 V and at the highest supply, at all corners.
+     - The plan had no such check when it was read (sections 1 and 9). The
+       rule is written into the ring structures' description in
+       doc/structures.rst. The pad period must equal the ring-node period
+       times the divider ratio within 1 %, at 0.2, 0.3 and 0.4 V and at the
+       highest supply, at all corners.
      - To be carried by the ring benches and a spec row for that rule.
        Nothing has been simulated for this case, as the rings are not built.
        The rule is held in signoff/pending until the ring benches exist.

@@ -1,6 +1,6 @@
-=================
+==================
 ed_hv row template
-=================
+==================
 
 The ed_hv cells sit in rows of their own site, ed_hv_site, on thick-oxide
 sg13_hv devices. Every value below is defined once in ``edris/template.py``,
@@ -91,6 +91,31 @@ edge.
 The kit's latch-up rules are off in its default DRC run. A cell checked
 alone reports LU.a and LU.b without a tap beside it, and signoff's drc places
 each row cell between taps.
+
+The rules quoted above come from the sections of the SG13G2 Layout Rules
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rules
+     - Section
+   * - NW.c1, NW.e1
+     - 5.1 NWell, with the values of 8.1 DigiBnd Layer
+   * - Act.b
+     - 5.5 Activ
+   * - TGO.a, TGO.e, TGO.f
+     - 5.7 ThickGateOxide
+   * - pSD.a, pSD.c, pSD.d, pSD.i1, pSD.j1, pSD.l
+     - 5.10 pSD
+   * - Cnt.c, Cnt.f
+     - 5.14 Cont
+   * - M1.e
+     - 5.16 Metal1
+   * - Mn.a, Mn.b
+     - 5.17 Metal(n=2-5)
+   * - LU.a, LU.b
+     - 7.2.2 Additional Rules for Substrate and NWell Ties
 
 2. Pin tracks
 =============

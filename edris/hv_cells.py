@@ -40,7 +40,6 @@ def inverter(name: str, sites: int, nmos_w: float, pmos_w: float) -> Canvas:
     margin = t.active_margin_um
     edge = t.well_edge_um
     rail_in = t.rail_width_um / 2
-    track_a, track_y = t.m2_tracks(canvas.width)[1:3]
 
     # columns
     source_x = margin + CONT_ACTIV_ENC
@@ -49,6 +48,7 @@ def inverter(name: str, sites: int, nmos_w: float, pmos_w: float) -> Canvas:
     drain_x = canvas.width - margin - CONT_ACTIV_ENC - CONT_SIZE
     if drain_x < gate_x1 + CONT_GATE_SPACE:
         raise ValueError(f"{name}: {canvas.width} um leaves no room for the drain contact")
+    track_a, track_y = t.m2_tracks(canvas.width)[1:3]
 
     # device rows on either side of the well edge
     nmos_y1 = edge - GATE_TO_WELL_EDGE

@@ -72,4 +72,4 @@ if [ "$failed" -ne 0 ]; then
     exit 1
 fi
 
-echo "edris: sign-off $name passed: $last"
+echo "edris: stage signoff $name accepted the verdict: $last"
