@@ -32,6 +32,7 @@ from c4m.pdk.ihpsg13g2.pdkmaster import cktfab, gds_layers, layoutfab, tech, tex
 from pdkmaster.design.library import RoutingGaugeLibrary
 from pdkmaster.io.klayout import export2db, merge
 
+from edris.layout import DIGIBND, METAL1_PIN, METAL1_TEXT, PRBOUNDARY
 from edris.template import ED_HV, Template, TemplateError
 
 
@@ -47,11 +48,6 @@ CELL_NAME         = "ed_hv_inv_1_c4m"
 STOCK_NAME        = "c4m_stdcell3v3_inv_x1"
 GENERATED_CELL    = "inv_x1"
 POWER_NETS        = ("vdd", "vss")
-
-PR_BOUNDARY       = (189, 4)
-DIGI_BND          = (16, 0)
-METAL1_PIN        = (8, 2)
-METAL1_TEXT       = (8, 25)
 
 DRC_SCRIPT        = Path("ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
 # One process: in parallel runs the kit logs a failed deck and merges the rest.
@@ -146,9 +142,9 @@ def export(cell, name: str, template: Template = ED_HV) -> Drawing:
         raise TrialError(f"export holds no cell {cell.name}")
     top.name = name
 
-    top.shapes(layout.layer(*PR_BOUNDARY)).insert(kdb.DBox(0, 0, width, height))
+    top.shapes(layout.layer(*PRBOUNDARY)).insert(kdb.DBox(0, 0, width, height))
     drawing = top.dbbox()
-    top.shapes(layout.layer(*DIGI_BND)).insert(drawing)
+    top.shapes(layout.layer(*DIGIBND)).insert(drawing)
 
     pins = read_pins(layout, top, width, template)
     return Drawing(name, layout, width, height, pins)

@@ -23,6 +23,9 @@ from pathlib import Path
 import klayout.db as db
 
 from edris.cells import CELLS, Cell
+from edris.layout import (
+    METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL2_PIN, METAL2_TEXT, PRBOUNDARY, VIA1,
+)
 from edris.template import ED_HV, Template, TemplateError
 
 
@@ -43,12 +46,9 @@ class MetalLayer:
 
 
 METALS = (
-    MetalLayer("Metal1", (8, 0),  (8, 2),  (8, 25)),
-    MetalLayer("Metal2", (10, 0), (10, 2), (10, 25)),
+    MetalLayer("Metal1", METAL1, METAL1_PIN, METAL1_TEXT),
+    MetalLayer("Metal2", METAL2, METAL2_PIN, METAL2_TEXT),
 )
-
-PR_BOUNDARY = (189, 4)
-VIA1        = (19, 0)
 
 LEF_VERSION = "5.8"
 LEF_GRID_UM = 0.001
@@ -125,12 +125,12 @@ def _read_layout(gds: Path, cell_name: str) -> db.Layout:
 
 
 def _boundary(layout: db.Layout, top: db.Cell, cell_name: str) -> db.Box:
-    region = _region(layout, top, PR_BOUNDARY).merged()
+    region = _region(layout, top, PRBOUNDARY).merged()
     if region.is_empty():
-        raise LefError(f"{cell_name}: no prBoundary shape on layer {_layer_name(PR_BOUNDARY)}")
+        raise LefError(f"{cell_name}: no prBoundary shape on layer {_layer_name(PRBOUNDARY)}")
     polygons = list(region.each())
     if len(polygons) != 1 or not polygons[0].is_box():
-        raise LefError(f"{cell_name}: prBoundary on {_layer_name(PR_BOUNDARY)} is not one box")
+        raise LefError(f"{cell_name}: prBoundary on {_layer_name(PRBOUNDARY)} is not one box")
     box = polygons[0].bbox()
     if box.left != 0 or box.bottom != 0:
         raise LefError(

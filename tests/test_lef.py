@@ -58,6 +58,14 @@ def draw(path, name="ed_hv_inv_1", width=1.5, height=5.46, pins=None,
     return path
 
 
+def add_label(path, layer, text, x, y):
+    """Put one more label into a drawn GDS file."""
+    layout = db.Layout()
+    layout.read(str(path))
+    layout.top_cell().shapes(layout.layer(*layer)).insert(db.DText(text, db.DTrans(x, y)))
+    layout.write(str(path))
+
+
 def run(gds_dir, out_dir, *cells):
     return lef.main(["--gds-dir", str(gds_dir), "--out", str(out_dir), *cells])
 
@@ -258,11 +266,7 @@ def test_label_of_unknown_pin(dirs, capsys):
 
 
 def test_label_outside_pin_shape(dirs, capsys):
-    gds_path = draw(dirs[0] / "ed_hv_inv_1.gds")
-    layout = db.Layout()
-    layout.read(str(gds_path))
-    layout.top_cell().shapes(layout.layer(*M2_TEXT)).insert(db.DText("A", db.DTrans(0.75, 3.0)))
-    layout.write(str(gds_path))
+    add_label(draw(dirs[0] / "ed_hv_inv_1.gds"), M2_TEXT, "A", 0.75, 3.0)
     assert "outside every Metal2 pin shape" in refused(dirs, capsys, "ed_hv_inv_1")
 
 
@@ -305,11 +309,7 @@ def test_one_bad_cell_writes_nothing(dirs, capsys):
 def test_pin_whose_pieces_straddle_a_track(dirs, capsys):
     pins = {**rails(1.5), "A": (0.55, 1.40, 0.70, 4.63), "Y": PIN_Y}
     extra = ((M1_PIN, (0.80, 1.40, 0.95, 2.00)), (METAL1, (0.80, 1.40, 0.95, 2.00)))
-    gds_path = draw(dirs[0] / "ed_hv_inv_1.gds", pins=pins, extra=extra)
-    layout = db.Layout()
-    layout.read(str(gds_path))
-    layout.top_cell().shapes(layout.layer(*M1_TEXT)).insert(db.DText("A", db.DTrans(0.875, 1.7)))
-    layout.write(str(gds_path))
+    add_label(draw(dirs[0] / "ed_hv_inv_1.gds", pins=pins, extra=extra), M1_TEXT, "A", 0.875, 1.7)
     assert "only between its pieces" in refused(dirs, capsys, "ed_hv_inv_1")
 
 
