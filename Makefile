@@ -5,12 +5,14 @@
 PY              = .venv/bin/python
 VENV_STAMP      = .venv/.installed
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TEST_STAGES     = .venv tools unit build signoff-all
+TEST_STAGES     = .venv tools unit build charz figures signoff-all
+LIMITS          = signoff/ed_hv.limits.toml
+TYPICAL_LIB     = build/liberty/ed_hv_typ_3p30V_25C.lib
 
-.PHONY: all .venv tools gds lef trial build views signoff-ed_hv signoff-all \
-        unit test clean
+.PHONY: all .venv tools gds lef trial build extract charz figures views \
+        signoff-ed_hv signoff-all unit test clean
 
-all: tools gds lef signoff-ed_hv
+all: tools gds lef charz signoff-ed_hv
 
 # ---------------------------------------------------------------------------
 # Python environment
@@ -45,20 +47,40 @@ trial: $(VENV_STAMP)
 
 build: gds lef trial
 
-# Run views by hand after a layout change, since sign-off compares the
-# committed views with rebuilt ones.
-views: lef
-	mkdir -p views/lef
+# ---------------------------------------------------------------------------
+# Characterisation
+# ---------------------------------------------------------------------------
+
+# signoff extract writes build/extracted/CELL.spice, the netlist that the
+# arcs check simulates, so the characteriser reads the same one.
+extract: gds
+	signoff extract signoff/ed_hv.toml
+
+charz: extract $(VENV_STAMP)
+	$(PY) -m edris.charz --limits $(LIMITS) --netlists build/extracted \
+	    --out build/liberty --work build/charz/work --report build/charz/report.txt
+	$(PY) -m edris.verilog --liberty $(TYPICAL_LIB) --out build/verilog
+
+# second simulations and hand figures against the built Liberty
+figures: $(VENV_STAMP)
+	$(PY) -m pytest -q tests/figures
+
+# Run views by hand after a layout or characterisation change, since
+# sign-off compares the committed views with rebuilt ones.
+views: lef charz
+	mkdir -p views/lef views/liberty views/verilog
 	cp build/lef/*.lef views/lef/
+	cp build/liberty/*.lib views/liberty/
+	cp build/verilog/*.v views/verilog/
 
 # ---------------------------------------------------------------------------
 # Sign-off
 # ---------------------------------------------------------------------------
 
-signoff-ed_hv: gds lef
+signoff-ed_hv: gds lef charz
 	bash scripts/signoff_stage.sh signoff/ed_hv.toml
 
-signoff-all: gds lef
+signoff-all: gds lef charz
 	@if [ -z "$(SIGNOFF_CONFIGS)" ]; then \
 	    echo "edris: no sign-off configuration in signoff/" >&2; \
 	    exit 1; \
@@ -77,7 +99,7 @@ signoff-all: gds lef
 # ---------------------------------------------------------------------------
 
 unit: $(VENV_STAMP)
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q tests --ignore=tests/figures
 
 test:
 	@for stage in $(TEST_STAGES); do \

@@ -5,8 +5,9 @@ Design review findings
 The findings of Design review of the architecture are tracked by the
 project in the table below, together with one fault found while the Edris
 architecture was being written and one case from a second reading of that
-plan. At present the ed_hv template, ed_hv_inv_1 and ed_hv_tap are being
-built and CI runs the sign-off stage, and no other part exists yet.
+plan. At present the ed_hv template, ed_hv_inv_1, ed_hv_tap and the
+characteriser are built and CI runs the sign-off stage, and no other part
+exists yet.
 
 1. Findings
 ===========
@@ -152,9 +153,11 @@ are given in the following table.
      - Delay tables are 5 by 5 and constraint tables 4 by 4, each table is
        one deck, and the characteriser reports its transient count and CPU
        time per cell and corner (section 6).
-     - To be carried by the characteriser's report in the CI log, compared
-       with the stage budget. The characteriser is not built, and the item
-       is held in signoff/pending.
+     - The characteriser's report in the CI log (charz stage) gives the
+       decks, transients, DC points and CPU seconds of each cell and
+       corner. Only ed_hv_inv_1 is characterised so far, so the report is
+       not yet compared with the stage budget. The two-core total stands
+       in signoff/pending as edris:ci:two_core_minutes.
    * - 13
      - Kit flip-flops have setup and hold close to zero (1.6 ps and
        -2.7 ps). A fixed 10-step bisection over 2 ns resolves only 2 ps, and

@@ -3,8 +3,9 @@
 # ---------------------------------------------------------------------------
 """Cells of the ed_hv library that the build draws now.
 
-Pin names follow sg13g2_stdcell. Directions and uses are those that the
-LEF writer and the Verilog models need.
+Pin names follow sg13g2_stdcell. Directions and uses are those that the LEF
+writer needs, and each output's function, in Liberty syntax, is what the
+characteriser simulates and writes.
 """
 
 from dataclasses import dataclass
@@ -15,6 +16,7 @@ class Pin:
     name:      str
     direction: str          # INPUT, OUTPUT or INOUT
     use:       str          # SIGNAL, POWER or GROUND
+    function:  str = ""     # outputs, in Liberty syntax
 
 
 @dataclass(frozen=True)
@@ -24,11 +26,22 @@ class Cell:
     lef_class: str
     pins:      tuple
 
+    def signal_pins(self, direction: str) -> list[str]:
+        return [pin.name for pin in self.pins if pin.use == "SIGNAL" and pin.direction == direction]
+
+    @property
+    def rails(self) -> dict:
+        return {pin.name: pin.use for pin in self.pins if pin.use in ("POWER", "GROUND")}
+
+    @property
+    def functions(self) -> dict:
+        return {pin.name: pin.function for pin in self.pins if pin.direction == "OUTPUT"}
+
 
 RAILS = (Pin("VDD", "INOUT", "POWER"), Pin("VSS", "INOUT", "GROUND"))
 
 CELLS = {
     "ed_hv_inv_1": Cell("ed_hv_inv_1", 3, "CORE",
-                        (Pin("A", "INPUT", "SIGNAL"), Pin("Y", "OUTPUT", "SIGNAL")) + RAILS),
+                        (Pin("A", "INPUT", "SIGNAL"), Pin("Y", "OUTPUT", "SIGNAL", "!A")) + RAILS),
     "ed_hv_tap":   Cell("ed_hv_tap", 2, "CORE WELLTAP", RAILS),
 }

@@ -4,7 +4,7 @@
 # ---------------------------------------------------------------------------
 set -uo pipefail
 
-tools=(ngspice magic netgen yosys openroad klayout signoff)
+tools=(ngspice magic netgen yosys openroad klayout iverilog vvp signoff)
 kit=ihp-sg13g2
 
 missing=0

@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT  = Path(__file__).resolve().parent.parent
 CHECK = ROOT / "scripts" / "check_tools.sh"
-TOOLS = ["ngspice", "magic", "netgen", "yosys", "openroad", "klayout", "signoff"]
+TOOLS = ["ngspice", "magic", "netgen", "yosys", "openroad", "klayout", "iverilog", "vvp", "signoff"]
 
 
 # ---------------------------------------------------------------------------

@@ -1,0 +1,215 @@
+# ---------------------------------------------------------------------------
+# __main__.py -- characterise ed_hv cells into Liberty
+# ---------------------------------------------------------------------------
+"""python -m edris.charz --limits FILE --netlists DIR --out DIR [CELL ...]"""
+
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from edris.cells import CELLS, Cell
+from edris.charz import decks, measure, run, setup, writer
+from edris.charz.decks import DeckError
+from edris.charz.function import Function, FunctionError, when
+from edris.charz.measure import MeasureError
+from edris.charz.run import RunError
+from edris.charz.setup import SetupError
+from edris.template import ED_HV
+
+LIBRARY   = "ed_hv"
+GENERATOR = "edris/charz"
+
+# Cells with no logic, and why they have no tables
+PHYSICAL = {
+    "ed_hv_tap": "well tap: NWell and substrate ties only, no signal pin, so no arc, "
+                 "capacitance or state to characterise",
+}
+
+
+class CharzError(RuntimeError):
+    """A cell or an input that the characteriser can't serve."""
+
+
+# ---------------------------------------------------------------------------
+# Plan
+# ---------------------------------------------------------------------------
+
+class CellPlan:
+    """The decks of one logic cell at every corner."""
+
+    def __init__(self, cell: Cell, netlist: Path, corners: list):
+        self.cell     = cell
+        self.netlist  = netlist
+        self.inputs   = cell.signal_pins("INPUT")
+        self.outputs  = cell.signal_pins("OUTPUT")
+        self.function = Function(tuple(self.inputs), cell.functions)
+        self.arcs     = self.function.arcs()
+        self.states   = self.function.states()
+        self.points   = decks.grid()
+        self.corners  = corners
+        self.decks    = {}
+
+        for corner in corners:
+            entries = []
+            for arc in self.arcs:
+                entries.append(("timing", arc, decks.timing_deck(
+                    cell.name, arc, self.inputs, self.outputs, cell.rails, corner,
+                    netlist, self.points)))
+            middle = decks.Point(0, setup.CAPACITANCE_SLEW_NS * 1e-9,
+                                 setup.CAPACITANCE_LOAD_PF * 1e-12)
+            for pin in self.inputs:
+                entries.append(("capacitance", pin, decks.capacitance_deck(
+                    cell.name, pin, self.side_for(pin), self.inputs, self.outputs,
+                    cell.rails, corner, netlist, middle)))
+            entries.append(("leakage", None, decks.leakage_deck(
+                cell.name, self.states, self.inputs, self.outputs, cell.rails, corner,
+                netlist)))
+            self.decks[corner.name] = entries
+
+    def side_for(self, pin: str) -> dict:
+        """Other inputs at the first state through which the pin switches an output."""
+        for arc in self.arcs:
+            if arc.related == pin:
+                return dict(arc.side)
+        return {other: False for other in self.inputs if other != pin}
+
+    def all_decks(self) -> list:
+        return [deck for entries in self.decks.values() for _, _, deck in entries]
+
+    def cell_data(self, corner, results: dict) -> writer.CellData:
+        area = ED_HV.width_um(self.cell.sites) * ED_HV.height_um
+        data = writer.CellData(self.cell.name, round(area, 6))
+        by_output = {output: {} for output in self.outputs}
+        capacitances = {}
+
+        for kind, subject, deck in self.decks[corner.name]:
+            where  = deck.key
+            values = measure.parse(results[deck.key].output, deck.expected, where)
+            if kind == "timing":
+                tables = measure.arc_tables(subject, values, self.points, corner.vdd, where)
+                by_output[subject.output].setdefault(subject.related, []).append(tables)
+            elif kind == "capacitance":
+                capacitances[subject] = measure.capacitance(values, corner.vdd, where)
+            else:
+                powers = measure.leakage(values, len(self.states), where)
+                data.leakage = [(when(state), power)
+                                for state, power in zip(self.states, powers)]
+
+        for pin in self.inputs:
+            rise, fall = capacitances[pin]
+            data.pins.append(writer.PinData(pin, "input", rise_capacitance=rise,
+                                            fall_capacitance=fall))
+        for output in self.outputs:
+            pin = writer.PinData(output, "output", function=self.cell.functions[output])
+            for related in self.inputs:
+                if related in by_output[output]:
+                    sense, tables = measure.merge(by_output[output][related])
+                    pin.timings.append((related, sense, tables))
+            data.pins.append(pin)
+        return data
+
+
+# ---------------------------------------------------------------------------
+# Report
+# ---------------------------------------------------------------------------
+
+def report_text(plans: list, corners: list, results: dict, workers: int) -> str:
+    lines = [f"edris.charz run report ({workers} workers; CPU time of the ngspice runs)",
+             "",
+             f"{'cell':<16} {'corner':<18} {'decks':>5} {'transients':>10} "
+             f"{'dc points':>9} {'cpu s':>8}"]
+    totals = [0, 0, 0, 0.0]
+    for plan in plans:
+        for corner in corners:
+            entries = [deck for _, _, deck in plan.decks[corner.name]]
+            count = len(entries)
+            transients = sum(deck.transients for deck in entries)
+            dc_points = sum(deck.dc_points for deck in entries)
+            cpu = sum(results[deck.key].cpu_s for deck in entries)
+            lines.append(f"{plan.cell.name:<16} {corner.name:<18} {count:>5} "
+                         f"{transients:>10} {dc_points:>9} {cpu:>8.1f}")
+            for k, value in enumerate((count, transients, dc_points, cpu)):
+                totals[k] += value
+    lines.append(f"{'total':<16} {'':<18} {totals[0]:>5} {totals[1]:>10} "
+                 f"{totals[2]:>9} {totals[3]:>8.1f}")
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
+
+def write_atomic(path: Path, text: str) -> None:
+    partial = path.with_name(f".{path.name}.partial")
+    partial.write_text(text)
+    os.replace(partial, path)
+
+
+def characterise(limits: Path, netlists: Path, out: Path, work: Path, report: Path,
+                 names: list[str], workers: int | None) -> str:
+    corners = setup.read_corners(limits)
+    unknown = [name for name in names if name not in CELLS]
+    if unknown:
+        raise CharzError(f"unknown cell(s): {', '.join(unknown)}")
+    cells = [CELLS[name] for name in (names or sorted(CELLS))]
+
+    plans, physical = [], []
+    for cell in cells:
+        if not cell.signal_pins("OUTPUT"):
+            if cell.name not in PHYSICAL:
+                raise CharzError(f"{cell.name} has no output and no stated reason for it")
+            physical.append(cell)
+            continue
+        netlist = netlists / f"{cell.name}.spice"
+        if not netlist.is_file():
+            raise CharzError(f"no extracted netlist {netlist}; run signoff extract first")
+        plans.append(CellPlan(cell, netlist, corners))
+
+    all_decks = [deck for plan in plans for deck in plan.all_decks()]
+    count = min(workers or run.worker_count(), max(1, len(all_decks)))
+    results = run.run_all(all_decks, work, count)
+
+    out.mkdir(parents=True, exist_ok=True)
+    for corner in corners:
+        data = [plan.cell_data(corner, results) for plan in plans]
+        for cell in physical:
+            area = ED_HV.width_um(cell.sites) * ED_HV.height_um
+            data.append(writer.CellData(cell.name, round(area, 6), physical=PHYSICAL[cell.name]))
+        library = f"{LIBRARY}_{corner.name}"
+        path = out / f"{library}.lib"
+        write_atomic(path, writer.library_text(library, corner, data, GENERATOR))
+        print(f"edris.charz: wrote {path}")
+
+    text = report_text(plans, corners, results, count)
+    report.parent.mkdir(parents=True, exist_ok=True)
+    write_atomic(report, text)
+    return text
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="edris.charz", description=__doc__)
+    parser.add_argument("--limits", type=Path, default=Path("signoff/ed_hv.limits.toml"))
+    parser.add_argument("--netlists", type=Path, default=Path("build/extracted"))
+    parser.add_argument("--out", type=Path, default=Path("build/liberty"))
+    parser.add_argument("--work", type=Path, default=Path("build/charz/work"))
+    parser.add_argument("--report", type=Path, default=Path("build/charz/report.txt"))
+    parser.add_argument("--workers", type=int, default=None,
+                        help="worker count (default: nproc)")
+    parser.add_argument("cells", nargs="*")
+    args = parser.parse_args(argv)
+
+    try:
+        text = characterise(args.limits, args.netlists, args.out, args.work, args.report,
+                            args.cells, args.workers)
+    except (CharzError, SetupError, DeckError, FunctionError, MeasureError, RunError) as error:
+        print(f"edris.charz: {error}", file=sys.stderr)
+        return 1
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

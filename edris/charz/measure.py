@@ -1,0 +1,198 @@
+# ---------------------------------------------------------------------------
+# measure.py -- read ngspice measures, build and merge tables
+# ---------------------------------------------------------------------------
+"""Figures from the 'EDRIS name value' lines that the decks print.
+
+A measure that is missing, garbled or outside its window stops the run,
+because a table built from it would hold a wrong number, not a gap.
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+from edris.charz import setup
+from edris.charz.decks import PREFIX, Point, Window
+from edris.charz.function import Arc
+
+
+class MeasureError(ValueError):
+    """A measure that ngspice did not give, or gave out of its bounds."""
+
+
+# ---------------------------------------------------------------------------
+# Parsing
+# ---------------------------------------------------------------------------
+
+def parse(output: str, expected: list[str], where: str) -> dict[str, float]:
+    """Every expected name's value, each exactly once and a finite number."""
+    values = {}
+    for number, line in enumerate(output.splitlines(), 1):
+        if not line.startswith(PREFIX + " ") and line.strip() != PREFIX:
+            continue
+        words = line.split()
+        if len(words) == 2:
+            raise MeasureError(f"{where}: measure {words[1]} has no value "
+                               f"(ngspice's measure failed), output line {number}")
+        if len(words) != 3:
+            raise MeasureError(f"{where}: garbled line {number}: '{line.strip()}'")
+        name, text = words[1], words[2]
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"{where}: measure {name} is not a number: '{text}'") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{where}: measure {name} is {text}")
+        if name in values:
+            raise MeasureError(f"{where}: measure {name} printed twice")
+        values[name] = value
+
+    missing = [name for name in expected if name not in values]
+    if missing:
+        shown = ", ".join(missing[:4]) + (f" and {len(missing) - 4} more" if len(missing) > 4 else "")
+        raise MeasureError(f"{where}: no value for {shown}")
+    return values
+
+
+# ---------------------------------------------------------------------------
+# Edges
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Edge:
+    direction: str          # of the output: rise or fall
+    delay:     float        # ns
+    slew:      float        # ns
+    energy:    float        # pJ, internal
+
+
+def crossing(time: float, window: Window, what: str) -> float:
+    """A threshold crossing, held to the window of its own edge."""
+    if not window.start <= time <= window.end:
+        raise MeasureError(f"{what}: crossing at {time:.4e} s lies outside its window "
+                           f"{window.start:.4e} to {window.end:.4e} s")
+    return time
+
+
+def edge(values: dict, names: dict, window: Window, direction: str, point: Point,
+         vdd: float, where: str) -> Edge:
+    """Delay, slew and internal energy of one output edge."""
+    t_in  = crossing(values[names["in"]], window, f"{where}: input {names['in']}")
+    t_out = crossing(values[names["out"]], window, f"{where}: output {names['out']}")
+    t_low = crossing(values[names["lo"]], window, f"{where}: output {names['lo']}")
+    t_high = crossing(values[names["hi"]], window, f"{where}: output {names['hi']}")
+
+    slew = t_high - t_low if direction == "rise" else t_low - t_high
+    if slew <= 0:
+        raise MeasureError(f"{where}: output {direction} slew {slew:.4e} s is not positive")
+
+    rail = vdd if direction == "rise" else 0.0
+    if abs(values[names["vend"]] - rail) > setup.SETTLED * vdd:
+        raise MeasureError(f"{where}: output at {values[names['vend']]:.4g} V at the end of its "
+                           f"window, not settled at {rail:g} V")
+
+    supplied = -vdd * values[names["q"]]
+    leakage  = -vdd * values[names["iend"]] * (window.end - window.start)
+    load     = point.load * vdd * vdd if direction == "rise" else 0.0
+    energy   = supplied - leakage - load
+    return Edge(direction, (t_out - t_in) * 1e9, slew * 1e9, energy * 1e12)
+
+
+# ---------------------------------------------------------------------------
+# Tables of one arc
+# ---------------------------------------------------------------------------
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+          "rise_power", "fall_power")
+
+
+@dataclass
+class ArcTables:
+    arc:    Arc
+    tables: dict            # name -> rows over slew, columns over load
+
+
+def arc_tables(arc: Arc, values: dict, points: list[Point], vdd: float, where: str,
+               rows: int = len(setup.SLEWS_NS), columns: int = len(setup.LOADS_PF)) -> ArcTables:
+    if len(points) != rows * columns:
+        raise MeasureError(f"{where}: {len(points)} points for a {rows} by {columns} table")
+    tables = {name: [[None] * columns for _ in range(rows)] for name in TABLES}
+    out_on_rise = "rise" if arc.sense == "positive_unate" else "fall"
+
+    for point in points:
+        row, column = divmod(point.index, columns)
+        for mark, window in (("r", point.rise), ("f", point.fall)):
+            direction = out_on_rise if mark == "r" else ("fall" if out_on_rise == "rise" else "rise")
+            names = {name: f"{name}_{mark}_{point.index}" for name in
+                     ("in", "out", "lo", "hi", "q", "iend", "vend")}
+            figures = edge(values, names, window, direction, point, vdd,
+                           f"{where} point {point.index}")
+            tables[f"cell_{direction}"][row][column]       = figures.delay
+            tables[f"{direction}_transition"][row][column] = figures.slew
+            tables[f"{direction}_power"][row][column]      = figures.energy
+    return ArcTables(arc, tables)
+
+
+# ---------------------------------------------------------------------------
+# Side states
+# ---------------------------------------------------------------------------
+
+def slowest(delays: list[float]) -> int:
+    """Index of the greatest delay; the first one on a tie."""
+    if not delays:
+        raise MeasureError("no side state to pick from")
+    best = 0
+    for index, delay in enumerate(delays):
+        if delay > delays[best]:
+            best = index
+    return best
+
+
+def merge(arcs: list[ArcTables]) -> tuple[str, dict]:
+    """One input-to-output timing from every side state.
+
+    Each point takes the delay of the slowest side state, with that state's
+    slew and energy, because a delay must hold for any state its arc allows.
+    """
+    if not arcs:
+        raise MeasureError("no arc to merge")
+    senses = {entry.arc.sense for entry in arcs}
+    sense = senses.pop() if len(senses) == 1 else "non_unate"
+
+    first = arcs[0].tables["cell_rise"]
+    merged = {name: [[None] * len(first[0]) for _ in first] for name in TABLES}
+    for direction in ("rise", "fall"):
+        for row in range(len(first)):
+            for column in range(len(first[0])):
+                pick = slowest([entry.tables[f"cell_{direction}"][row][column]
+                                for entry in arcs])
+                for name in (f"cell_{direction}", f"{direction}_transition",
+                             f"{direction}_power"):
+                    merged[name][row][column] = arcs[pick].tables[name][row][column]
+    return sense, merged
+
+
+# ---------------------------------------------------------------------------
+# Capacitance and leakage
+# ---------------------------------------------------------------------------
+
+def capacitance(values: dict, vdd: float, where: str) -> tuple[float, float]:
+    """Rise and fall capacitance in pF, charge over swing."""
+    rise = -values["q_r"] / vdd * 1e12
+    fall = values["q_f"] / vdd * 1e12
+    for label, value in (("rise", rise), ("fall", fall)):
+        if value <= 0:
+            raise MeasureError(f"{where}: {label} capacitance {value:.4g} pF is not positive")
+    return rise, fall
+
+
+def leakage(values: dict, count: int, where: str) -> list[float]:
+    """Leakage power of each state in pW."""
+    powers = []
+    for k in range(count):
+        value = values[f"p_{k}"] * 1e12
+        if value < 0:
+            raise MeasureError(f"{where}: state {k} leakage {value:.4g} pW is negative")
+        powers.append(value)
+    return powers

@@ -1,0 +1,293 @@
+# ---------------------------------------------------------------------------
+# test_charz.py -- characteriser functions, measures and tables
+# ---------------------------------------------------------------------------
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from edris.charz import decks, measure, run, setup, writer
+from edris.charz.decks import Deck, DeckError, Point, Window
+from edris.charz.function import Arc, Function, FunctionError, when
+from edris.charz.measure import MeasureError
+from edris.charz.setup import SetupError
+
+ROOT  = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "charz"
+
+NAMES = {name: f"{name}_r_0" for name in ("in", "out", "lo", "hi", "q", "iend", "vend")}
+POINT = Point(0, 0.1e-9, 0.01e-12)
+VDD   = 3.3
+
+
+# ---------------------------------------------------------------------------
+# Functions and arcs
+# ---------------------------------------------------------------------------
+
+def test_inverter_arc_is_negative():
+    function = Function(("A",), {"Y": "!A"})
+    assert function.arcs() == [Arc("A", "Y", (), "negative_unate")]
+
+
+def test_nand2_arcs_need_other_input_high():
+    arcs = Function(("A", "B"), {"Y": "!(A&B)"}).arcs()
+    assert [(arc.related, arc.side) for arc in arcs] == [("A", (("B", True),)),
+                                                         ("B", (("A", True),))]
+
+
+def test_xor_arcs_carry_both_senses():
+    arcs = Function(("A", "B"), {"X": "A^B"}).arcs()
+    senses = {(arc.related, arc.side): arc.sense for arc in arcs}
+    assert senses[("A", (("B", False),))] == "positive_unate"
+    assert senses[("A", (("B", True),))] == "negative_unate"
+
+
+def test_liberty_operators():
+    function = Function(("A", "B", "C"), {"X": "A' B + C"})
+    assert function.value("X", {"A": False, "B": True, "C": False})
+    assert not function.value("X", {"A": True, "B": True, "C": False})
+    assert function.value("X", {"A": True, "B": False, "C": True})
+
+
+def test_xor_binds_before_and():
+    function = Function(("A", "B", "C"), {"X": "A^B&C"})
+    assert function.value("X", {"A": True, "B": False, "C": True})
+    assert not function.value("X", {"A": True, "B": False, "C": False})
+    assert not function.value("X", {"A": True, "B": True, "C": True})
+
+
+@pytest.mark.parametrize("text", ["!(A", "A &", "A & Q", "", "A $ B"])
+def test_garbled_function_fails(text):
+    with pytest.raises(FunctionError):
+        Function(("A", "B"), {"Y": text})
+
+
+def test_when_of_states():
+    states = Function(("A", "B"), {"Y": "A&B"}).states()
+    assert [when(state) for state in states] == ["!A&!B", "!A&B", "A&!B", "A&B"]
+
+
+# ---------------------------------------------------------------------------
+# Parsing ngspice measures
+# ---------------------------------------------------------------------------
+
+def test_parse_reads_names():
+    values = measure.parse("junk\nEDRIS a 1.5E-10\nEDRIS b -2\n", ["a", "b"], "deck")
+    assert values == {"a": 1.5e-10, "b": -2.0}
+
+
+def test_failed_measure_fails():
+    text = (CASES / "failed.out").read_text()
+    with pytest.raises(MeasureError, match="out_r_0 has no value"):
+        measure.parse(text, ["in_r_0", "out_r_0"], "deck")
+
+
+def test_garbled_measure_fails():
+    text = (CASES / "garbled.out").read_text()
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.parse(text, ["in_r_0", "out_r_0"], "deck")
+
+
+def test_missing_measure_fails():
+    with pytest.raises(MeasureError, match="no value for b"):
+        measure.parse("EDRIS a 1\n", ["a", "b"], "deck")
+
+
+@pytest.mark.parametrize("text", ["EDRIS a nan\n", "EDRIS a inf\n", "EDRIS a 1 2\n",
+                                  "EDRIS a 1\nEDRIS a 1\n"])
+def test_odd_measure_lines_fail(text):
+    with pytest.raises(MeasureError):
+        measure.parse(text, ["a"], "deck")
+
+
+# ---------------------------------------------------------------------------
+# Crossings and edges
+# ---------------------------------------------------------------------------
+
+def edge_values(**changes):
+    """A clean falling output edge inside the rise window of POINT."""
+    values = {"in_r_0": 0.3e-9, "out_r_0": 0.35e-9, "hi_r_0": 0.33e-9, "lo_r_0": 0.38e-9,
+              "q_r_0": -2e-15, "iend_r_0": -1e-13, "vend_r_0": 0.0}
+    values.update({f"{name}_r_0": value for name, value in changes.items()})
+    return values
+
+
+def test_edge_figures():
+    figures = measure.edge(edge_values(), NAMES, POINT.rise, "fall", POINT, VDD, "deck")
+    assert figures.delay == pytest.approx(0.05)
+    assert figures.slew == pytest.approx(0.05)
+    leakage = VDD * 1e-13 * (POINT.rise.end - POINT.rise.start)
+    assert figures.energy == pytest.approx((VDD * 2e-15 - leakage) * 1e12)
+
+
+def test_rising_edge_takes_load_energy():
+    values = edge_values(hi=0.38e-9, lo=0.33e-9, vend=VDD, q=-40e-15, iend=0.0)
+    figures = measure.edge(values, NAMES, POINT.rise, "rise", POINT, VDD, "deck")
+    assert figures.energy == pytest.approx((VDD * 40e-15 - POINT.load * VDD ** 2) * 1e12)
+
+
+@pytest.mark.parametrize("offset, fails", [(-1e-15, False), (1e-15, True)])
+def test_crossing_at_window_end(offset, fails):
+    values = edge_values(lo=POINT.rise.end + offset)
+    if fails:
+        with pytest.raises(MeasureError, match="outside its window"):
+            measure.edge(values, NAMES, POINT.rise, "fall", POINT, VDD, "deck")
+    else:
+        measure.edge(values, NAMES, POINT.rise, "fall", POINT, VDD, "deck")
+
+
+@pytest.mark.parametrize("offset, fails", [(1e-15, False), (-1e-15, True)])
+def test_crossing_at_window_start(offset, fails):
+    values = edge_values(**{"in": POINT.rise.start + offset})
+    if fails:
+        with pytest.raises(MeasureError, match="outside its window"):
+            measure.edge(values, NAMES, POINT.rise, "fall", POINT, VDD, "deck")
+    else:
+        measure.edge(values, NAMES, POINT.rise, "fall", POINT, VDD, "deck")
+
+
+@pytest.mark.parametrize("level, fails", [(0.0099 * VDD, False), (0.0101 * VDD, True)])
+def test_output_must_settle(level, fails):
+    values = edge_values(vend=level)
+    if fails:
+        with pytest.raises(MeasureError, match="not settled"):
+            measure.edge(values, NAMES, POINT.rise, "fall", POINT, VDD, "deck")
+    else:
+        measure.edge(values, NAMES, POINT.rise, "fall", POINT, VDD, "deck")
+
+
+def test_slew_of_wrong_order_fails():
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.edge(edge_values(hi=0.38e-9, lo=0.33e-9), NAMES, POINT.rise, "fall", POINT,
+                     VDD, "deck")
+
+
+@pytest.mark.parametrize("stop, passes", [("0.51n", True), ("0.49n", False)])
+def test_ngspice_crossing_at_simulated_window(tmp_path, stop, passes):
+    """The deck's 50 % crossing lies at 0.5 ns; the run stops just after or before."""
+    text = (CASES / "window.sp").read_text().replace("{stop}", stop)
+    deck = Deck(f"window_{stop}", "none", "none", "timing", text, ["cross"], 1)
+    results = run.run_all([deck], tmp_path, workers=1)
+    if passes:
+        values = measure.parse(results[deck.key].output, deck.expected, deck.key)
+        assert values["cross"] == pytest.approx(0.5e-9, rel=1e-3)
+    else:
+        with pytest.raises(MeasureError):
+            measure.parse(results[deck.key].output, deck.expected, deck.key)
+
+
+# ---------------------------------------------------------------------------
+# Side states
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("delays, pick", [([1.0, 2.0], 1), ([2.0, 1.0], 0),
+                                          ([3.0, 1.0, 2.0], 0), ([1.0, 3.0, 2.0], 1)])
+def test_slowest_side_state(delays, pick):
+    assert measure.slowest(delays) == pick
+
+
+def arc_entry(side, delay, slew, energy, sense="negative_unate"):
+    tables = {name: [[0.0]] for name in measure.TABLES}
+    for direction in ("rise", "fall"):
+        tables[f"cell_{direction}"]        = [[delay]]
+        tables[f"{direction}_transition"]  = [[slew]]
+        tables[f"{direction}_power"]       = [[energy]]
+    return measure.ArcTables(Arc("A", "Y", side, sense), tables)
+
+
+@pytest.mark.parametrize("order", ["slow_first", "slow_last"])
+def test_merge_takes_slowest_state_with_its_slew(order):
+    slow = arc_entry((("B", True),), 0.3, 0.11, 5.0)
+    fast = arc_entry((("B", False),), 0.2, 0.22, 7.0)
+    entries = [slow, fast] if order == "slow_first" else [fast, slow]
+    sense, tables = measure.merge(entries)
+    assert sense == "negative_unate"
+    assert tables["cell_rise"] == [[0.3]]
+    assert tables["rise_transition"] == [[0.11]]
+    assert tables["fall_power"] == [[5.0]]
+
+
+def test_merge_of_both_senses_is_non_unate():
+    sense, _ = measure.merge([arc_entry((("B", False),), 0.2, 0.1, 1.0, "positive_unate"),
+                              arc_entry((("B", True),), 0.3, 0.1, 1.0, "negative_unate")])
+    assert sense == "non_unate"
+
+
+def test_capacitance_and_leakage_signs():
+    assert measure.capacitance({"q_r": -VDD * 5e-15, "q_f": VDD * 6e-15}, VDD, "deck") == \
+        pytest.approx((0.005, 0.006))
+    with pytest.raises(MeasureError):
+        measure.capacitance({"q_r": VDD * 5e-15, "q_f": VDD * 6e-15}, VDD, "deck")
+    with pytest.raises(MeasureError):
+        measure.leakage({"p_0": 1e-12, "p_1": -1e-15}, 2, "deck")
+
+
+# ---------------------------------------------------------------------------
+# Decks and corners
+# ---------------------------------------------------------------------------
+
+def test_subckt_ports_with_continuation():
+    text = "* cell\n.subckt ed_hv_x A B\n+ Y VDD VSS w=1\nX0 Y A VDD VDD sg13_hv_pmos\n.ends\n"
+    assert decks.subckt_ports(text, "ed_hv_x") == ["A", "B", "Y", "VDD", "VSS"]
+    with pytest.raises(DeckError):
+        decks.subckt_ports(text, "ed_hv_y")
+
+
+def test_grid_and_windows():
+    points = decks.grid()
+    assert len(points) == len(setup.SLEWS_NS) * len(setup.LOADS_PF)
+    last = points[-1]
+    assert last.ramp == pytest.approx(setup.SLEWS_NS[-1] * 1e-9 / 0.6)
+    assert last.rise.end == last.fall.start
+    assert last.stop > last.fall.end
+
+
+def test_corner_file_errors(tmp_path):
+    with pytest.raises(SetupError, match="no corner file"):
+        setup.read_corners(tmp_path / "absent.toml")
+    empty = tmp_path / "empty.toml"
+    empty.write_text('kind = "cells"\n')
+    with pytest.raises(SetupError, match="no \\[\\[corner\\]\\]"):
+        setup.read_corners(empty)
+    odd = tmp_path / "odd.toml"
+    odd.write_text('[[corner]]\nname = "x"\nprocess = "zz"\nvdd = 1\ntemp = 25\n')
+    with pytest.raises(SetupError, match="unknown process"):
+        setup.read_corners(odd)
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[corner]\n")
+    with pytest.raises(SetupError):
+        setup.read_corners(garbled)
+
+
+def test_locked_corners_are_read():
+    corners = setup.read_corners(ROOT / "signoff" / "ed_hv.limits.toml")
+    assert [(corner.name, corner.process) for corner in corners] == \
+        [("typ_3p30V_25C", "tt"), ("slow_3p00V_125C", "ss")]
+
+
+def test_kit_name_must_exist(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(SetupError, match="not in PDK_ROOT"):
+        setup.kit_root()
+
+
+# ---------------------------------------------------------------------------
+# Liberty text
+# ---------------------------------------------------------------------------
+
+def test_cell_leakage_is_mean_of_states():
+    cell = writer.CellData("ed_hv_x", 8.19, leakage=[("A", 3.0), ("!A", 1.0)])
+    text = "\n".join(writer.cell_lines(cell))
+    assert "cell_leakage_power : 2;" in text
+
+
+def test_logic_cell_without_states_fails():
+    with pytest.raises(ValueError):
+        writer.cell_lines(writer.CellData("ed_hv_x", 8.19))
+
+
+def test_ngspice_is_required(monkeypatch, tmp_path):
+    monkeypatch.setattr(shutil, "which", lambda name: None)
+    with pytest.raises(run.RunError, match="ngspice is not on PATH"):
+        run.prepare(tmp_path, 1)
