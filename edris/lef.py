@@ -14,15 +14,14 @@ file is written: one error leaves the output folder as it was.
 from __future__ import annotations
 
 import argparse
-import os
 import sys
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
 from edris.cells import CELLS, Cell
+from edris.files import write_atomic
 from edris.layout import (
     METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL2_PIN, METAL2_TEXT, PRBOUNDARY, VIA1,
 )
@@ -435,21 +434,8 @@ def build(names: list[str], gds_dir: Path, out_dir: Path,
 
     out_dir.mkdir(parents=True, exist_ok=True)
     for file_name, text in sorted(files.items()):
-        _write(out_dir / file_name, text)
+        write_atomic(out_dir / file_name, text)
     return lines
-
-
-def _write(path: Path, text: str) -> None:
-    """Write through a temporary file so a reader never sees half a LEF."""
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    try:
-        with os.fdopen(handle, "w", encoding="ascii", newline="\n") as stream:
-            stream.write(text)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -15,14 +15,15 @@ written: one error leaves the output folder as it was.
 from __future__ import annotations
 
 import argparse
-import os
 import re
 import sys
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+from edris import expression as logic
 from edris import liberty
+from edris.expression import ExpressionError
+from edris.files import write_atomic
 from edris.liberty import Group, LibertyError
 
 PROGRAM = "edris.verilog"
@@ -36,135 +37,16 @@ class VerilogError(ValueError):
 # Boolean expressions
 # ---------------------------------------------------------------------------
 
-# Liberty binds NOT, then XOR, then AND, then OR; Verilog binds AND before
-# XOR, so a mixed XOR and AND gets parentheses on the way out.
-_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*(?:\[\d+\])?)|([01])(?![A-Za-z0-9_])|([!'&*|+^()]))")
-
-OR, AND, XOR, NOT, NAME, CONSTANT, PARENS = "or", "and", "xor", "not", "name", "constant", "parens"
-VERILOG_OPERATOR = {OR: " | ", AND: " & ", XOR: " ^ "}
-
-
-class _Expression:
-    """Recursive descent over one Liberty function or when string."""
-
-    def __init__(self, text: str, what: str):
-        self.text   = text
-        self.what   = what
-        self.tokens = []
-        at = 0
-        while text[at:].strip():
-            match = _TOKEN.match(text, at)
-            if match is None:
-                raise VerilogError(f"{what} '{text}': can't read '{text[at:].strip()}'")
-            name, constant, operator = match.groups()
-            if name is not None:
-                self.tokens.append((NAME, name))
-            elif constant is not None:
-                self.tokens.append((CONSTANT, constant))
-            else:
-                self.tokens.append((operator, operator))
-            at = match.end()
-        self.at = 0
-
-    def fail(self, problem: str) -> VerilogError:
-        return VerilogError(f"{self.what} '{self.text}': {problem}")
-
-    def peek(self) -> str | None:
-        return self.tokens[self.at][0] if self.at < len(self.tokens) else None
-
-    def parse(self) -> tuple:
-        if not self.tokens:
-            raise self.fail("empty")
-        tree = self.either()
-        if self.peek() is not None:
-            raise self.fail(f"unexpected '{self.tokens[self.at][1]}'")
-        return tree
-
-    def either(self) -> tuple:
-        terms = [self.both()]
-        while self.peek() in ("|", "+"):
-            self.at += 1
-            terms.append(self.both())
-        return terms[0] if len(terms) == 1 else (OR, terms)
-
-    def both(self) -> tuple:
-        terms = [self.exclusive()]
-        while self.peek() in ("&", "*", NAME, CONSTANT, "(", "!"):
-            if self.peek() in ("&", "*"):
-                self.at += 1
-            terms.append(self.exclusive())
-        return terms[0] if len(terms) == 1 else (AND, terms)
-
-    def exclusive(self) -> tuple:
-        terms = [self.inverse()]
-        while self.peek() == "^":
-            self.at += 1
-            terms.append(self.inverse())
-        return terms[0] if len(terms) == 1 else (XOR, terms)
-
-    def inverse(self) -> tuple:
-        if self.peek() == "!":
-            self.at += 1
-            return (NOT, self.inverse())
-        tree = self.primary()
-        while self.peek() == "'":
-            self.at += 1
-            tree = (NOT, tree)
-        return tree
-
-    def primary(self) -> tuple:
-        kind = self.peek()
-        if kind is None:
-            raise self.fail("ends where an operand is expected")
-        value = self.tokens[self.at][1]
-        self.at += 1
-        if kind == NAME:
-            return (NAME, value)
-        if kind == CONSTANT:
-            return (CONSTANT, value)
-        if kind == "(":
-            inner = self.either()
-            if self.peek() != ")":
-                raise self.fail("'(' is not closed")
-            self.at += 1
-            return (PARENS, inner)
-        raise self.fail(f"unexpected '{value}'")
-
-
-def _names(tree: tuple) -> set[str]:
-    kind, body = tree
-    if kind == NAME:
-        return {body}
-    if kind == CONSTANT:
-        return set()
-    if kind in (NOT, PARENS):
-        return _names(body)
-    return set().union(*(_names(term) for term in body))
-
-
-def _emit(tree: tuple) -> str:
-    kind, body = tree
-    if kind == NAME:
-        return body
-    if kind == CONSTANT:
-        return f"1'b{body}"
-    if kind == PARENS:
-        return f"({_emit(body)})"
-    if kind == NOT:
-        inner = _emit(body)
-        return f"~({inner})" if body[0] in VERILOG_OPERATOR else f"~{inner}"
-    terms = [f"({_emit(term)})" if term[0] in VERILOG_OPERATOR else _emit(term) for term in body]
-    return VERILOG_OPERATOR[kind].join(terms)
-
-
 def expression(text: str, known: list[str], what: str, noun: str = "an input") -> str:
     """A Liberty boolean expression written as Verilog, over known pins only."""
-    parser  = _Expression(text, what)
-    tree    = parser.parse()
-    unknown = sorted(_names(tree) - set(known))
+    try:
+        tree = logic.parse(text, what)
+    except ExpressionError as error:
+        raise VerilogError(str(error)) from None
+    unknown = sorted(logic.names(tree) - set(known))
     if unknown:
-        raise parser.fail(f"{', '.join(unknown)} is not {noun} of the cell")
-    return _emit(tree)
+        raise VerilogError(f"{what} '{text}': {', '.join(unknown)} is not {noun} of the cell")
+    return logic.verilog(tree)
 
 
 # ---------------------------------------------------------------------------
@@ -398,22 +280,9 @@ def build(liberty_file: Path, out_dir: Path, names: list[str] | None = None) -> 
     out_dir.mkdir(parents=True, exist_ok=True)
     lines = []
     for file_name, text in files.items():
-        _write(out_dir / file_name, text)
+        write_atomic(out_dir / file_name, text)
         lines.append(f"wrote {out_dir / file_name}")
     return lines
-
-
-def _write(path: Path, text: str) -> None:
-    """Write through a temporary file so a reader never sees half a model."""
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    try:
-        with os.fdopen(handle, "w", encoding="ascii", newline="\n") as stream:
-            stream.write(text)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
 
 
 def main(argv: list[str] | None = None) -> int:

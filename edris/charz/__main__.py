@@ -6,11 +6,11 @@
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 from edris.cells import CELLS, Cell
+from edris.files import write_atomic
 from edris.charz import decks, measure, run, setup, writer
 from edris.charz.decks import DeckError
 from edris.charz.function import Function, FunctionError, when
@@ -141,12 +141,6 @@ def report_text(plans: list, corners: list, results: dict, workers: int) -> str:
 # ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
-
-def write_atomic(path: Path, text: str) -> None:
-    partial = path.with_name(f".{path.name}.partial")
-    partial.write_text(text)
-    os.replace(partial, path)
-
 
 def characterise(limits: Path, netlists: Path, out: Path, work: Path, report: Path,
                  names: list[str], workers: int | None) -> str:

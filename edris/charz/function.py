@@ -6,131 +6,14 @@
 from __future__ import annotations
 
 import itertools
-import re
 from dataclasses import dataclass
+
+from edris import expression
+from edris.expression import ExpressionError
 
 
 class FunctionError(ValueError):
     """A function that can't be read, or that names an unknown pin."""
-
-
-# ---------------------------------------------------------------------------
-# Parser
-# ---------------------------------------------------------------------------
-
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
-
-
-def _tokens(text: str) -> list[str]:
-    tokens = []
-    position = 0
-    text = text.strip()
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        name, constant, symbol = match.groups()
-        position = match.end()
-        token = name or constant or symbol
-        if token and not token.isspace():
-            tokens.append(token)
-    return tokens
-
-
-class _Parser:
-    """Liberty precedence: ! and ', then ^, then & and *, then | and +."""
-
-    def __init__(self, text: str, pins: tuple):
-        self.text   = text
-        self.pins   = pins
-        self.tokens = _tokens(text)
-        self.index  = 0
-
-    def fail(self, why: str):
-        raise FunctionError(f"function '{self.text}': {why}")
-
-    def peek(self):
-        return self.tokens[self.index] if self.index < len(self.tokens) else None
-
-    def take(self):
-        token = self.peek()
-        self.index += 1
-        return token
-
-    def parse(self):
-        if not self.tokens:
-            self.fail("empty")
-        tree = self.parse_or()
-        if self.peek() is not None:
-            self.fail(f"unexpected '{self.peek()}'")
-        return tree
-
-    def parse_or(self):
-        tree = self.parse_and()
-        while self.peek() in ("|", "+"):
-            self.take()
-            tree = ("or", tree, self.parse_and())
-        return tree
-
-    def parse_and(self):
-        tree = self.parse_xor()
-        while True:
-            token = self.peek()
-            if token in ("&", "*"):
-                self.take()
-                tree = ("and", tree, self.parse_xor())
-            elif token is not None and (token in ("(", "!") or token[0].isalnum() or token == "_"):
-                tree = ("and", tree, self.parse_xor())
-            else:
-                return tree
-
-    def parse_xor(self):
-        tree = self.parse_not()
-        while self.peek() == "^":
-            self.take()
-            tree = ("xor", tree, self.parse_not())
-        return tree
-
-    def parse_not(self):
-        if self.peek() == "!":
-            self.take()
-            return ("not", self.parse_not())
-        tree = self.parse_atom()
-        while self.peek() == "'":
-            self.take()
-            tree = ("not", tree)
-        return tree
-
-    def parse_atom(self):
-        token = self.take()
-        if token is None:
-            self.fail("ends early")
-        if token == "(":
-            tree = self.parse_or()
-            if self.take() != ")":
-                self.fail("unbalanced parenthesis")
-            return tree
-        if token in ("0", "1"):
-            return ("const", token == "1")
-        if token[0].isalpha() or token[0] == "_":
-            if token not in self.pins:
-                self.fail(f"unknown pin '{token}'")
-            return ("pin", token)
-        self.fail(f"unexpected '{token}'")
-
-
-def _evaluate(tree, values: dict) -> bool:
-    kind = tree[0]
-    if kind == "pin":
-        return values[tree[1]]
-    if kind == "const":
-        return tree[1]
-    if kind == "not":
-        return not _evaluate(tree[1], values)
-    left, right = _evaluate(tree[1], values), _evaluate(tree[2], values)
-    if kind == "and":
-        return left and right
-    if kind == "or":
-        return left or right
-    return left != right
 
 
 # ---------------------------------------------------------------------------
@@ -158,14 +41,23 @@ class Function:
             raise FunctionError("a function needs at least one input pin")
         self.inputs  = tuple(inputs)
         self.outputs = dict(outputs)
-        self.trees   = {name: _Parser(text, self.inputs).parse()
-                        for name, text in self.outputs.items()}
+        self.trees   = {name: self._parse(name, text) for name, text in self.outputs.items()}
+
+    def _parse(self, output: str, text: str) -> tuple:
+        try:
+            tree = expression.parse(text, f"function of {output}")
+        except ExpressionError as error:
+            raise FunctionError(str(error)) from None
+        unknown = sorted(expression.names(tree) - set(self.inputs))
+        if unknown:
+            raise FunctionError(f"function of {output} '{text}': unknown pin(s) {', '.join(unknown)}")
+        return tree
 
     def value(self, output: str, state: dict) -> bool:
         missing = [pin for pin in self.inputs if pin not in state]
         if missing:
             raise FunctionError(f"state lacks input(s) {', '.join(missing)}")
-        return _evaluate(self.trees[output], state)
+        return expression.evaluate(self.trees[output], state)
 
     def states(self) -> list[dict]:
         """Every input state, the first input as the most significant bit."""
