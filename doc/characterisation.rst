@@ -70,12 +70,14 @@ are defined in ``edris/charz/setup.py``.
    * - Input slew index
      - 0.02, 0.06, 0.17, 0.5, 1.5 ns
      - The top value lies above the slowest output slew of ed_hv_inv_1 at
-       the top load in the slow corner (0.77 ns).
+       the top load in the slow corner (0.77 ns in the ``make charz`` run
+       named in section 6).
    * - Load index
      - 0.001, 0.003, 0.008, 0.022, 0.06 pF
-     - The top value is the gate of one ed_hv_hdrsw_8, 18 fF in a tt probe
-       of an 8/0.45 um sg13_hv_nmos with VIN low, plus about 40 fF of
-       routing.
+     - The top value is the gate of one ed_hv_hdrsw_8 plus about 40 fF of
+       routing. The gate takes 18 fF with VIN at 0 and 13 fF with VIN at
+       1.2 V, from a tt run of ``benches/probes/hdrsw_gate_charge.sp`` on an
+       8/0.45 um sg13_hv_nmos.
    * - max_transition, max_capacitance
      - 1.5 ns, 0.06 pF
      - the top index values
@@ -182,6 +184,6 @@ two figures differ by less than 0.1 % and a swap of them is not caught.
 
 The characteriser writes ``build/charz/report.txt`` with the decks,
 transients, DC points and CPU seconds of every cell and corner, and CI
-prints it in the charz stage. The inverter takes 26 transients and two DC
-points per corner, and about 4 CPU seconds per corner on the machine of
-the run that made this page (``make charz`` on 8 cores).
+prints it in the charz stage. In the run that made this page
+(``make charz`` on 8 cores, 2026-12-19), the inverter took 26 transients,
+two DC points and 4 to 5 CPU seconds per corner.

@@ -27,8 +27,8 @@ SLEW_UPPER  = 0.8
 # Table indices
 # ---------------------------------------------------------------------------
 
-# The top load is the gate of one ed_hv_hdrsw_8 (18 fF in a tt probe of an
-# 8/0.45 um sg13_hv_nmos with VIN low) plus about 40 fF of routing.  The top
+# The top load is the gate of one ed_hv_hdrsw_8 (18 fF with VIN low, from
+# benches/probes/hdrsw_gate_charge.sp) plus about 40 fF of routing.  The top
 # slew is above the slowest output edge that ed_hv_inv_1 gives into that load
 # at the slow corner.
 SLEWS_NS = (0.02, 0.06, 0.17, 0.5, 1.5)
