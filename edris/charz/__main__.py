@@ -33,6 +33,10 @@ class CharzError(RuntimeError):
     """A cell or an input that the characteriser can't serve."""
 
 
+def area_um2(cell: Cell) -> float:
+    return round(ED_HV.width_um(cell.sites) * ED_HV.height_um, 6)
+
+
 # ---------------------------------------------------------------------------
 # Plan
 # ---------------------------------------------------------------------------
@@ -80,8 +84,7 @@ class CellPlan:
         return [deck for entries in self.decks.values() for _, _, deck in entries]
 
     def cell_data(self, corner, results: dict) -> writer.CellData:
-        area = ED_HV.width_um(self.cell.sites) * ED_HV.height_um
-        data = writer.CellData(self.cell.name, round(area, 6))
+        data = writer.CellData(self.cell.name, area_um2(self.cell))
         by_output = {output: {} for output in self.outputs}
         capacitances = {}
 
@@ -170,8 +173,7 @@ def characterise(limits: Path, netlists: Path, out: Path, work: Path, report: Pa
     for corner in corners:
         data = [plan.cell_data(corner, results) for plan in plans]
         for cell in physical:
-            area = ED_HV.width_um(cell.sites) * ED_HV.height_um
-            data.append(writer.CellData(cell.name, round(area, 6), physical=PHYSICAL[cell.name]))
+            data.append(writer.CellData(cell.name, area_um2(cell), physical=PHYSICAL[cell.name]))
         library = f"{LIBRARY}_{corner.name}"
         path = out / f"{library}.lib"
         write_atomic(path, writer.library_text(library, corner, data, GENERATOR))
