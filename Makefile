@@ -9,6 +9,16 @@ TEST_STAGES     = .venv tools unit build charz figures signoff-all
 LIMITS          = signoff/ed_hv.limits.toml
 TYPICAL_LIB     = build/liberty/ed_hv_typ_3p30V_25C.lib
 
+# Each build step leaves a stamp, so that a later stage (signoff-all after
+# charz in make test) reuses what an earlier one made instead of remaking it
+SOURCES         = $(wildcard edris/*.py)
+CHARZ_SOURCES   = $(wildcard edris/charz/*.py)
+SCHEMATICS      = $(wildcard cells/ed_hv/*.spice)
+GDS_STAMP       = build/gds/.stamp
+LEF_STAMP       = build/lef/.stamp
+EXTRACT_STAMP   = build/extracted/.stamp
+CHARZ_REPORT    = build/charz/report.txt
+
 .PHONY: all .venv tools gds lef trial build extract charz figures views \
         signoff-ed_hv signoff-all unit test clean
 
@@ -36,11 +46,17 @@ tools:
 # Build
 # ---------------------------------------------------------------------------
 
-gds: $(VENV_STAMP)
-	$(PY) -m edris.build --out build/gds
+gds: $(GDS_STAMP)
 
-lef: gds $(VENV_STAMP)
+$(GDS_STAMP): $(VENV_STAMP) $(SOURCES)
+	$(PY) -m edris.build --out build/gds
+	touch $@
+
+lef: $(LEF_STAMP)
+
+$(LEF_STAMP): $(GDS_STAMP)
 	$(PY) -m edris.lef --gds-dir build/gds --out build/lef
+	touch $@
 
 trial: $(VENV_STAMP)
 	$(PY) -m edris.flexcell --out build/trial --drc
@@ -53,13 +69,21 @@ build: gds lef trial
 
 # signoff extract writes build/extracted/CELL.spice, the netlist that the
 # arcs check simulates, so the characteriser reads the same one.
-extract: gds
-	signoff extract signoff/ed_hv.toml
+extract: $(EXTRACT_STAMP)
 
-charz: extract $(VENV_STAMP)
+$(EXTRACT_STAMP): $(GDS_STAMP) $(SCHEMATICS) signoff/ed_hv.toml
+	signoff extract signoff/ed_hv.toml
+	touch $@
+
+# the report is written last, so a failed run leaves none and runs again
+charz: $(CHARZ_REPORT)
+
+$(CHARZ_REPORT): $(EXTRACT_STAMP) $(CHARZ_SOURCES) edris/cells.py $(LIMITS)
+	rm -f $@
 	$(PY) -m edris.charz --limits $(LIMITS) --netlists build/extracted \
-	    --out build/liberty --work build/charz/work --report build/charz/report.txt
+	    --out build/liberty --work build/charz/work --report $@.partial
 	$(PY) -m edris.verilog --liberty $(TYPICAL_LIB) --out build/verilog
+	mv $@.partial $@
 
 # second simulations and hand figures against the built Liberty
 figures: $(VENV_STAMP)
@@ -77,10 +101,10 @@ views: lef charz
 # Sign-off
 # ---------------------------------------------------------------------------
 
-signoff-ed_hv: gds lef charz
+signoff-ed_hv: $(GDS_STAMP) $(LEF_STAMP) $(CHARZ_REPORT)
 	bash scripts/signoff_stage.sh signoff/ed_hv.toml
 
-signoff-all: gds lef charz
+signoff-all: $(GDS_STAMP) $(LEF_STAMP) $(CHARZ_REPORT)
 	@if [ -z "$(SIGNOFF_CONFIGS)" ]; then \
 	    echo "edris: no sign-off configuration in signoff/" >&2; \
 	    exit 1; \

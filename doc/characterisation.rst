@@ -24,7 +24,8 @@ One deck covers one arc of one cell at one corner. It holds a transient for
 each of the 25 grid points, and each transient carries a rising and then a
 falling input edge, so the rise and fall tables of a point come from one
 run and the models load once per arc. Pin capacitance takes one transient
-per input, and leakage one DC operating point per input state.
+per input, and leakage one DC operating point per input state. Section 4
+gives the flip-flop's decks, which differ.
 
 The corners are read from ``signoff/ed_hv.limits.toml`` and are listed in
 the following table.
@@ -71,7 +72,7 @@ are defined in ``edris/charz/setup.py``.
      - 0.02, 0.06, 0.17, 0.5, 1.5 ns
      - The top value lies above the slowest output slew of ed_hv_inv_1 at
        the top load in the slow corner (0.77 ns in the ``make charz`` run
-       named in section 6).
+       named in section 7).
    * - Load index
      - 0.001, 0.003, 0.008, 0.022, 0.06 pF
      - The top value is the gate of one ed_hv_hdrsw_8 plus about 40 fF of
@@ -126,7 +127,100 @@ A measure that ngspice does not give, gives twice or gives as something
 other than a finite number stops the run with the deck's name. No table
 entry is ever filled with a zero or a default.
 
-4. Cells with no logic
+4. Flip-flop
+============
+
+ed_hv_dfrbp_1 is characterised by ``edris/charz/sequential.py``. Every
+transient starts with RESET_B low, so that the state is known, and then
+drives the pins through straight edges whose times and levels are deck
+parameters, set with ``alterparam`` before each transient. Pins that no
+table index drives switch with the middle slew (0.17 ns). Each output
+carries 0.001 pF while the other is measured, and both carry it in the
+constraint searches.
+
+The decks are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Liberty group
+     - Deck
+   * - CLK to Q and Q_N, ``rising_edge``
+     - One deck per output over the 5 by 5 grid of CLK slew and load. Each
+       transient loads a 1 on a first clock edge and a 0 on a second, and
+       both edges are measured with the method of section 3. The timing
+       sense is ``non_unate``, as in sg13g2_stdcell.
+   * - RESET_B to Q (``clear``) and to Q_N (``preset``)
+     - One deck per output and CLK level over the 5 by 5 grid of RESET_B
+       slew and load, after a 1 has been loaded and D set high. The clear
+       reaches the outputs through the slave latch while CLK is low, and
+       through the master and the transfer gate while CLK is high, so each
+       point takes the slower of the two CLK levels, with its slew and
+       energy. D is isolated from the clear's path in either phase and is
+       held high.
+   * - ``setup_rising`` and ``hold_rising`` on D, ``recovery_rising`` and
+       ``removal_rising`` on RESET_B
+     - A 4 by 4 table over the constrained pin's slew (rows) and the CLK
+       slew (columns), found by bisection.
+   * - ``min_pulse_width`` on CLK (high and low) and RESET_B (low)
+     - A table of four over the pulsed pin's slew, found by bisection. A
+       pulse narrower than its ramp is drawn as a triangle whose crossings
+       of 50 % still lie the width apart.
+   * - ``leakage_power``
+     - Every level of CLK and D with each stored state and RESET_B high,
+       and every level of CLK and D with RESET_B low (twelve states, with
+       Q and Q_N in the condition, as in sg13g2_stdcell).
+
+A constraint is the least offset, between the 50 % crossings of the
+constrained pin and of CLK (or of the pulse's two edges), at which the
+flip-flop still works. It works when Q ends within 10 % of VDD of the
+level expected, 3 ns after the last edge. The levels expected are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Constraint
+     - Works when
+   * - setup (D rising, falling)
+     - D reaches its new level before the edge, and Q takes it
+   * - hold (D rising, falling)
+     - D leaves the level after the edge, and Q keeps the level D had at
+       the edge
+   * - recovery
+     - RESET_B rises before the edge, and Q takes D (high)
+   * - removal
+     - RESET_B rises after the edge, and Q stays low
+   * - CLK high and low pulse, RESET_B low pulse
+     - a high pulse loads a 1, a low pulse lets the master take a 1 that D
+       presented while CLK was high, and a RESET_B pulse clears a stored 1
+
+Each bisection (``edris/charz/search.py``) starts with a bracket of
+-2.0 ns to 2.5 ns (0 to 2.5 ns for pulse widths). It first simulates both
+ends and stops with an error if the passing end fails or the failing end
+passes, because such a bracket holds no boundary and would otherwise be
+reported as one of its ends. It then halves the bracket until it is
+narrower than 10 % of the passing end or 0.1 ps, whichever is larger, and
+reports the passing end. A search that has not resolved after 30 halvings
+stops the run with an error. The bisections of a table advance together.
+Each round is one deck with a transient for every point that is still
+open, so the models load once per round. The search transients use the
+default relative tolerance (1e-3) and a 0.05 ns step limit, because they
+read only the final state. This halves their time.
+
+Leakage is read from a transient, not from a DC operating point. With CLK
+high, a DC operating point of the extracted netlist does not reliably land
+in the stored state when only Q and Q_N are given as node sets, because the
+state is held in the master latch. Each state is therefore loaded by clock
+edges and held for 2 ms, and the supply current is averaged over the last
+0.2 ms. The stored level is checked at the end, and a state that did not
+hold stops the run. In a probe at typ_3p30V_25C, a DC operating point with
+CLK low gave 2.8 pW and 3.7 pW for a stored 0 and 1, where the transient
+gave 2.4 pW and 3.2 pW. This 13 % gap is not explained yet.
+
+5. Cells with no logic
 ======================
 
 ed_hv_tap has no signal pin. Its Liberty entry holds the area, a
@@ -137,7 +231,7 @@ signoff's logic and arcs checks note that the cell has no output and no
 arc, and its liberty check compares the cell's pins and area with the
 other views.
 
-5. Checks
+6. Checks
 =========
 
 signoff's logic, liberty and arcs checks judge the Liberty and Verilog at
@@ -179,7 +273,7 @@ point. Charge over swing is the change in the input's charge between two
 settled states, which is the same on the way up and the way down, so the
 two figures differ by less than 0.1 % and a swap of them is not caught.
 
-6. Run report
+7. Run report
 =============
 
 The characteriser writes ``build/charz/report.txt`` with the decks,

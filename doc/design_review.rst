@@ -165,10 +165,12 @@ are given in the following table.
      - medium
      - Bisection continues until the bracket is below 10 % of the value or
        0.1 ps, with a cap on the iteration count (section 6).
-     - To be carried by the bisection unit test with synthetic boundaries at
-       1.5 ps and -2.0 ps, and by ``signoff run --only arcs`` on
-       ed_hv_dfrbp_1. Neither is built, and both are held in
-       signoff/pending.
+     - ``tests/test_search.py`` resolves synthetic boundaries at 1.5 ps and
+       -2.0 ps from the characteriser's bracket, each to within 10 % of the
+       value on the passing side, and checks that a search that hits its
+       cap is an error. signoff's arcs check runs ed_hv_dfrbp_1 at each
+       setup, hold, recovery, removal and pulse width of one grid point and
+       30 % short of it, at both corners.
    * - P1
      - A thick-oxide PMOS header passes only 2.8 nA per 10 um at a 10 mV
        drop from a 0.4 V supply, far below the lv array's leakage. It cannot

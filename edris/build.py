@@ -9,7 +9,9 @@ import argparse
 import os
 import sys
 
-from edris.hv_cells import GENERATORS
+from edris import c4m_cells, hv_cells
+
+GENERATORS = {**hv_cells.GENERATORS, **c4m_cells.GENERATORS}
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -8,6 +8,8 @@ writer needs, and each output's function, in Liberty syntax, is what the
 characteriser simulates and writes.
 """
 
+from __future__ import annotations
+
 from dataclasses import dataclass
 
 
@@ -20,11 +22,21 @@ class Pin:
 
 
 @dataclass(frozen=True)
+class Flop:
+    """A rising-edge flip-flop's state, in the terms of a Liberty ff group."""
+    clocked_on: str         # the clock pin
+    next_state: str         # the data pin
+    clear:      str = ""    # Liberty expression, true while the state is forced to 0
+    states:     tuple = ("IQ", "IQN")
+
+
+@dataclass(frozen=True)
 class Cell:
     name:      str
     sites:     int
     lef_class: str
     pins:      tuple
+    flop:      Flop | None = None
 
     def signal_pins(self, direction: str) -> list[str]:
         return [pin.name for pin in self.pins if pin.use == "SIGNAL" and pin.direction == direction]
@@ -43,5 +55,15 @@ RAILS = (Pin("VDD", "INOUT", "POWER"), Pin("VSS", "INOUT", "GROUND"))
 CELLS = {
     "ed_hv_inv_1": Cell("ed_hv_inv_1", 3, "CORE",
                         (Pin("A", "INPUT", "SIGNAL"), Pin("Y", "OUTPUT", "SIGNAL", "!A")) + RAILS),
+    "ed_hv_mux2_1": Cell("ed_hv_mux2_1", 12, "CORE",
+                         (Pin("A0", "INPUT", "SIGNAL"), Pin("A1", "INPUT", "SIGNAL"),
+                          Pin("S", "INPUT", "SIGNAL"),
+                          Pin("X", "OUTPUT", "SIGNAL", "(!S&A0) | (S&A1)")) + RAILS),
+    "ed_hv_dfrbp_1": Cell("ed_hv_dfrbp_1", 32, "CORE",
+                          (Pin("CLK", "INPUT", "SIGNAL"), Pin("D", "INPUT", "SIGNAL"),
+                           Pin("RESET_B", "INPUT", "SIGNAL"),
+                           Pin("Q", "OUTPUT", "SIGNAL", "IQ"),
+                           Pin("Q_N", "OUTPUT", "SIGNAL", "IQN")) + RAILS,
+                          Flop(clocked_on="CLK", next_state="D", clear="!RESET_B")),
     "ed_hv_tap":   Cell("ed_hv_tap", 2, "CORE WELLTAP", RAILS),
 }

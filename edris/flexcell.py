@@ -89,8 +89,13 @@ class Drawing:
 # Canvas and cell
 # ---------------------------------------------------------------------------
 
-def make_canvas(template: Template = ED_HV) -> StdCellCanvas:
-    """A c4m-flexcell canvas with the template's height, rails and well edge."""
+def make_canvas(template: Template = ED_HV, rail_inside_um: float | None = None) -> StdCellCanvas:
+    """A c4m-flexcell canvas with the template's height, rails and well edge.
+
+    c4m-flexcell draws each rail wholly inside the cell; rail_inside_um sets
+    its width there (default: the template's whole rail width).
+    """
+    rail = template.rail_width_um if rail_inside_um is None else rail_inside_um
     sites = PLACEMENT_GRID_UM / template.site_width_um
     if abs(sites - round(sites)) > 1e-6 or round(sites) < 1:
         raise TemplateError(
@@ -104,8 +109,8 @@ def make_canvas(template: Template = ED_HV) -> StdCellCanvas:
         pmos=primitives["sg13g2_hv_pmos"], pmos_min_w=DEVICE_MIN_W_UM,
         cell_height=template.height_um,
         cell_horplacement_grid=PLACEMENT_GRID_UM,
-        m1_vssrail_width=template.rail_width_um,
-        m1_vddrail_width=template.rail_width_um,
+        m1_vssrail_width=rail,
+        m1_vddrail_width=rail,
         well_edge_height=template.well_edge_um,
     )
 

@@ -112,8 +112,13 @@ class Canvas:
     # Row frame
     # -----------------------------------------------------------------------
 
-    def frame(self, psd_notch: tuple[float, float, float] | None = None) -> None:
-        """Boundary, rails, wells, implant and markers shared by every cell."""
+    def frame(self, psd_notch: tuple[float, float, float] | None = None,
+              implant: bool = True) -> None:
+        """Boundary, rails, wells, implant and markers shared by every cell.
+
+        implant=False leaves pSD to a cell that draws its own, with the
+        same extent at the cell sides.
+        """
         t = self.template
         width, height = self.width, self.height
         rail = t.rail_width_um / 2
@@ -130,14 +135,17 @@ class Canvas:
 
         # pSD over the PMOS half and a tie band under VSS, both cut at the
         # cell sides so that abutted cells tile them without narrow necks
-        if psd_notch is None:
+        if not implant:
+            pass
+        elif psd_notch is None:
             self.box(PSD, 0, t.well_edge_um, width, height)
         else:
             notch_x0, notch_x1, notch_y0 = psd_notch
             self.box(PSD, 0, t.well_edge_um, width, notch_y0)
             self.box(PSD, 0, notch_y0, notch_x0, height)
             self.box(PSD, notch_x1, notch_y0, width, height)
-        self.box(PSD, 0, 0, width, t.tie_band_um)
+        if implant:
+            self.box(PSD, 0, 0, width, t.tie_band_um)
 
         # thick oxide over the whole cell, merging with its neighbours
         tg = t.tgo_overhang_um

@@ -11,11 +11,13 @@ from pathlib import Path
 
 from edris.cells import CELLS, Cell
 from edris.files import write_atomic
-from edris.charz import decks, measure, run, setup, writer
+from edris.charz import decks, measure, run, sequential, setup, writer
 from edris.charz.decks import DeckError
 from edris.charz.function import Function, FunctionError, when
 from edris.charz.measure import MeasureError
 from edris.charz.run import RunError
+from edris.charz.search import SearchError
+from edris.charz.sequential import SequentialError
 from edris.charz.setup import SetupError
 from edris.template import ED_HV
 
@@ -115,6 +117,109 @@ class CellPlan:
         return data
 
 
+class FlopPlan:
+    """The decks and searches of one flip-flop at every corner."""
+
+    CHECKS = (("setup_rising", "data", ("setup_rise", "setup_fall")),
+              ("hold_rising", "data", ("hold_rise", "hold_fall")),
+              ("recovery_rising", "reset", ("recovery",)),
+              ("removal_rising", "reset", ("removal",)))
+    WIDTHS = (("clock", ("width_clock_high", "width_clock_low")),
+              ("reset", ("width_reset_low",)))
+
+    def __init__(self, cell: Cell, netlist: Path, corners: list):
+        self.cell    = cell
+        self.netlist = netlist
+        self.pins    = sequential.FlopPins.of(cell)
+        self.plans   = sequential.edge_plans(self.pins)
+        self.states  = sequential.leakage_states(self.pins)
+        self.points  = decks.grid()
+        self.inputs  = cell.signal_pins("INPUT")
+        self.outputs = cell.signal_pins("OUTPUT")
+        self.decks   = {}
+
+        pins = self.pins
+        sides = {pins.clock: {pins.data: False, pins.reset: True},
+                 pins.data:  {pins.clock: False, pins.reset: True},
+                 pins.reset: {pins.clock: False, pins.data: False}}
+        middle = decks.Point(0, setup.CAPACITANCE_SLEW_NS * 1e-9, setup.CAPACITANCE_LOAD_PF * 1e-12)
+        kinds = [kind for _, _, group in self.CHECKS for kind in group]
+        kinds += [kind for _, group in self.WIDTHS for kind in group]
+        for corner in corners:
+            entries = []
+            for plan in self.plans:
+                entries.append(("timing", plan, sequential.edge_deck(
+                    cell.name, plan, pins, cell.rails, corner, netlist, self.points)))
+            for pin in self.inputs:
+                entries.append(("capacitance", pin, decks.capacitance_deck(
+                    cell.name, pin, sides[pin], self.inputs, self.outputs, cell.rails,
+                    corner, netlist, middle)))
+            entries.append(("leakage", None, sequential.leakage_deck(
+                cell.name, pins, cell.rails, corner, netlist, self.states)))
+            for kind in kinds:
+                entries.append(("search", kind, sequential.search_table(
+                    cell.name, corner, netlist, pins, cell.rails, kind)))
+            self.decks[corner.name] = entries
+
+    def all_decks(self) -> list:
+        return [deck for entries in self.decks.values() for _, _, deck in entries]
+
+    def cell_data(self, corner, results: dict) -> writer.CellData:
+        pins = self.pins
+        flop = self.cell.flop
+        data = writer.CellData(self.cell.name, area_um2(self.cell),
+                               ff=(flop.states, flop.clocked_on, flop.next_state, flop.clear))
+        arcs, capacitances, searches = {}, {}, {}
+        for kind, subject, deck in self.decks[corner.name]:
+            if kind == "search":
+                searches[subject] = results[deck.key].table.table()
+                continue
+            values = measure.parse(results[deck.key].output, deck.expected, deck.key)
+            if kind == "timing":
+                tables = sequential.edge_tables(subject, pins, values, self.points,
+                                                corner.vdd, deck.key)
+                arcs.setdefault((subject.related, subject.output), []).append(tables)
+            elif kind == "capacitance":
+                capacitances[subject] = measure.capacitance(values, corner.vdd, deck.key)
+            else:
+                data.leakage = sequential.leakage(values, pins, self.states, corner.vdd, deck.key)
+
+        role = {"data": pins.data, "reset": pins.reset, "clock": pins.clock}
+        checks = {pin: [] for pin in self.inputs}
+        for timing_type, pin_role, kinds in self.CHECKS:
+            tables = {}
+            for kind in kinds:
+                name = "fall_constraint" if kind.endswith("fall") else "rise_constraint"
+                tables[name] = searches[kind]
+            checks[role[pin_role]].append(writer.Check(pins.clock, timing_type, tables,
+                                                       "constraint_4x4"))
+        for pin_role, kinds in self.WIDTHS:
+            tables = {}
+            for kind in kinds:
+                name = "rise_constraint" if kind.endswith("high") else "fall_constraint"
+                tables[name] = searches[kind]
+            checks[role[pin_role]].append(writer.Check(role[pin_role], "min_pulse_width",
+                                                       tables, "width_4"))
+        for pin in self.inputs:
+            rise, fall = capacitances[pin]
+            data.pins.append(writer.PinData(pin, "input", rise_capacitance=rise,
+                                            fall_capacitance=fall, clock=pin == pins.clock,
+                                            checks=checks[pin]))
+
+        types = {(pins.clock, pins.q): ("rising_edge", "non_unate"),
+                 (pins.clock, pins.q_n): ("rising_edge", "non_unate"),
+                 (pins.reset, pins.q): ("clear", "positive_unate"),
+                 (pins.reset, pins.q_n): ("preset", "negative_unate")}
+        for output in self.outputs:
+            pin = writer.PinData(output, "output", function=self.cell.functions[output])
+            for related in (pins.clock, pins.reset):
+                timing_type, sense = types[(related, output)]
+                tables = sequential.slowest_side(arcs[(related, output)])
+                pin.groups.append(writer.Group(related, timing_type, sense, tables))
+            data.pins.append(pin)
+        return data
+
+
 # ---------------------------------------------------------------------------
 # Report
 # ---------------------------------------------------------------------------
@@ -128,7 +233,9 @@ def report_text(plans: list, corners: list, results: dict, workers: int) -> str:
     for plan in plans:
         for corner in corners:
             entries = [deck for _, _, deck in plan.decks[corner.name]]
-            count = len(entries)
+            entries = [results[deck.key].table if isinstance(deck, sequential.SearchTable)
+                       else deck for deck in entries]
+            count = sum(getattr(entry, "rounds", 1) for entry in entries)
             transients = sum(deck.transients for deck in entries)
             dc_points = sum(deck.dc_points for deck in entries)
             cpu = sum(results[deck.key].cpu_s for deck in entries)
@@ -163,7 +270,8 @@ def characterise(limits: Path, netlists: Path, out: Path, work: Path, report: Pa
         netlist = netlists / f"{cell.name}.spice"
         if not netlist.is_file():
             raise CharzError(f"no extracted netlist {netlist}; run signoff extract first")
-        plans.append(CellPlan(cell, netlist, corners))
+        plan = FlopPlan if cell.flop is not None else CellPlan
+        plans.append(plan(cell, netlist, corners))
 
     all_decks = [deck for plan in plans for deck in plan.all_decks()]
     count = min(workers or run.worker_count(), max(1, len(all_decks)))
@@ -200,7 +308,8 @@ def main(argv: list[str] | None = None) -> int:
     try:
         text = characterise(args.limits, args.netlists, args.out, args.work, args.report,
                             args.cells, args.workers)
-    except (CharzError, SetupError, DeckError, FunctionError, MeasureError, RunError) as error:
+    except (CharzError, SetupError, DeckError, FunctionError, MeasureError, RunError,
+            SearchError, SequentialError) as error:
         print(f"edris.charz: {error}", file=sys.stderr)
         return 1
     print(text, end="")

@@ -13,7 +13,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from edris.charz import setup
+from edris.charz import measure, setup
 from edris.charz.decks import Deck
 
 
@@ -26,6 +26,7 @@ class Result:
     key:    str
     output: str
     cpu_s:  float
+    table:  object = None       # a resolved search table
 
 
 # ---------------------------------------------------------------------------
@@ -71,6 +72,21 @@ def run_deck(deck: Deck) -> Result:
     return Result(deck.key, output, cpu)
 
 
+def run_search(table) -> Result:
+    """Every round of a search table in this worker; its transients, its CPU."""
+    cpu = 0.0
+    while not table.done:
+        deck, probes = table.deck()
+        result = run_deck(deck)
+        cpu += result.cpu_s
+        table.record(measure.parse(result.output, deck.expected, deck.key), probes)
+    return Result(table.key, "", cpu, table)
+
+
+def run_job(job) -> Result:
+    return run_deck(job) if isinstance(job, Deck) else run_search(job)
+
+
 # ---------------------------------------------------------------------------
 # Pool
 # ---------------------------------------------------------------------------
@@ -103,8 +119,12 @@ def prepare(base: Path, workers: int) -> list[Path]:
     return folders
 
 
-def run_all(decks: list[Deck], base: Path, workers: int | None = None) -> dict[str, Result]:
-    """Every deck once; the first failure stops the run."""
+def run_all(decks: list, base: Path, workers: int | None = None) -> dict[str, Result]:
+    """Every deck and search table once; the first failure stops the run.
+
+    Search tables take many rounds, so they are started first.
+    """
+    decks = sorted(decks, key=lambda job: isinstance(job, Deck))
     workers = min(workers or worker_count(), max(1, len(decks)))
     folders = prepare(base, workers)
 
@@ -116,7 +136,7 @@ def run_all(decks: list[Deck], base: Path, workers: int | None = None) -> dict[s
     results = {}
     with ProcessPoolExecutor(max_workers=workers, mp_context=context,
                              initializer=_claim, initargs=(queue,)) as pool:
-        futures = [pool.submit(run_deck, deck) for deck in decks]
+        futures = [pool.submit(run_job, deck) for deck in decks]
         try:
             for future in futures:
                 result = future.result()

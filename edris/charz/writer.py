@@ -18,6 +18,27 @@ class PinData:
     rise_capacitance: float = 0.0           # pF
     fall_capacitance: float = 0.0
     timings:   list = field(default_factory=list)   # (related, sense, tables)
+    clock:     bool = False
+    groups:    list = field(default_factory=list)   # output arcs of other types
+    checks:    list = field(default_factory=list)   # constraints on an input
+
+
+@dataclass
+class Group:
+    """An output arc that is not combinational: rising_edge, clear, preset."""
+    related:     str
+    timing_type: str
+    sense:       str
+    tables:      dict                    # delay, slew and power tables present
+
+
+@dataclass
+class Check:
+    """A constraint of an input against a related pin."""
+    related:     str
+    timing_type: str
+    tables:      dict                    # rise_constraint and/or fall_constraint
+    template:    str                     # constraint_4x4 or width_4
 
 
 @dataclass
@@ -27,6 +48,7 @@ class CellData:
     pins:     list = field(default_factory=list)
     leakage:  list = field(default_factory=list)     # (when, pW)
     physical: str = ""                      # reason, for a cell with no logic
+    ff:       tuple = ()                    # (states, clocked_on, next_state, clear)
 
 
 def _number(value: float) -> str:
@@ -38,11 +60,24 @@ def _index(values) -> str:
     return '"' + ", ".join(_number(value) for value in values) + '"'
 
 
+CONSTRAINT_SLEWS_NS = (0.02, 0.17, 0.5, 1.5)
+
+INDICES = {
+    "delay_5x5":      (setup.SLEWS_NS, setup.LOADS_PF),
+    "power_5x5":      (setup.SLEWS_NS, setup.LOADS_PF),
+    "constraint_4x4": (CONSTRAINT_SLEWS_NS, CONSTRAINT_SLEWS_NS),
+    "width_4":        (CONSTRAINT_SLEWS_NS, None),
+}
+
+
 def _table(name: str, template: str, rows: list, indent: str) -> list[str]:
-    lines = [f"{indent}{name} ({template}) {{",
-             f"{indent}  index_1 ({_index(setup.SLEWS_NS)});",
-             f"{indent}  index_2 ({_index(setup.LOADS_PF)});",
-             f"{indent}  values ( \\"]
+    first, second = INDICES[template]
+    lines = [f"{indent}{name} ({template}) {{", f"{indent}  index_1 ({_index(first)});"]
+    if second is not None:
+        lines.append(f"{indent}  index_2 ({_index(second)});")
+    else:
+        rows = [[row[0] for row in rows]]
+    lines.append(f"{indent}  values ( \\")
     for k, row in enumerate(rows):
         tail = ", \\" if k < len(rows) - 1 else " \\"
         lines.append(f"{indent}    {_index(row)}{tail}")
@@ -111,6 +146,16 @@ def header(library: str, corner: setup.Corner, generator: str) -> list[str]:
         f"    index_1 ({_index(setup.SLEWS_NS)});",
         f"    index_2 ({_index(setup.LOADS_PF)});",
         "  }",
+        "  lu_table_template (constraint_4x4) {",
+        "    variable_1 : constrained_pin_transition;",
+        "    variable_2 : related_pin_transition;",
+        f"    index_1 ({_index(CONSTRAINT_SLEWS_NS)});",
+        f"    index_2 ({_index(CONSTRAINT_SLEWS_NS)});",
+        "  }",
+        "  lu_table_template (width_4) {",
+        "    variable_1 : constrained_pin_transition;",
+        f"    index_1 ({_index(CONSTRAINT_SLEWS_NS)});",
+        "  }",
     ]
     return lines
 
@@ -139,14 +184,33 @@ def cell_lines(cell: CellData) -> list[str]:
                   f"      value : {_number(value)};",
                   "    }"]
 
+    if cell.ff:
+        states, clocked_on, next_state, clear = cell.ff
+        lines += [f"    ff ({states[0]},{states[1]}) {{",
+                  f'      clocked_on : "{clocked_on}";',
+                  f'      next_state : "{next_state}";']
+        if clear:
+            lines.append(f'      clear : "{clear}";')
+        lines.append("    }")
+
     for pin in cell.pins:
         lines += [f"    pin ({pin.name}) {{", f"      direction : {pin.direction};"]
         if pin.direction == "input":
             mean = (pin.rise_capacitance + pin.fall_capacitance) / 2
+            if pin.clock:
+                lines.append("      clock : true;")
             lines += [f"      capacitance : {_number(mean)};",
                       f"      rise_capacitance : {_number(pin.rise_capacitance)};",
                       f"      fall_capacitance : {_number(pin.fall_capacitance)};",
                       f"      max_transition : {_number(setup.SLEWS_NS[-1])};"]
+            for check in pin.checks:
+                lines += ["      timing () {",
+                          f'        related_pin : "{check.related}";',
+                          f"        timing_type : {check.timing_type};"]
+                for name in ("rise_constraint", "fall_constraint"):
+                    if name in check.tables:
+                        lines += _table(name, check.template, check.tables[name], "        ")
+                lines.append("      }")
         else:
             lines += [f'      function : "{pin.function}";',
                       f"      max_capacitance : {_number(setup.LOADS_PF[-1])};"]
@@ -158,11 +222,23 @@ def cell_lines(cell: CellData) -> list[str]:
                 for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                     lines += _table(name, "delay_5x5", tables[name], "        ")
                 lines.append("      }")
-            for related, sense, tables in pin.timings:
+            for group in pin.groups:
+                lines += ["      timing () {",
+                          f'        related_pin : "{group.related}";',
+                          f"        timing_sense : {group.sense};",
+                          f"        timing_type : {group.timing_type};"]
+                for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    if name in group.tables:
+                        lines += _table(name, "delay_5x5", group.tables[name], "        ")
+                lines.append("      }")
+            powers = [(related, tables) for related, _, tables in pin.timings]
+            powers += [(group.related, group.tables) for group in pin.groups]
+            for related, tables in powers:
                 lines += ["      internal_power () {",
                           f'        related_pin : "{related}";']
                 for name in ("rise_power", "fall_power"):
-                    lines += _table(name, "power_5x5", tables[name], "        ")
+                    if name in tables:
+                        lines += _table(name, "power_5x5", tables[name], "        ")
                 lines.append("      }")
         lines.append("    }")
     lines.append("  }")

@@ -1,5 +1,6 @@
 /* ---------------------------------------------------------------------------
-   verilog_refused.lib -- cells the model generator must refuse
+   verilog_refused.lib -- cells the model generator must refuse, and one
+   flip-flop without a clear, which it now models
    --------------------------------------------------------------------------- */
 
 library (ed_hv_refused) {

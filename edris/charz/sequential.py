@@ -1,0 +1,646 @@
+# ---------------------------------------------------------------------------
+# sequential.py -- flip-flop decks, constraint searches and tables
+# ---------------------------------------------------------------------------
+"""Decks of a rising-edge flip-flop with an active-low clear.
+
+Every transient starts with the clear asserted, so that the state is known,
+and then drives the pins through piecewise-linear edges whose times are
+parameters. One deck holds every point of a table: the edge times of each
+point are set with alterparam before its transient.
+
+Clock-to-output and clear-to-output tables come from one deck per output
+and side state. Setup, hold, recovery, removal and pulse width come from
+bisections (edris.charz.search) that advance together, one deck per round
+holding every unresolved point of a table.
+"""
+
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from edris import expression
+from edris.cells import Cell
+from edris.charz import decks, measure, setup
+from edris.charz.decks import (
+    OPTIONS, PREFIX, Deck, DeckError, Point, Window, _echo, _header, _instance, _number,
+    _power_source, _supplies, subckt_ports,
+)
+from edris.charz.function import Arc
+from edris.charz.search import Bisection
+from edris.expression import ExpressionError
+
+# ---------------------------------------------------------------------------
+# Conditions
+# ---------------------------------------------------------------------------
+
+CONSTRAINT_SLEWS_NS = (0.02, 0.17, 0.5, 1.5)
+SIDE_SLEW_NS        = setup.CAPACITANCE_SLEW_NS      # pins that no index drives
+CONSTRAINT_LOAD_PF  = setup.LOADS_PF[0]
+
+RESET_RELEASE_NS    = 0.5       # start of the clear's release
+FIRST_EDGE_NS       = 2.0       # start of the clock edge that sets the prior state
+HALF_PERIOD_NS      = 2.5       # clock high, then low, before the edge under test
+SEARCH_SETTLE_NS    = 3.0       # after the last edge, before the state is read
+SEARCH_BRACKET_NS   = (2.5, -2.0)
+PULSE_BRACKET_NS    = (2.5, 0.0)
+
+# A search reads only the final state, so its transients take a coarser
+# step limit and the default relative tolerance; the delay tables, whose
+# crossings need both, keep the fine ones. This halves a search's time.
+SEARCH_MAX_STEP_NS  = 0.05
+SEARCH_OPTIONS      = ".option method=gear reltol=1e-3 abstol=1e-15 chgtol=1e-17"
+CAPTURED            = 0.10      # state read as a rail within this share of vdd
+
+
+class SequentialError(ValueError):
+    """A flip-flop that these decks can't drive."""
+
+
+# ---------------------------------------------------------------------------
+# Pins of the flip-flop
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class FlopPins:
+    clock:   str
+    data:    str
+    reset:   str                    # active low
+    q:       str                    # output of IQ
+    q_n:     str                    # output of IQN
+
+    @classmethod
+    def of(cls, cell: Cell) -> "FlopPins":
+        flop = cell.flop
+        if flop is None:
+            raise SequentialError(f"{cell.name} has no flip-flop description")
+        try:
+            tree = expression.parse(flop.clear, f"{cell.name} clear")
+        except ExpressionError as error:
+            raise SequentialError(str(error)) from None
+        if tree[0] != "not" or tree[1][0] != "name":
+            raise SequentialError(f"{cell.name}: clear '{flop.clear}' is not one active-low pin")
+        outputs = {pin.function: pin.name for pin in cell.pins if pin.direction == "OUTPUT"}
+        state, state_n = flop.states
+        if set(outputs) != {state, state_n}:
+            raise SequentialError(f"{cell.name}: outputs must be {state} and {state_n}")
+        inputs = set(cell.signal_pins("INPUT"))
+        pins = cls(flop.clocked_on, flop.next_state, tree[1][1], outputs[state], outputs[state_n])
+        if {pins.clock, pins.data, pins.reset} != inputs:
+            raise SequentialError(f"{cell.name}: inputs {sorted(inputs)} are not clock, "
+                                  f"data and clear")
+        return pins
+
+
+# ---------------------------------------------------------------------------
+# Waveforms
+# ---------------------------------------------------------------------------
+
+def ramp_ns(slew_ns: float) -> float:
+    return slew_ns / (setup.SLEW_UPPER - setup.SLEW_LOWER)
+
+
+class Wave:
+    """An input's level: a start level and straight edges, in ns."""
+
+    def __init__(self, pin: str, level: float):
+        self.pin = pin
+        self.start = level
+        self.points = []            # (time ns, level V)
+
+    @property
+    def level(self) -> float:
+        return self.points[-1][1] if self.points else self.start
+
+    def edge(self, start_ns: float, ramp: float, level: float) -> "Wave":
+        if ramp <= 0:
+            raise DeckError(f"{self.pin}: edge ramp {ramp} ns is not positive")
+        if self.points and start_ns <= self.points[-1][0]:
+            raise DeckError(f"{self.pin}: edge at {start_ns:.4f} ns overlaps the one before")
+        self.points += [(start_ns, self.level), (start_ns + ramp, level)]
+        return self
+
+    def pulse(self, centre_ns: float, width_ns: float, ramp: float, level: float) -> "Wave":
+        """A pulse whose crossings of the middle level lie width_ns apart.
+
+        A pulse narrower than its ramp is a triangle whose peak still lies
+        past the middle level, so that its crossings keep their spacing.
+        """
+        if width_ns < 0:
+            raise DeckError(f"{self.pin}: pulse width {width_ns} ns is negative")
+        base = self.level
+        if self.points and centre_ns - ramp / 2 <= self.points[-1][0]:
+            raise DeckError(f"{self.pin}: pulse at {centre_ns:.4f} ns overlaps the edge before")
+        rise = min(ramp, width_ns) / 2
+        peak = base + (level - base) * min(1.0, (width_ns + ramp) / (2 * ramp))
+        top = max(width_ns - ramp, 0.0) + 1e-6
+        start = centre_ns - ramp / 2
+        self.points += [(start, base), (centre_ns + rise, peak), (centre_ns + rise + top, peak),
+                        (centre_ns + width_ns + ramp / 2 + 1e-6, base)]
+        return self
+
+
+def _source_lines(waves: list[Wave]) -> tuple[list[str], list[tuple[str, float]]]:
+    """PWL sources whose times and levels are parameters, and their values.
+
+    Every transient of a deck sets all of them, so the transients may
+    differ in levels as well as in times, but not in their point counts.
+    """
+    lines, params = [], []
+    for wave in waves:
+        net = wave.pin.lower()
+        params.append((f"v_{net}_s", wave.start))
+        parts = [f"0 'v_{net}_s'"]
+        for k, (time, level) in enumerate(wave.points):
+            params += [(f"t_{net}_{k}", time * 1e-9), (f"v_{net}_{k}", level)]
+            parts.append(f"'t_{net}_{k}' 'v_{net}_{k}'")
+        lines.append(f"v{net} {net} 0 pwl({' '.join(parts)})")
+    return lines, params
+
+
+# ---------------------------------------------------------------------------
+# Schedules
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Schedule:
+    """One transient: the inputs, where the edge under test lies, its end."""
+    waves:    list
+    edge_ns:  float                 # middle crossing of the clock edge under test
+    end_ns:   float
+    expect:   int = 0               # state at the end, for a search
+
+
+def _base(pins: FlopPins, vdd: float, clock_ramp: float, prior: int) -> tuple:
+    """Clear, release, and a first clock edge that loads the prior state."""
+    side = ramp_ns(SIDE_SLEW_NS)
+    reset = Wave(pins.reset, 0.0).edge(RESET_RELEASE_NS, side, vdd)
+    data = Wave(pins.data, vdd * prior)
+    clock = Wave(pins.clock, 0.0).edge(FIRST_EDGE_NS, clock_ramp, vdd)
+    fall = FIRST_EDGE_NS + clock_ramp + HALF_PERIOD_NS
+    return reset, data, clock, fall
+
+
+SEARCH_KINDS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall",
+                "recovery", "removal", "width_clock_high", "width_clock_low", "width_reset_low")
+
+
+def search_schedule(pins: FlopPins, vdd: float, kind: str, related_slew: float,
+                    constrained_slew: float, offset: float) -> Schedule:
+    """The transient of one search step; offset is the constraint under test, ns."""
+    if kind not in SEARCH_KINDS:
+        raise SequentialError(f"unknown search kind {kind}")
+    clock_ramp = ramp_ns(related_slew)
+    pin_ramp = ramp_ns(constrained_slew)
+    side = ramp_ns(SIDE_SLEW_NS)
+
+    if kind.startswith(("setup", "hold")):
+        rising = kind.endswith("rise")
+        captured = int(rising) if kind.startswith("setup") else int(not rising)
+        before = int(not rising)            # data level before its edge under test
+        reset, data, clock, fall = _base(pins, vdd, clock_ramp, 1 - captured)
+        if data.level != vdd * before:
+            data.edge(FIRST_EDGE_NS + clock_ramp + HALF_PERIOD_NS / 2, side, vdd * before)
+        clock.edge(fall, clock_ramp, 0.0)
+        start = fall + clock_ramp + HALF_PERIOD_NS
+        clock.edge(start, clock_ramp, vdd)
+        edge = start + clock_ramp / 2
+        middle = edge - offset if kind.startswith("setup") else edge + offset
+        data.edge(middle - pin_ramp / 2, pin_ramp, vdd * (1 - before))
+        end = max(edge, middle) + pin_ramp + SEARCH_SETTLE_NS
+        return Schedule([clock, data, reset], edge, end, captured)
+
+    if kind in ("recovery", "removal"):
+        reset = Wave(pins.reset, 0.0)
+        data = Wave(pins.data, vdd)
+        clock = Wave(pins.clock, 0.0)
+        start = FIRST_EDGE_NS + 2 * (clock_ramp + HALF_PERIOD_NS)
+        clock.edge(start, clock_ramp, vdd)
+        edge = start + clock_ramp / 2
+        middle = edge - offset if kind == "recovery" else edge + offset
+        reset.edge(middle - pin_ramp / 2, pin_ramp, vdd)
+        end = max(edge, middle) + pin_ramp + SEARCH_SETTLE_NS
+        return Schedule([clock, data, reset], edge, end, 1 if kind == "recovery" else 0)
+
+    if kind == "width_clock_high":
+        reset = Wave(pins.reset, 0.0).edge(RESET_RELEASE_NS, side, vdd)
+        clock = Wave(pins.clock, 0.0)
+        data = Wave(pins.data, vdd)
+        centre = FIRST_EDGE_NS + 2 * HALF_PERIOD_NS
+        clock.pulse(centre, offset, pin_ramp, vdd)
+        end = centre + offset + pin_ramp + SEARCH_SETTLE_NS
+        return Schedule([clock, data, reset], centre, end, 1)
+
+    if kind == "width_clock_low":
+        reset, data, clock, _ = _base(pins, vdd, side, 0)
+        data.edge(FIRST_EDGE_NS + side + HALF_PERIOD_NS / 2, side, vdd)
+        centre = FIRST_EDGE_NS + side + HALF_PERIOD_NS
+        clock.pulse(centre, offset, pin_ramp, 0.0)
+        end = centre + offset + pin_ramp + SEARCH_SETTLE_NS
+        return Schedule([clock, data, reset], centre + offset, end, 1)
+
+    if kind == "width_reset_low":
+        reset, data, clock, fall = _base(pins, vdd, side, 1)
+        clock.edge(fall, side, 0.0)
+        centre = fall + side + HALF_PERIOD_NS
+        reset.pulse(centre, offset, pin_ramp, 0.0)
+        end = centre + offset + pin_ramp + SEARCH_SETTLE_NS
+        return Schedule([clock, data, reset], centre, end, 0)
+
+    raise SequentialError(f"search kind {kind} has no schedule")
+
+
+# ---------------------------------------------------------------------------
+# Search decks
+# ---------------------------------------------------------------------------
+
+@dataclass
+class SearchPoint:
+    row:      int                   # constrained pin's slew index
+    column:   int                   # related pin's slew index
+    search:   Bisection
+
+
+@dataclass
+class SearchTable:
+    """One constraint table, resolved by its bisections together."""
+    key:       str
+    cell:      str
+    corner:    setup.Corner
+    netlist:   Path
+    pins:      FlopPins
+    rails:     dict
+    kind:      str
+    points:    list = field(default_factory=list)
+    rounds:    int = 0
+    dc_points: int = 0
+
+    @property
+    def transients(self) -> int:
+        return sum(point.search.runs for point in self.points)
+
+    @property
+    def done(self) -> bool:
+        return all(point.search.done for point in self.points)
+
+    def deck(self) -> tuple[Deck, list]:
+        """The next round: one transient for each unresolved point."""
+        text = Path(self.netlist).read_text()
+        ports = subckt_ports(text, self.cell)
+        vdd = self.corner.vdd
+        deck = Deck(f"{self.key}.round{self.rounds}", self.cell, self.corner.name, "search")
+        lines = _header(f"{self.cell} {self.kind} search round {self.rounds} at "
+                        f"{self.corner.name}", self.corner, self.netlist, text)
+        lines.append(_instance(self.cell, ports))
+        lines += _supplies(ports, self.rails, vdd)
+        for output in (self.pins.q, self.pins.q_n):
+            lines.append(f"c{output.lower()} {output.lower()} 0 {_number(CONSTRAINT_LOAD_PF * 1e-12)}")
+
+        pending = [point for point in self.points if not point.search.done]
+        body, first, probes = [], True, []
+        for k, point in enumerate(pending):
+            offset = point.search.probe()
+            related = CONSTRAINT_SLEWS_NS[point.column]
+            constrained = CONSTRAINT_SLEWS_NS[point.row]
+            if self.kind.startswith("width"):
+                related = constrained
+            schedule = search_schedule(self.pins, vdd, self.kind, related, constrained, offset)
+            probes.append((point, offset, schedule.expect))
+            sources, params = _source_lines(schedule.waves)
+            if first:
+                lines += [f".param {name}={_number(value)}" for name, value in params]
+                lines += sources
+                first = False
+            body += [f"alterparam {name} = {_number(value)}" for name, value in params]
+            step = _number(SEARCH_MAX_STEP_NS * 1e-9)
+            body += ["reset",
+                     f"tran {step} {_number((schedule.end_ns + 0.05) * 1e-9)} 0 {step}",
+                     f"meas tran state_{k} find v({self.pins.q.lower()}) "
+                     f"at={_number(schedule.end_ns * 1e-9)}",
+                     _echo(f"state_{k}")]
+            deck.expected.append(f"state_{k}")
+            deck.transients += 1
+        lines.append(SEARCH_OPTIONS)
+        lines += [".control", *body, "quit", ".endc", ".end"]
+        deck.text = "\n".join(lines) + "\n"
+        return deck, probes
+
+    def record(self, values: dict, probes: list) -> None:
+        """Each probe passes when the state ends at the expected rail."""
+        vdd = self.corner.vdd
+        for k, (point, offset, expect) in enumerate(probes):
+            passed = abs(values[f"state_{k}"] - vdd * expect) <= CAPTURED * vdd
+            point.search.record(offset, passed)
+        self.rounds += 1
+
+    def table(self) -> list:
+        rows = max(point.row for point in self.points) + 1
+        columns = max(point.column for point in self.points) + 1
+        values = [[None] * columns for _ in range(rows)]
+        for point in self.points:
+            values[point.row][point.column] = point.search.value
+        return values
+
+
+def search_table(cell: str, corner: setup.Corner, netlist: Path, pins: FlopPins,
+                 rails: dict, kind: str) -> SearchTable:
+    key = f"{cell}.{corner.name}.search.{kind}"
+    table = SearchTable(key, cell, corner, netlist, pins, rails, kind)
+    bracket = PULSE_BRACKET_NS if kind.startswith("width") else SEARCH_BRACKET_NS
+    count = len(CONSTRAINT_SLEWS_NS)
+    columns = 1 if kind.startswith("width") else count
+    for row, column in itertools.product(range(count), range(columns)):
+        where = f"{cell} {corner.name} {kind} row {row} column {column}"
+        table.points.append(SearchPoint(row, column, Bisection(*bracket, where=where)))
+    return table
+
+
+# ---------------------------------------------------------------------------
+# Edge tables: clock to output and clear to output
+# ---------------------------------------------------------------------------
+
+EDGE_NAMES = ("in", "out", "lo", "hi", "q", "iend", "vend")
+
+
+@dataclass(frozen=True)
+class EdgePlan:
+    """One table deck: the related pin, the output, the side levels."""
+    related: str
+    output:  str
+    side:    tuple                  # ((pin, level), ...)
+    sense:   str                    # of the output's first edge
+
+
+def clock_schedule(pins: FlopPins, vdd: float, point: Point) -> tuple[list, Window, Window, float]:
+    """Two clock edges: the first loads a 1, the second a 0."""
+    ramp = point.ramp * 1e9
+    side = ramp_ns(SIDE_SLEW_NS)
+    settle = setup.SETTLE_NS
+    reset = Wave(pins.reset, 0.0).edge(RESET_RELEASE_NS, side, vdd)
+    data = Wave(pins.data, vdd)
+    clock = Wave(pins.clock, 0.0).edge(FIRST_EDGE_NS, ramp, vdd)
+    first = Window(FIRST_EDGE_NS * 1e-9, (FIRST_EDGE_NS + ramp + settle) * 1e-9)
+    fall = FIRST_EDGE_NS + ramp + settle
+    clock.edge(fall, ramp, 0.0)
+    data.edge(fall + ramp + 1.0, side, 0.0)
+    start = fall + ramp + settle
+    clock.edge(start, ramp, vdd)
+    second = Window(start * 1e-9, (start + ramp + settle) * 1e-9)
+    return [clock, data, reset], first, second, start + ramp + settle + 0.05
+
+
+def clear_schedule(pins: FlopPins, vdd: float, point: Point, side_levels: dict) -> tuple:
+    """A 1 loaded, the side levels set, then the clear asserted."""
+    ramp = point.ramp * 1e9
+    side = ramp_ns(SIDE_SLEW_NS)
+    settle = setup.SETTLE_NS
+    reset = Wave(pins.reset, 0.0).edge(RESET_RELEASE_NS, side, vdd)
+    data = Wave(pins.data, vdd)
+    clock = Wave(pins.clock, 0.0).edge(FIRST_EDGE_NS, side, vdd)
+    settle_at = FIRST_EDGE_NS + side + HALF_PERIOD_NS
+    if not side_levels[pins.clock]:
+        clock.edge(settle_at, side, 0.0)
+    if not side_levels[pins.data]:
+        data.edge(settle_at + side + 1.0, side, 0.0)
+    start = settle_at + 2 * side + 1.0 + HALF_PERIOD_NS
+    reset.edge(start, ramp, 0.0)
+    window = Window(start * 1e-9, (start + ramp + settle) * 1e-9)
+    return [clock, data, reset], window, start + ramp + settle + 0.05
+
+
+def edge_deck(cell: str, plan: EdgePlan, pins: FlopPins, rails: dict, corner: setup.Corner,
+              netlist: Path, points: list[Point]) -> Deck:
+    """One clock-to-output or clear-to-output table over slew and load."""
+    text = Path(netlist).read_text()
+    ports = subckt_ports(text, cell)
+    vdd = corner.vdd
+    side_text = "_".join(f"{pin}{level}" for pin, level in plan.side) or "none"
+    deck = Deck(f"{cell}.{corner.name}.timing.{plan.related}.{plan.output}.{side_text}",
+                cell, corner.name, "timing")
+    lines = _header(f"{cell} {plan.related} to {plan.output}, side {side_text}, at {corner.name}",
+                    corner, netlist, text)
+    lines.append(".param load=1e-15")
+    lines.append(_instance(cell, ports))
+    lines += _supplies(ports, rails, vdd)
+    for output in (pins.q, pins.q_n):
+        value = "{load}" if output == plan.output else _number(points[0].load)
+        lines.append(f"c{output.lower()} {output.lower()} 0 {value}")
+
+    source = _power_source(rails)
+    related = f"v({plan.related.lower()})"
+    output = f"v({plan.output.lower()})"
+    mid, low, high = (vdd * share for share in
+                      (setup.DELAY_SHARE, setup.SLEW_LOWER, setup.SLEW_UPPER))
+    body, declared = [], False
+    for point in points:
+        k = point.index
+        if plan.related == pins.clock:
+            waves, _, _, stop = clock_schedule(pins, vdd, point)
+            in_direction = "rise"
+        else:
+            waves, _, stop = clear_schedule(pins, vdd, point, dict(plan.side))
+            in_direction = "fall"
+        sources, params = _source_lines(waves)
+        if not declared:
+            lines += [f".param {name}={_number(value)}" for name, value in params]
+            lines += sources
+            declared = True
+        body += [f"alterparam {name} = {_number(value)}" for name, value in params]
+        body += [f"alterparam load = {_number(point.load)}", "reset",
+                 f"tran {_number(setup.MAX_STEP_NS * 1e-9)} {_number(stop * 1e-9)} 0 "
+                 f"{_number(setup.MAX_STEP_NS * 1e-9)}"]
+        for mark, window, direction in windows(plan, pins, vdd, point):
+            td = _number(window.start)
+            names = {name: f"{name}_{mark}_{k}" for name in EDGE_NAMES}
+            body += [
+                f"meas tran {names['in']} when {related}={mid:g} {in_direction}=1 td={td}",
+                f"meas tran {names['out']} when {output}={mid:g} {direction}=1 td={td}",
+                f"meas tran {names['lo']} when {output}={low:g} {direction}=1 td={td}",
+                f"meas tran {names['hi']} when {output}={high:g} {direction}=1 td={td}",
+                f"meas tran {names['q']} integ i({source}) from={td} to={_number(window.end)}",
+                f"meas tran {names['iend']} find i({source}) at={_number(window.end)}",
+                f"meas tran {names['vend']} find {output} at={_number(window.end)}",
+            ]
+            body += [_echo(name) for name in names.values()]
+            deck.expected += list(names.values())
+        body.append(f'echo "{PREFIX} point_{k} {k}"')
+        deck.expected.append(f"point_{k}")
+        deck.transients += 1
+    lines.append(OPTIONS)
+    lines += [".control", *body, "quit", ".endc", ".end"]
+    deck.text = "\n".join(lines) + "\n"
+    return deck
+
+
+def windows(plan: EdgePlan, pins: FlopPins, vdd: float, point: Point) -> list:
+    """(mark, window, output direction) of each measured edge of a point."""
+    first = "rise" if plan.sense == "positive_unate" else "fall"
+    if plan.related == pins.clock:
+        _, rising, falling, _ = clock_schedule(pins, vdd, point)
+        return [("r", rising, first), ("f", falling, "fall" if first == "rise" else "rise")]
+    _, window, _ = clear_schedule(pins, vdd, point, dict(plan.side))
+    return [("f", window, first)]
+
+
+def edge_tables(plan: EdgePlan, pins: FlopPins, values: dict, points: list[Point], vdd: float,
+                where: str) -> measure.ArcTables:
+    """Delay, slew and energy tables of every output edge that a plan measures."""
+    rows, columns = len(setup.SLEWS_NS), len(setup.LOADS_PF)
+    tables = {}
+    arc = Arc(plan.related, plan.output, plan.side, plan.sense)
+    for point in points:
+        row, column = divmod(point.index, columns)
+        for mark, window, direction in windows(plan, pins, vdd, point):
+            names = {name: f"{name}_{mark}_{point.index}" for name in EDGE_NAMES}
+            figures = measure.edge(values, names, window, direction, point, vdd,
+                                   f"{where} point {point.index}")
+            for name, value in ((f"cell_{direction}", figures.delay),
+                                (f"{direction}_transition", figures.slew),
+                                (f"{direction}_power", figures.energy)):
+                tables.setdefault(name, [[None] * columns for _ in range(rows)])
+                tables[name][row][column] = value
+    return measure.ArcTables(arc, tables)
+
+
+def slowest_side(arcs: list[measure.ArcTables]) -> dict:
+    """Each point's tables from the side state with the greatest delay."""
+    if not arcs:
+        raise SequentialError("no side state to merge")
+    names = set(arcs[0].tables)
+    if any(set(entry.tables) != names for entry in arcs):
+        raise SequentialError("side states measured different edges")
+    first = next(iter(arcs[0].tables.values()))
+    merged = {name: [[None] * len(first[0]) for _ in first] for name in names}
+    for direction in ("rise", "fall"):
+        if f"cell_{direction}" not in names:
+            continue
+        for row in range(len(first)):
+            for column in range(len(first[0])):
+                pick = measure.slowest([entry.tables[f"cell_{direction}"][row][column]
+                                        for entry in arcs])
+                for name in (f"cell_{direction}", f"{direction}_transition",
+                             f"{direction}_power"):
+                    merged[name][row][column] = arcs[pick].tables[name][row][column]
+    return merged
+
+
+def edge_plans(pins: FlopPins) -> list[EdgePlan]:
+    """Clock arcs of both outputs; clear arcs at either clock level.
+
+    The clear reaches the outputs through the slave latch while the clock
+    is low and through the master and the transfer gate while it is high,
+    so both levels are side states. The data input is held high: it is
+    isolated from the clear's path in either clock phase.
+    """
+    plans = [EdgePlan(pins.clock, pins.q, (), "positive_unate"),
+             EdgePlan(pins.clock, pins.q_n, (), "negative_unate")]
+    for clock in (0, 1):
+        side = ((pins.clock, clock), (pins.data, 1))
+        plans.append(EdgePlan(pins.reset, pins.q, side, "negative_unate"))
+        plans.append(EdgePlan(pins.reset, pins.q_n, side, "positive_unate"))
+    return plans
+
+
+# ---------------------------------------------------------------------------
+# Leakage of every input and stored state
+# ---------------------------------------------------------------------------
+
+# A DC operating point can't be trusted to land in the stored state while
+# the clock is high, so each state is set by a transient and held for 2 ms,
+# where the supply current is read. Within the first microseconds the
+# current still carries the integration's charge error over each step, which
+# falls as the steps lengthen; from 2 ms to 20 ms no state moves by 0.1 pW.
+LEAKAGE_HOLD_NS     = 2.0e6
+LEAKAGE_AVERAGE_NS  = 2.0e5
+LEAKAGE_MAX_STEP_NS = 1.0e5
+
+
+def leakage_states(pins: FlopPins) -> list[dict]:
+    """Every clock, data and stored level with the clear released, then
+    every clock and data level with the clear asserted and the state 0."""
+    states = []
+    for clock, data, state in itertools.product((0, 1), repeat=3):
+        states.append({pins.clock: clock, pins.data: data, pins.reset: 1, "state": state})
+    for clock, data in itertools.product((0, 1), repeat=2):
+        states.append({pins.clock: clock, pins.data: data, pins.reset: 0, "state": 0})
+    return states
+
+
+def leakage_schedule(pins: FlopPins, vdd: float, state: dict) -> tuple[list, float]:
+    """Load the stored level with a clock edge, then set the inputs to the state."""
+    side = ramp_ns(SIDE_SLEW_NS)
+    reset, data, clock, fall = _base(pins, vdd, side, state["state"])
+    time = fall
+    if not state[pins.clock]:
+        clock.edge(time, side, 0.0)
+    time += side + 1.0
+    if state[pins.data] != state["state"]:
+        data.edge(time, side, vdd * state[pins.data])
+    time += side + 1.0
+    if not state[pins.reset]:
+        reset.edge(time, side, 0.0)
+    # equal point counts in every transient of the deck
+    for wave, edges in ((clock, 2), (data, 1), (reset, 2)):
+        while len(wave.points) < 2 * edges:
+            last = wave.points[-1][0] if wave.points else 0.1
+            wave.points += [(last + 0.01, wave.level), (last + 0.02, wave.level)]
+    return [clock, data, reset], time + side + LEAKAGE_HOLD_NS + LEAKAGE_AVERAGE_NS
+
+
+def state_when(pins: FlopPins, state: dict) -> str:
+    """Liberty condition of a state, over the inputs and both outputs."""
+    parts = [pin if state[pin] else f"!{pin}" for pin in (pins.clock, pins.data, pins.reset)]
+    parts += [pins.q if state["state"] else f"!{pins.q}",
+              f"!{pins.q_n}" if state["state"] else pins.q_n]
+    return "&".join(parts)
+
+
+def leakage_deck(cell: str, pins: FlopPins, rails: dict, corner: setup.Corner,
+                 netlist: Path, states: list[dict]) -> Deck:
+    text = Path(netlist).read_text()
+    ports = subckt_ports(text, cell)
+    vdd = corner.vdd
+    deck = Deck(f"{cell}.{corner.name}.leakage", cell, corner.name, "leakage")
+    lines = _header(f"{cell} leakage at {corner.name}", corner, netlist, text)
+    lines.append(_instance(cell, ports))
+    lines += _supplies(ports, rails, vdd)
+    for output in (pins.q, pins.q_n):
+        lines.append(f"c{output.lower()} {output.lower()} 0 {_number(CONSTRAINT_LOAD_PF * 1e-12)}")
+    source = _power_source(rails)
+    body, declared = [], False
+    step = _number(LEAKAGE_MAX_STEP_NS * 1e-9)
+    for k, state in enumerate(states):
+        waves, end = leakage_schedule(pins, vdd, state)
+        sources, params = _source_lines(waves)
+        if not declared:
+            lines += [f".param {name}={_number(value)}" for name, value in params]
+            lines += sources
+            declared = True
+        start = _number((end - LEAKAGE_AVERAGE_NS) * 1e-9)
+        body += [f"alterparam {name} = {_number(value)}" for name, value in params]
+        body += ["reset", f"tran {step} {_number((end + 0.05) * 1e-9)} 0 {step}",
+                 f"meas tran i_{k} avg i({source}) from={start} to={_number(end * 1e-9)}",
+                 f"meas tran v_{k} find v({pins.q.lower()}) at={_number(end * 1e-9)}",
+                 _echo(f"i_{k}"), _echo(f"v_{k}")]
+        deck.expected += [f"i_{k}", f"v_{k}"]
+        deck.transients += 1
+    lines.append(OPTIONS)
+    lines += [".control", *body, "quit", ".endc", ".end"]
+    deck.text = "\n".join(lines) + "\n"
+    return deck
+
+
+def leakage(values: dict, pins: FlopPins, states: list[dict], vdd: float, where: str) -> list:
+    """(when, pW) of each state; a state that did not hold its level fails."""
+    entries = []
+    for k, state in enumerate(states):
+        level = values[f"v_{k}"]
+        if abs(level - vdd * state["state"]) > CAPTURED * vdd:
+            raise measure.MeasureError(f"{where}: state {k} holds {pins.q} at {level:.3g} V, "
+                                       f"not {vdd * state['state']:g} V")
+        power = -vdd * values[f"i_{k}"] * 1e12
+        if power < 0:
+            raise measure.MeasureError(f"{where}: state {k} leakage {power:.4g} pW is negative")
+        entries.append((state_when(pins, state), power))
+    return entries

@@ -16,7 +16,22 @@ model (`views/verilog`).
 | cell | function | size (um) | drawn with | notes |
 |---|---|---|---|---|
 | ed_hv_inv_1 | Y = !A | 1.50 x 5.46 | klayout.db (`edris/hv_cells.py`) | NMOS 1.0/0.45 um, PMOS 1.9/0.45 um |
+| ed_hv_mux2_1 | X = S ? A1 : A0 | 6.00 x 5.46 | c4m-flexcell mux2, unchanged (`edris/c4m_cells.py`) | inverted inputs, transmission gates, output inverter; 12 devices |
+| ed_hv_dfrbp_1 | Q, Q_N on rising CLK, RESET_B low clears | 16.00 x 5.46 | c4m-flexcell reset flip-flop, extended (`edris/c4m_cells.py`) | an added inverter column drives Q_N from Q; 30 devices |
 | ed_hv_tap | NWell and substrate ties | 1.00 x 5.46 | klayout.db (`edris/hv_cells.py`) | the library's tap; tapless cells rely on it |
+
+ed_hv_mux2_1 and ed_hv_dfrbp_1 are generated with c4m-flexcell on a
+StdCellCanvas made from the template, with rails 1.22 um wide inside the
+cell, which is the only rail width at which c4m-flexcell's thick-oxide
+layouts are clean. c4m-flexcell has a flip-flop with active-low reset and
+one output, so `edris/c4m_cells.py` subclasses it and adds, right of its Q
+column, a break in the active, a supply column and an inverter whose drain
+column carries Q_N. Each layout is then put on the ed_hv frame. The pins
+take the kit's names, c4m-flexcell's NWell, ThickGateOx and NWell tie are
+replaced by the template's (the cells rely on ed_hv_tap, as the klayout.db
+cells do), its pSD is cut at the cell sides, and a pin that covers no
+Metal2 track gets a Metal1 tab to the nearest one. The cells pass signoff's
+abutment check beside the klayout.db cells in every pair and flip.
 
 ed_hv_inv_1 was also generated with c4m-flexcell on an own StdCellCanvas
 (`make trial`). That cell is clean in the kit's DRC deck but is 2.00 um wide
@@ -27,8 +42,10 @@ sg13g2_inv_1.
 The Liberty files are written by the characteriser `edris/charz` from the
 netlists that `signoff extract` writes, at typ_3p30V_25C and
 slow_3p00V_125C. The Verilog models are generated from the typical Liberty
-by `edris/verilog.py`, with each specify delay taken from the middle entry
-of its tables. Both are committed with their generators and say so in their
+by `edris/verilog.py`, with each specify delay and timing check taken from
+the middle entry of its tables. ed_hv_dfrbp_1 carries setup, hold,
+recovery and removal as 4 by 4 tables and minimum pulse widths, all found by
+bisection. Both are committed with their generators and say so in their
 banners. ed_hv_tap is in the Liberty with its area only, because it has no
 signal pin and therefore no arc, capacitance or input state.
 `doc/characterisation.rst` gives the method, the conditions and the checks.
@@ -44,8 +61,8 @@ following table. Every named package is served by PyPI.
 
 | package | version | used by |
 |---|---|---|
-| PDKMaster | 0.12.1 | the c4m-flexcell trial (`edris/flexcell.py`) |
-| c4m-flexcell | 0.4.7 | the trial's StdCellCanvas and inv_x1 generator |
+| PDKMaster | 0.12.1 | the c4m-flexcell cells (`edris/c4m_cells.py`) and trial (`edris/flexcell.py`) |
+| c4m-flexcell | 0.4.7 | ed_hv_mux2_1, ed_hv_dfrbp_1, and the trial's inv_x1 |
 | c4m-pdk-ihpsg13g2 | 0.1.3 | the SG13G2 technology for PDKMaster |
 | klayout | 0.30.12 | the cell generators, the LEF writer, the trial's GDS export |
 | pytest | 9.2.0 | unit tests |
