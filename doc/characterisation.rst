@@ -150,7 +150,8 @@ The decks are listed in the following table.
      - One deck per output over the 5 by 5 grid of CLK slew and load. Each
        transient loads a 1 on a first clock edge and a 0 on a second, and
        both edges are measured with the method of section 3. The timing
-       sense is ``non_unate``, as in sg13g2_stdcell.
+       sense is ``non_unate``, as in sg13g2_stdcell. Q_N is driven from Q,
+       so a load on Q slows Q_N. The Q_N tables hold with 0.001 pF on Q.
    * - RESET_B to Q (``clear``) and to Q_N (``preset``)
      - One deck per output and CLK level over the 5 by 5 grid of RESET_B
        slew and load, after a 1 has been loaded and D set high. The clear
@@ -171,6 +172,10 @@ The decks are listed in the following table.
      - Every level of CLK and D with each stored state and RESET_B high,
        and every level of CLK and D with RESET_B low (twelve states, with
        Q and Q_N in the condition, as in sg13g2_stdcell).
+
+CLK carries no internal power of its own. The energy of a clock edge that
+leaves Q unchanged is not written, so a block's clock power read from this
+Liberty is low by that amount.
 
 A constraint is the least offset, between the 50 % crossings of the
 constrained pin and of CLK (or of the pulse's two edges), at which the
@@ -216,9 +221,11 @@ in the stored state when only Q and Q_N are given as node sets, because the
 state is held in the master latch. Each state is therefore loaded by clock
 edges and held for 2 ms, and the supply current is averaged over the last
 0.2 ms. The stored level is checked at the end, and a state that did not
-hold stops the run. In a probe at typ_3p30V_25C, a DC operating point with
-CLK low gave 2.8 pW and 3.7 pW for a stored 0 and 1, where the transient
-gave 2.4 pW and 3.2 pW. This 13 % gap is not explained yet.
+hold stops the run. signoff's arcs check sets three of the states on its
+own and agrees within 6 % at typ_3p30V_25C. In a probe at that corner, a
+DC operating point with CLK low, D low and Q and Q_N as node sets gave
+2.8 pW and 3.7 pW for a stored 0 and 1, where the transient gives 2.4 pW
+and 3.2 pW. This 13 % gap between the two methods is not explained.
 
 5. Cells with no logic
 ======================
@@ -261,6 +268,13 @@ simulation or a hand calculation, as in the following table.
      - An AC analysis at 1 MHz at 331 input biases from 0 to VDD, whose
        capacitance is integrated over the swing.
      - within 2 %
+   * - ed_hv_dfrbp_1 CLK to Q: cell_rise, cell_fall, rise_transition,
+       fall_transition, rise_power, fall_power
+     - A deck written apart from the characteriser
+       (``tests/cases/charz/dfrbp_1_clock_point.sp``) at a CLK slew of
+       0.02 ns and 0.06 pF on Q, with its own edge times and energy
+       windows.
+     - within 3 %, while rise and fall differ by more than 6 %
    * - cell_leakage_power
      - the mean of the leakage_power states, by hand
      - within 0.1 %
@@ -279,5 +293,49 @@ two figures differ by less than 0.1 % and a swap of them is not caught.
 The characteriser writes ``build/charz/report.txt`` with the decks,
 transients, DC points and CPU seconds of every cell and corner, and CI
 prints it in the charz stage. In the run that made this page
-(``make charz`` on 8 cores, 2026-12-19), the inverter took 26 transients,
-two DC points and 4 to 5 CPU seconds per corner.
+(``make charz`` on 8 cores, 2026-12-19, 6 min 47 s of wall time), the
+cells took the transients and CPU time given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 18 18 20
+
+   * - Cell
+     - Corner
+     - Transients
+     - DC points
+     - CPU (s)
+   * - ed_hv_inv_1
+     - typ_3p30V_25C
+     - 26
+     - 2
+     - 4.6
+   * - ed_hv_inv_1
+     - slow_3p00V_125C
+     - 26
+     - 2
+     - 4.2
+   * - ed_hv_mux2_1
+     - typ_3p30V_25C
+     - 153
+     - 8
+     - 153.8
+   * - ed_hv_mux2_1
+     - slow_3p00V_125C
+     - 153
+     - 8
+     - 148.1
+   * - ed_hv_dfrbp_1
+     - typ_3p30V_25C
+     - 1,328
+     - 0
+     - 1,467.1
+   * - ed_hv_dfrbp_1
+     - slow_3p00V_125C
+     - 1,264
+     - 0
+     - 1,272.7
+
+The flip-flop's bisections start cold, from the whole bracket, and took 7
+to 16 transients each at the typical corner, two of them for the bracket's
+ends. They and the 25-point edge decks make up almost all of its time.

@@ -155,9 +155,11 @@ are given in the following table.
        time per cell and corner (section 6).
      - The characteriser's report in the CI log (charz stage) gives the
        decks, transients, DC points and CPU seconds of each cell and
-       corner. Only ed_hv_inv_1 is characterised so far, so the report is
-       not yet compared with the stage budget. The two-core total stands
-       in signoff/pending as edris:ci:two_core_minutes.
+       corner. In the run named in doc/characterisation.rst (section 7),
+       ed_hv_dfrbp_1 took 1,328 transients and 1,467 CPU seconds at the
+       typical corner, and the three logic cells took 51 CPU minutes over
+       both corners. No budget is held to the report yet. The two-core
+       total stands in signoff/pending as edris:ci:two_core_minutes.
    * - 13
      - Kit flip-flops have setup and hold close to zero (1.6 ps and
        -2.7 ps). A fixed 10-step bisection over 2 ns resolves only 2 ps, and

@@ -6,9 +6,9 @@
 ed_hv_mux2_1 is c4m-flexcell's mux2 as it stands. ed_hv_dfrbp_1 is its
 flip-flop with active-low reset, extended here by an inverter column on
 the Q net that drives Q_N, so that the cell gives both outputs as
-sg13g2_dfrbp_1 does. Each layout is then put on the ed_hv frame of the klayout.db cells:
-its pins take the kit's names, and its own rails, wells and NWell tie give
-way to the template's.
+sg13g2_dfrbp_1 does. Each layout is then put on the frame of the
+klayout.db cells. Its pins take the kit's names, and its NWell,
+ThickGateOx and NWell tie give way to the template's.
 """
 
 from __future__ import annotations
@@ -164,10 +164,11 @@ def _copy_devices(source: kdb.Layout, top: kdb.Cell, canvas: Canvas, cell: str) 
     The NWell tie under VDD goes, with its contacts: it would need a pSD
     gap at the top edge, which meets a neighbour's pSD corner to corner
     when rows are stacked. The cell then relies on ed_hv_tap, as the
-    klayout.db cells do. pSD is kept under VSS, where it shapes the
-    substrate tie, but it is cut at the cell sides, past which it would
-    reach a neighbour's n-type active. The inner halves of the rails are
-    cut back from the sides, where a neighbour's Metal1 may come close.
+    klayout.db cells do. c4m-flexcell's pSD is kept, because under VSS it
+    shapes the substrate tie, but it is cut at the cell sides, past which
+    it would reach a neighbour's n-type active. The inner halves of the
+    rails are cut back from the sides, where a neighbour's Metal1 may come
+    close.
     """
     width, height = um(canvas.width), um(canvas.height)
     sides = kdb.Region(kdb.Box(0, -height, width, 2 * height))

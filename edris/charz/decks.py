@@ -142,6 +142,31 @@ def _echo(name: str) -> str:
 
 OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-17"
 
+EDGE_NAMES = ("in", "out", "lo", "hi", "q", "iend", "vend")
+
+
+def edge_names(mark: str, index: int) -> dict:
+    return {name: f"{name}_{mark}_{index}" for name in EDGE_NAMES}
+
+
+def edge_measures(names: dict, related: str, in_direction: str, output: str, direction: str,
+                  vdd: float, source: str, window: Window) -> list[str]:
+    """Crossings, supply charge and end values of one output edge in its window."""
+    mid, low, high = (vdd * share for share in
+                      (setup.DELAY_SHARE, setup.SLEW_LOWER, setup.SLEW_UPPER))
+    related, output = f"v({related.lower()})", f"v({output.lower()})"
+    start, end = _number(window.start), _number(window.end)
+    lines = [
+        f"meas tran {names['in']} when {related}={mid:g} {in_direction}=1 td={start}",
+        f"meas tran {names['out']} when {output}={mid:g} {direction}=1 td={start}",
+        f"meas tran {names['lo']} when {output}={low:g} {direction}=1 td={start}",
+        f"meas tran {names['hi']} when {output}={high:g} {direction}=1 td={start}",
+        f"meas tran {names['q']} integ i({source}) from={start} to={end}",
+        f"meas tran {names['iend']} find i({source}) at={end}",
+        f"meas tran {names['vend']} find {output} at={end}",
+    ]
+    return lines + [_echo(name) for name in names.values()]
+
 
 def _ramp_source(pin: str, vdd: float) -> str:
     """Input rise then fall, each a straight ramp of 'ramp' seconds."""
@@ -183,10 +208,6 @@ def timing_deck(cell: str, arc: Arc, inputs: list[str], outputs: list[str], rail
     lines.append(OPTIONS)
 
     source  = _power_source(rails)
-    related = f"v({arc.related.lower()})"
-    output  = f"v({arc.output.lower()})"
-    mid, low, high = (vdd * share for share in
-                      (setup.DELAY_SHARE, setup.SLEW_LOWER, setup.SLEW_UPPER))
     out_on_rise = "rise" if arc.sense == "positive_unate" else "fall"
     out_on_fall = "fall" if out_on_rise == "rise" else "rise"
 
@@ -201,19 +222,9 @@ def timing_deck(cell: str, arc: Arc, inputs: list[str], outputs: list[str], rail
         for edge, window, direction in (("r", point.rise, out_on_rise),
                                         ("f", point.fall, out_on_fall)):
             in_direction = "rise" if edge == "r" else "fall"
-            td = _number(window.start)
-            names = {name: f"{name}_{edge}_{k}" for name in
-                     ("in", "out", "lo", "hi", "q", "iend", "vend")}
-            lines += [
-                f"meas tran {names['in']} when {related}={mid:g} {in_direction}=1",
-                f"meas tran {names['out']} when {output}={mid:g} {direction}=1 td={td}",
-                f"meas tran {names['lo']} when {output}={low:g} {direction}=1 td={td}",
-                f"meas tran {names['hi']} when {output}={high:g} {direction}=1 td={td}",
-                f"meas tran {names['q']} integ i({source}) from={td} to={_number(window.end)}",
-                f"meas tran {names['iend']} find i({source}) at={_number(window.end)}",
-                f"meas tran {names['vend']} find {output} at={_number(window.end)}",
-            ]
-            lines += [_echo(name) for name in names.values()]
+            names = edge_names(edge, k)
+            lines += edge_measures(names, arc.related, in_direction, arc.output, direction,
+                                   vdd, source, window)
             deck.expected += list(names.values())
         lines.append(f'echo "{PREFIX} point_{k} {k}"')
         deck.expected.append(f"point_{k}")

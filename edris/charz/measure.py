@@ -13,7 +13,7 @@ import math
 from dataclasses import dataclass
 
 from edris.charz import setup
-from edris.charz.decks import PREFIX, Point, Window
+from edris.charz.decks import PREFIX, Point, Window, edge_names
 from edris.charz.function import Arc
 
 
@@ -124,8 +124,7 @@ def arc_tables(arc: Arc, values: dict, points: list[Point], vdd: float, where: s
         row, column = divmod(point.index, columns)
         for mark, window in (("r", point.rise), ("f", point.fall)):
             direction = out_on_rise if mark == "r" else ("fall" if out_on_rise == "rise" else "rise")
-            names = {name: f"{name}_{mark}_{point.index}" for name in
-                     ("in", "out", "lo", "hi", "q", "iend", "vend")}
+            names = edge_names(mark, point.index)
             figures = edge(values, names, window, direction, point, vdd,
                            f"{where} point {point.index}")
             tables[f"cell_{direction}"][row][column]       = figures.delay

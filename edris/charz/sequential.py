@@ -360,9 +360,6 @@ def search_table(cell: str, corner: setup.Corner, netlist: Path, pins: FlopPins,
 # Edge tables: clock to output and clear to output
 # ---------------------------------------------------------------------------
 
-EDGE_NAMES = ("in", "out", "lo", "hi", "q", "iend", "vend")
-
-
 @dataclass(frozen=True)
 class EdgePlan:
     """One table deck: the related pin, the output, the side levels."""
@@ -428,10 +425,6 @@ def edge_deck(cell: str, plan: EdgePlan, pins: FlopPins, rails: dict, corner: se
         lines.append(f"c{output.lower()} {output.lower()} 0 {value}")
 
     source = _power_source(rails)
-    related = f"v({plan.related.lower()})"
-    output = f"v({plan.output.lower()})"
-    mid, low, high = (vdd * share for share in
-                      (setup.DELAY_SHARE, setup.SLEW_LOWER, setup.SLEW_UPPER))
     body, declared = [], False
     for point in points:
         k = point.index
@@ -451,18 +444,9 @@ def edge_deck(cell: str, plan: EdgePlan, pins: FlopPins, rails: dict, corner: se
                  f"tran {_number(setup.MAX_STEP_NS * 1e-9)} {_number(stop * 1e-9)} 0 "
                  f"{_number(setup.MAX_STEP_NS * 1e-9)}"]
         for mark, window, direction in windows(plan, pins, vdd, point):
-            td = _number(window.start)
-            names = {name: f"{name}_{mark}_{k}" for name in EDGE_NAMES}
-            body += [
-                f"meas tran {names['in']} when {related}={mid:g} {in_direction}=1 td={td}",
-                f"meas tran {names['out']} when {output}={mid:g} {direction}=1 td={td}",
-                f"meas tran {names['lo']} when {output}={low:g} {direction}=1 td={td}",
-                f"meas tran {names['hi']} when {output}={high:g} {direction}=1 td={td}",
-                f"meas tran {names['q']} integ i({source}) from={td} to={_number(window.end)}",
-                f"meas tran {names['iend']} find i({source}) at={_number(window.end)}",
-                f"meas tran {names['vend']} find {output} at={_number(window.end)}",
-            ]
-            body += [_echo(name) for name in names.values()]
+            names = decks.edge_names(mark, k)
+            body += decks.edge_measures(names, plan.related, in_direction, plan.output,
+                                        direction, vdd, source, window)
             deck.expected += list(names.values())
         body.append(f'echo "{PREFIX} point_{k} {k}"')
         deck.expected.append(f"point_{k}")
@@ -492,7 +476,7 @@ def edge_tables(plan: EdgePlan, pins: FlopPins, values: dict, points: list[Point
     for point in points:
         row, column = divmod(point.index, columns)
         for mark, window, direction in windows(plan, pins, vdd, point):
-            names = {name: f"{name}_{mark}_{point.index}" for name in EDGE_NAMES}
+            names = decks.edge_names(mark, point.index)
             figures = measure.edge(values, names, window, direction, point, vdd,
                                    f"{where} point {point.index}")
             for name, value in ((f"cell_{direction}", figures.delay),

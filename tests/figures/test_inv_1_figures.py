@@ -7,20 +7,13 @@ Runs after `make charz`; a missing built file fails, because these checks
 stand only where they run.
 """
 
-import os
 import re
-from pathlib import Path
 
 import pytest
+from conftest import ROOT, TYPICAL, built, entry, sharp, simulate
 
 from edris import liberty
-from edris.charz import measure, run
-from edris.charz.decks import Deck
 
-ROOT     = Path(__file__).resolve().parent.parent.parent
-CASES    = ROOT / "tests" / "cases" / "charz"
-TYPICAL  = ROOT / "build" / "liberty" / "ed_hv_typ_3p30V_25C.lib"
-NETLIST  = ROOT / "build" / "extracted" / "ed_hv_inv_1.spice"
 VERILOG  = ROOT / "build" / "verilog" / "ed_hv_inv_1.v"
 
 VDD        = 3.3
@@ -30,40 +23,10 @@ TIMING_TOL = 0.03
 CAP_TOL    = 0.02
 
 
-# ---------------------------------------------------------------------------
-# Helpers
-# ---------------------------------------------------------------------------
-
-def built(path: Path) -> Path:
-    if not path.is_file():
-        pytest.fail(f"{path} is not built; run make charz first")
-    return path
-
-
 @pytest.fixture(scope="module")
 def inverter():
     library = liberty.read(built(TYPICAL))
     return library, liberty.find_cell(library, "ed_hv_inv_1")
-
-
-def simulate(case: str, expected: list[str], folder: Path) -> dict:
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    text = (CASES / case).read_text()
-    text = text.replace("{models}", str(models)).replace("{netlist}", str(built(NETLIST)))
-    deck = Deck(case.removesuffix(".sp"), "ed_hv_inv_1", "typ_3p30V_25C", "check", text,
-                expected)
-    results = run.run_all([deck], folder, workers=1)
-    return measure.parse(results[deck.key].output, expected, deck.key)
-
-
-def entry(library, timing_or_power, name: str, row: int, column: int) -> float:
-    table = liberty.table(timing_or_power.group(name), library)
-    return table.values[row][column], table.index_1[row], table.index_2[column]
-
-
-def sharp(rise: float, fall: float, tolerance: float) -> bool:
-    """Rise and fall lie far enough apart that a swap fails the tolerance."""
-    return abs(rise - fall) > 2 * tolerance * max(abs(rise), abs(fall))
 
 
 # ---------------------------------------------------------------------------
@@ -79,7 +42,7 @@ PAIRS = [("cell_rise", "rise_delay", "cell_fall", "fall_delay", 1.0),
 def point(tmp_path_factory):
     names = ["rise_delay", "fall_delay", "rise_slew", "fall_slew", "rise_energy",
              "fall_energy"]
-    return simulate("inv_1_point.sp", names, tmp_path_factory.mktemp("point"))
+    return simulate("inv_1_point.sp", "ed_hv_inv_1", names, tmp_path_factory.mktemp("point"))
 
 
 @pytest.mark.parametrize("rise_name, rise_key, fall_name, fall_key, scale", PAIRS)
@@ -110,7 +73,7 @@ def test_point_against_second_deck(inverter, point, rise_name, rise_key, fall_na
 def test_capacitance_against_ac_integral(inverter, tmp_path):
     library, cell = inverter
     names = [f"c_{step}" for step in range(331)]
-    values = simulate("inv_1_ac_capacitance.sp", names, tmp_path)
+    values = simulate("inv_1_ac_capacitance.sp", "ed_hv_inv_1", names, tmp_path)
 
     step = VDD / 330
     capacitances = [values[name] for name in names]
