@@ -35,7 +35,7 @@ from edris.expression import ExpressionError
 # Conditions
 # ---------------------------------------------------------------------------
 
-CONSTRAINT_SLEWS_NS = (0.02, 0.17, 0.5, 1.5)
+CONSTRAINT_SLEWS_NS = setup.CONSTRAINT_SLEWS_NS
 SIDE_SLEW_NS        = setup.CAPACITANCE_SLEW_NS      # pins that no index drives
 CONSTRAINT_LOAD_PF  = setup.LOADS_PF[0]
 

@@ -35,6 +35,8 @@ SLEWS_NS = (0.02, 0.06, 0.17, 0.5, 1.5)
 LOADS_PF = (0.001, 0.003, 0.008, 0.022, 0.06)
 
 # pin capacitance: middle slew, lightest load
+CONSTRAINT_SLEWS_NS = (0.02, 0.17, 0.5, 1.5)      # 4 by 4 constraint tables
+
 CAPACITANCE_SLEW_NS = SLEWS_NS[len(SLEWS_NS) // 2]
 CAPACITANCE_LOAD_PF = LOADS_PF[0]
 

@@ -60,7 +60,7 @@ def _index(values) -> str:
     return '"' + ", ".join(_number(value) for value in values) + '"'
 
 
-CONSTRAINT_SLEWS_NS = (0.02, 0.17, 0.5, 1.5)
+CONSTRAINT_SLEWS_NS = setup.CONSTRAINT_SLEWS_NS
 
 INDICES = {
     "delay_5x5":      (setup.SLEWS_NS, setup.LOADS_PF),
