@@ -338,4 +338,6 @@ cells took the transients and CPU time given in the following table.
 
 The flip-flop's bisections start cold, from the whole bracket, and took 7
 to 16 transients each at the typical corner, two of them for the bracket's
-ends. They and the 25-point edge decks make up almost all of its time.
+ends. They and the 25-point edge decks make up almost all of its time. On
+two cores (``.ci/run`` under ``taskset -c 0,1`` on a clean clone of commit
+2cd440c), the charz stage took 1,108 s of a 21-minute run.
