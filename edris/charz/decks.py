@@ -129,6 +129,18 @@ def _supplies(ports: list[str], rails: dict, vdd: float) -> list[str]:
     return lines
 
 
+def preamble(title: str, cell: str, corner: setup.Corner, netlist: Path, rails: dict,
+             params: str = "") -> list[str]:
+    """Models, netlist, parameters, the cell's instance and its supplies."""
+    netlist_text = Path(netlist).read_text()
+    ports = subckt_ports(netlist_text, cell)
+    lines = _header(title, corner, netlist, netlist_text)
+    if params:
+        lines.append(f".param {params}")
+    lines.append(_instance(cell, ports))
+    return lines + _supplies(ports, rails, corner.vdd)
+
+
 def _power_source(rails: dict) -> str:
     powers = [name for name, use in rails.items() if use == "POWER"]
     if len(powers) != 1:
@@ -184,18 +196,13 @@ def _ramp_source(pin: str, vdd: float) -> str:
 def timing_deck(cell: str, arc: Arc, inputs: list[str], outputs: list[str], rails: dict,
                 corner: setup.Corner, netlist: Path, points: list[Point]) -> Deck:
     """One arc over the whole slew and load grid: one transient a point."""
-    netlist_text = Path(netlist).read_text()
-    ports = subckt_ports(netlist_text, cell)
     vdd   = corner.vdd
     key   = f"{cell}.{corner.name}.timing.{arc.related}.{arc.output}." \
             f"{arc.side_text.replace(' ', '_').replace('=', '')}"
     deck  = Deck(key, cell, corner.name, "timing")
 
     title = f"{cell} {arc.related} to {arc.output}, side {arc.side_text}, at {corner.name}"
-    lines = _header(title, corner, netlist, netlist_text)
-    lines.append(".param ramp=1e-10 load=1e-15")
-    lines.append(_instance(cell, ports))
-    lines += _supplies(ports, rails, vdd)
+    lines = preamble(title, cell, corner, netlist, rails, "ramp=1e-10 load=1e-15")
     lines.append(_ramp_source(arc.related, vdd))
 
     side = dict(arc.side)
@@ -241,15 +248,11 @@ def timing_deck(cell: str, arc: Arc, inputs: list[str], outputs: list[str], rail
 def capacitance_deck(cell: str, pin: str, side: dict, inputs: list[str], outputs: list[str],
                      rails: dict, corner: setup.Corner, netlist: Path, point: Point) -> Deck:
     """Charge into one input over its rise and its fall."""
-    netlist_text = Path(netlist).read_text()
-    ports = subckt_ports(netlist_text, cell)
     vdd   = corner.vdd
     deck  = Deck(f"{cell}.{corner.name}.capacitance.{pin}", cell, corner.name, "capacitance")
 
-    lines = _header(f"{cell} {pin} capacitance at {corner.name}", corner, netlist, netlist_text)
-    lines.append(f".param ramp={_number(point.ramp)}")
-    lines.append(_instance(cell, ports))
-    lines += _supplies(ports, rails, vdd)
+    lines = preamble(f"{cell} {pin} capacitance at {corner.name}", cell, corner, netlist, rails,
+                     f"ramp={_number(point.ramp)}")
     lines.append(_ramp_source(pin, vdd))
     for other in inputs:
         if other != pin:
@@ -280,14 +283,10 @@ def capacitance_deck(cell: str, pin: str, side: dict, inputs: list[str], outputs
 def leakage_deck(cell: str, states: list[dict], inputs: list[str], outputs: list[str],
                  rails: dict, corner: setup.Corner, netlist: Path) -> Deck:
     """Supply power at a DC operating point in every input state."""
-    netlist_text = Path(netlist).read_text()
-    ports = subckt_ports(netlist_text, cell)
     vdd   = corner.vdd
     deck  = Deck(f"{cell}.{corner.name}.leakage", cell, corner.name, "leakage")
 
-    lines = _header(f"{cell} leakage at {corner.name}", corner, netlist, netlist_text)
-    lines.append(_instance(cell, ports))
-    lines += _supplies(ports, rails, vdd)
+    lines = preamble(f"{cell} leakage at {corner.name}", cell, corner, netlist, rails)
     for pin in inputs:
         lines.append(f"v{pin.lower()} {pin.lower()} 0 0")
     for output in outputs:

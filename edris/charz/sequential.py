@@ -24,8 +24,7 @@ from edris import expression
 from edris.cells import Cell
 from edris.charz import decks, measure, setup
 from edris.charz.decks import (
-    OPTIONS, PREFIX, Deck, DeckError, Point, Window, _echo, _header, _instance, _number,
-    _power_source, _supplies, subckt_ports,
+    OPTIONS, PREFIX, Deck, DeckError, Point, Window, _echo, _number, _power_source, preamble,
 )
 from edris.charz.function import Arc
 from edris.charz.search import Bisection
@@ -286,14 +285,10 @@ class SearchTable:
 
     def deck(self) -> tuple[Deck, list]:
         """The next round: one transient for each unresolved point."""
-        text = Path(self.netlist).read_text()
-        ports = subckt_ports(text, self.cell)
         vdd = self.corner.vdd
         deck = Deck(f"{self.key}.round{self.rounds}", self.cell, self.corner.name, "search")
-        lines = _header(f"{self.cell} {self.kind} search round {self.rounds} at "
-                        f"{self.corner.name}", self.corner, self.netlist, text)
-        lines.append(_instance(self.cell, ports))
-        lines += _supplies(ports, self.rails, vdd)
+        lines = preamble(f"{self.cell} {self.kind} search round {self.rounds} at "
+                         f"{self.corner.name}", self.cell, self.corner, self.netlist, self.rails)
         for output in (self.pins.q, self.pins.q_n):
             lines.append(f"c{output.lower()} {output.lower()} 0 {_number(CONSTRAINT_LOAD_PF * 1e-12)}")
 
@@ -374,9 +369,7 @@ def clock_schedule(pins: FlopPins, vdd: float, point: Point) -> tuple[list, Wind
     ramp = point.ramp * 1e9
     side = ramp_ns(SIDE_SLEW_NS)
     settle = setup.SETTLE_NS
-    reset = Wave(pins.reset, 0.0).edge(RESET_RELEASE_NS, side, vdd)
-    data = Wave(pins.data, vdd)
-    clock = Wave(pins.clock, 0.0).edge(FIRST_EDGE_NS, ramp, vdd)
+    reset, data, clock, _ = _base(pins, vdd, ramp, 1)
     first = Window(FIRST_EDGE_NS * 1e-9, (FIRST_EDGE_NS + ramp + settle) * 1e-9)
     fall = FIRST_EDGE_NS + ramp + settle
     clock.edge(fall, ramp, 0.0)
@@ -392,10 +385,7 @@ def clear_schedule(pins: FlopPins, vdd: float, point: Point, side_levels: dict) 
     ramp = point.ramp * 1e9
     side = ramp_ns(SIDE_SLEW_NS)
     settle = setup.SETTLE_NS
-    reset = Wave(pins.reset, 0.0).edge(RESET_RELEASE_NS, side, vdd)
-    data = Wave(pins.data, vdd)
-    clock = Wave(pins.clock, 0.0).edge(FIRST_EDGE_NS, side, vdd)
-    settle_at = FIRST_EDGE_NS + side + HALF_PERIOD_NS
+    reset, data, clock, settle_at = _base(pins, vdd, side, 1)
     if not side_levels[pins.clock]:
         clock.edge(settle_at, side, 0.0)
     if not side_levels[pins.data]:
@@ -409,17 +399,12 @@ def clear_schedule(pins: FlopPins, vdd: float, point: Point, side_levels: dict) 
 def edge_deck(cell: str, plan: EdgePlan, pins: FlopPins, rails: dict, corner: setup.Corner,
               netlist: Path, points: list[Point]) -> Deck:
     """One clock-to-output or clear-to-output table over slew and load."""
-    text = Path(netlist).read_text()
-    ports = subckt_ports(text, cell)
     vdd = corner.vdd
     side_text = "_".join(f"{pin}{level}" for pin, level in plan.side) or "none"
     deck = Deck(f"{cell}.{corner.name}.timing.{plan.related}.{plan.output}.{side_text}",
                 cell, corner.name, "timing")
-    lines = _header(f"{cell} {plan.related} to {plan.output}, side {side_text}, at {corner.name}",
-                    corner, netlist, text)
-    lines.append(".param load=1e-15")
-    lines.append(_instance(cell, ports))
-    lines += _supplies(ports, rails, vdd)
+    lines = preamble(f"{cell} {plan.related} to {plan.output}, side {side_text}, at "
+                     f"{corner.name}", cell, corner, netlist, rails, "load=1e-15")
     for output in (pins.q, pins.q_n):
         value = "{load}" if output == plan.output else _number(points[0].load)
         lines.append(f"c{output.lower()} {output.lower()} 0 {value}")
@@ -582,13 +567,9 @@ def state_when(pins: FlopPins, state: dict) -> str:
 
 def leakage_deck(cell: str, pins: FlopPins, rails: dict, corner: setup.Corner,
                  netlist: Path, states: list[dict]) -> Deck:
-    text = Path(netlist).read_text()
-    ports = subckt_ports(text, cell)
     vdd = corner.vdd
     deck = Deck(f"{cell}.{corner.name}.leakage", cell, corner.name, "leakage")
-    lines = _header(f"{cell} leakage at {corner.name}", corner, netlist, text)
-    lines.append(_instance(cell, ports))
-    lines += _supplies(ports, rails, vdd)
+    lines = preamble(f"{cell} leakage at {corner.name}", cell, corner, netlist, rails)
     for output in (pins.q, pins.q_n):
         lines.append(f"c{output.lower()} {output.lower()} 0 {_number(CONSTRAINT_LOAD_PF * 1e-12)}")
     source = _power_source(rails)
