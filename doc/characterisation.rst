@@ -222,10 +222,12 @@ state is held in the master latch. Each state is therefore loaded by clock
 edges and held for 2 ms, and the supply current is averaged over the last
 0.2 ms. The stored level is checked at the end, and a state that did not
 hold stops the run. signoff's arcs check sets three of the states on its
-own and agrees within 6 % at typ_3p30V_25C. In a probe at that corner, a
-DC operating point with CLK low, D low and Q and Q_N as node sets gave
-2.8 pW and 3.7 pW for a stored 0 and 1, where the transient gives 2.4 pW
-and 3.2 pW. This 13 % gap between the two methods is not explained.
+own and agrees within 6 % at typ_3p30V_25C. With CLK low the DC operating
+point does land in the stored state, so it serves as a second source
+there. ``benches/probes/dfrbp_leakage_op.sp`` (CLK and D low, Q and Q_N as
+node sets, run at typ_3p30V_25C on the netlist of the ``make charz`` run
+of section 7) gives 2.45 pW and 3.21 pW for a stored 0 and 1, where the
+Liberty gives 2.38 pW and 3.21 pW.
 
 5. Cells with no logic
 ======================
