@@ -24,8 +24,31 @@ elif [ ! -d "$PDK_ROOT/$kit" ]; then
     missing=1
 fi
 
+# Python that runs the kit's DRC deck
+if [ -z "${PYTHON_EXE:-}" ]; then
+    echo "edris: PYTHON_EXE is not set" >&2
+    missing=1
+else
+    # A bare name is looked up on PATH, as the trial in edris/flexcell.py does.
+    python_path=$PYTHON_EXE
+    if [[ "$python_path" != */* ]]; then
+        python_path=$(type -P "$python_path" 2>/dev/null) || python_path=""
+    fi
+
+    if [ -z "$python_path" ] || [ ! -e "$python_path" ]; then
+        echo "edris: PYTHON_EXE ($PYTHON_EXE) does not exist" >&2
+        missing=1
+    elif [ ! -f "$python_path" ] || [ ! -x "$python_path" ]; then
+        echo "edris: PYTHON_EXE ($PYTHON_EXE) is not an executable file" >&2
+        missing=1
+    elif ! "$python_path" -c 'import klayout.db' >/dev/null 2>&1; then
+        echo "edris: PYTHON_EXE ($PYTHON_EXE) can't import klayout.db" >&2
+        missing=1
+    fi
+fi
+
 if [ "$missing" -ne 0 ]; then
     exit 1
 fi
 
-echo "edris: tools found: ${tools[*]}; kit $kit in $PDK_ROOT"
+echo "edris: tools found: ${tools[*]}; kit $kit in $PDK_ROOT; klayout.db in $PYTHON_EXE"

@@ -41,12 +41,14 @@ def run_check(env):
 
 def test_all_present():
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    assert os.environ.get("PYTHON_EXE"), "PYTHON_EXE is not set"
 
     result = run_check(dict(os.environ))
 
     assert result.returncode == 0, result.stderr
     for tool in TOOLS:
         assert tool in result.stdout
+    assert os.environ["PYTHON_EXE"] in result.stdout
 
 
 def test_missing_tool_named(tmp_path):
@@ -75,3 +77,39 @@ def test_missing_kit_named(tmp_path):
 
     assert result.returncode == 1
     assert "'ihp-sg13g2'" in result.stderr
+
+
+# ---------------------------------------------------------------------------
+# PYTHON_EXE
+# ---------------------------------------------------------------------------
+
+def test_unset_python_named():
+    env = dict(os.environ)
+    env.pop("PYTHON_EXE", None)
+
+    result = run_check(env)
+
+    assert result.returncode == 1
+    assert result.stderr.splitlines() == ["edris: PYTHON_EXE is not set"]
+
+
+def test_missing_python_named(tmp_path):
+    absent = tmp_path / "python3"
+
+    result = run_check(dict(os.environ, PYTHON_EXE=str(absent)))
+
+    assert result.returncode == 1
+    assert result.stderr.splitlines() == [
+        f"edris: PYTHON_EXE ({absent}) does not exist"]
+
+
+def test_python_without_klayout_named(tmp_path):
+    python = tmp_path / "python3"
+    python.write_text("#!/bin/sh\nexit 1\n")
+    python.chmod(0o755)
+
+    result = run_check(dict(os.environ, PYTHON_EXE=str(python)))
+
+    assert result.returncode == 1
+    assert result.stderr.splitlines() == [
+        f"edris: PYTHON_EXE ({python}) can't import klayout.db"]

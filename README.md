@@ -79,7 +79,9 @@ stops with a message naming any that is missing.
 | iverilog, vvp | a unit test that runs the generated Verilog models |
 | yosys, openroad | called by signoff and, later, by the control block flow |
 
-`PDK_ROOT` must point at the folder that holds `ihp-sg13g2`.
+`PDK_ROOT` must point at the folder that holds `ihp-sg13g2`, and
+`PYTHON_EXE` must name a Python that can import `klayout.db`. `make tools`
+checks both.
 
 ## 3. Sign-off
 
