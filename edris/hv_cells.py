@@ -8,8 +8,8 @@ from __future__ import annotations
 from edris.cells import CELLS
 from edris.layout import (
     ACTIV, CONT_ACTIV_ENC, CONT_GATE_SPACE, CONT_POLY_ACTIV, CONT_POLY_ENC,
-    CONT_SIZE, GATPOLY, HV_GATE_LENGTH, M1_ENDCAP, M1_WIDE_SPACE, METAL1,
-    POLY_ENDCAP, Canvas,
+    CONT_SIZE, CONT_SPACE, GATPOLY, HV_GATE_LENGTH, M1_ENDCAP, M1_WIDE_SPACE,
+    METAL1, POLY_ENDCAP, Canvas,
 )
 
 # ---------------------------------------------------------------------------
@@ -22,10 +22,10 @@ INV_1_PMOS_W = 1.90
 # Device rows keep this far from the well edge (pSD.i1 and pSD.j1 on the gate)
 GATE_TO_WELL_EDGE = 0.40
 
-# Tap geometry: the NWell tie is one contact tall enough for Act.d
-NWELL_TIE_INSET  = 0.13
-NWELL_TIE_HEIGHT = 0.43
-PSD_TIE_SPACE    = 0.03   # pSD.d1
+# Tap geometry: the NWell tie is a column of contacts, one contact wide
+NWELL_TIE_INSET    = 0.13
+NWELL_TIE_CONTACTS = 2
+PSD_TIE_SPACE      = 0.03   # pSD.d1
 
 # The next row's pSD closes the tie's notch into a hole, which must meet pSD.l
 PSD_HOLE_AREA    = 0.25
@@ -99,16 +99,22 @@ def tap(name: str, sites: int) -> Canvas:
     centre = canvas.width / 2
 
     # NWell tie in a pSD notch open to the top edge
+    column = NWELL_TIE_CONTACTS * CONT_SIZE + (NWELL_TIE_CONTACTS - 1) * CONT_SPACE
     well_x0, well_x1 = centre - tie_height / 2, centre + tie_height / 2
     well_y1 = canvas.height - NWELL_TIE_INSET
-    well_y0 = well_y1 - NWELL_TIE_HEIGHT
+    well_y0 = round(well_y1 - column - 2 * CONT_ACTIV_ENC, 6)
     notch_x0, notch_x1 = well_x0 - PSD_TIE_SPACE, well_x1 + PSD_TIE_SPACE
     notch_depth = max(canvas.height - well_y0 + PSD_TIE_SPACE,
                       PSD_HOLE_AREA / (notch_x1 - notch_x0) + 0.05)
     notch = (notch_x0, notch_x1, round(canvas.height - notch_depth, 2))
     canvas.frame(psd_notch=notch)
     canvas.box(ACTIV, well_x0, well_y0, well_x1, well_y1)
-    canvas.contacts(well_x0 + CONT_ACTIV_ENC, well_y1 - CONT_ACTIV_ENC - CONT_SIZE, well_y1, count=1)
+    tie_x = well_x0 + CONT_ACTIV_ENC
+    low, _ = canvas.contacts(tie_x, well_y0 + CONT_ACTIV_ENC, well_y1 - CONT_ACTIV_ENC,
+                             count=NWELL_TIE_CONTACTS)
+
+    # The lower contact lies below the VDD rail, so a strap carries it up.
+    canvas.box(METAL1, tie_x, low - M1_ENDCAP, tie_x + CONT_SIZE, canvas.height)
 
     # substrate tie in the pSD band
     x0, x1 = t.active_margin_um, canvas.width - t.active_margin_um
