@@ -88,9 +88,41 @@ edge.
        area lies within 20 um of a tap even at a row end, where a tap stands
        on one side only. The template refuses a larger pitch.
 
-The kit's latch-up rules are off in its default DRC run. A cell checked
-alone reports LU.a and LU.b without a tap beside it, and signoff's drc places
-each row cell between taps.
+signoff's drc checks the cells in one flat array, in which each row cell
+stands between two ed_hv_tap cells (placed.gds in build/signoff/ed_hv/drc).
+The array is run through the kit's KLayout decks three times, and the kit's
+maximal deck (sg13g2_maximal.drc) is one of them. The runs are given in the
+following table, as read from front.log, back.log and extra.log and their
+.cmd files in the same folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 30 30
+
+   * - Run
+     - Deck and mode
+     - Rules run, as logged
+     - Rules left out, as logged
+   * - front
+     - ihp-sg13g2.drc, table main, deep mode
+     - FEOL and recommended rules, with LU.b in the 7.2 Latch-up table
+     - BEOL, off-grid, angle, pin and forbidden-layer rules, and the
+       pre-check rules
+   * - back
+     - ihp-sg13g2.drc, table main, flat mode
+     - BEOL, off-grid, angle, pin, forbidden-layer and recommended rules
+     - FEOL rules and the pre-check rules
+   * - extra
+     - sg13g2_maximal.drc, flat mode
+     - Every rule of the deck, LU.a, LU.c, LU.c1, LU.d and LU.d1 among them,
+       each with its count of errors
+     - None is named. LU.b is not in this deck.
+
+LU.a, LU.c, LU.c1, LU.d and LU.d1 are therefore run by the maximal deck on
+each row cell placed between taps, and LU.b is run by the front run on the
+same array. No log names a density or an antenna rule. signoff's own notes
+say that density rules run only on cells with density = true, which no
+ed_hv cell sets, and that antenna rules are not run.
 
 The rules quoted above come from the sections of the SG13G2 Layout Rules
 given in the following table.
@@ -114,7 +146,7 @@ given in the following table.
      - 5.16 Metal1
    * - Mn.a, Mn.b
      - 5.17 Metal(n=2-5)
-   * - LU.a, LU.b
+   * - LU.a, LU.b, LU.c, LU.c1, LU.d, LU.d1
      - 7.2.2 Additional Rules for Substrate and NWell Ties
 
 2. Pin tracks
