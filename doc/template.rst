@@ -114,8 +114,8 @@ following table, as read from front.log, back.log and extra.log and their
      - FEOL rules and the pre-check rules
    * - extra
      - sg13g2_maximal.drc, flat mode
-     - Every rule of the deck, LU.a, LU.c, LU.c1, LU.d and LU.d1 among them,
-       each with its count of errors
+     - 292 rule checks, each logged with its count of errors, LU.a, LU.c,
+       LU.c1, LU.d and LU.d1 among them
      - None is named. LU.b is not in this deck.
 
 LU.a, LU.c, LU.c1, LU.d and LU.d1 are therefore run by the maximal deck on
