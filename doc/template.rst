@@ -61,8 +61,12 @@ edge.
      - pSD covers the PMOS half from the NWell edge to the top edge and runs
        exactly to both sides. It is not extended past the sides, because an
        overhang left 0.10 um necks where two rows met at a diagonal (pSD.a in
-       the abutment check). The tap opens a notch over its NWell tie that
-       the next row closes into a hole of at least 0.25 um2 (pSD.l).
+       the abutment check). The tap leaves a hole of at least 0.25 um2
+       (pSD.l) over its NWell tie, closed inside the cell by a strip 0.31 um
+       wide (pSD.a) along the top edge. An earlier notch open to the top
+       edge left a 0.14 um neck when taps in neighbouring rows stood one
+       site apart, which the abutment check reported once its sample
+       placed a tap over a tap at that offset.
    * - Tie band
      - 0 to 0.55
      - A pSD band under the VSS rail in every cell, so that the tap's

@@ -23,12 +23,11 @@ INV_1_PMOS_W = 1.90
 GATE_TO_WELL_EDGE = 0.40
 
 # Tap geometry: the NWell tie is a column of contacts, one contact wide
-NWELL_TIE_INSET    = 0.13
-NWELL_TIE_CONTACTS = 2
-PSD_TIE_SPACE      = 0.03   # pSD.d1
-
-# The next row's pSD closes the tie's notch into a hole, which must meet pSD.l
-PSD_HOLE_AREA    = 0.25
+NWELL_TIE_CONTACTS  = 2
+SUBSTRATE_TIE_INSET = 0.13
+PSD_TIE_SPACE       = 0.03   # pSD.d1
+PSD_MIN_WIDTH       = 0.31   # pSD.a
+PSD_HOLE_AREA       = 0.25   # pSD.l
 
 
 def inverter(name: str, sites: int, nmos_w: float, pmos_w: float) -> Canvas:
@@ -98,16 +97,21 @@ def tap(name: str, sites: int) -> Canvas:
     tie_height = CONT_SIZE + 2 * CONT_ACTIV_ENC
     centre = canvas.width / 2
 
-    # NWell tie in a pSD notch open to the top edge
+    # NWell tie in a pSD hole closed inside the cell
+    # The hole keeps a full pSD.a width of pSD above it, so that no tap in
+    # the next row, at any offset or flip, can leave a neck at the shared
+    # edge; an open notch did when two taps sat one site apart.
     column = NWELL_TIE_CONTACTS * CONT_SIZE + (NWELL_TIE_CONTACTS - 1) * CONT_SPACE
     well_x0, well_x1 = centre - tie_height / 2, centre + tie_height / 2
-    well_y1 = canvas.height - NWELL_TIE_INSET
+    hole_y1 = canvas.height - PSD_MIN_WIDTH
+    well_y1 = round(hole_y1 - PSD_TIE_SPACE, 6)
     well_y0 = round(well_y1 - column - 2 * CONT_ACTIV_ENC, 6)
-    notch_x0, notch_x1 = well_x0 - PSD_TIE_SPACE, well_x1 + PSD_TIE_SPACE
-    notch_depth = max(canvas.height - well_y0 + PSD_TIE_SPACE,
-                      PSD_HOLE_AREA / (notch_x1 - notch_x0) + 0.05)
-    notch = (notch_x0, notch_x1, round(canvas.height - notch_depth, 2))
-    canvas.frame(psd_notch=notch)
+    hole_x0, hole_x1 = well_x0 - PSD_TIE_SPACE, well_x1 + PSD_TIE_SPACE
+    hole_y0 = round(min(well_y0 - PSD_TIE_SPACE,
+                        hole_y1 - PSD_HOLE_AREA / (hole_x1 - hole_x0)), 2)
+    if hole_x0 < PSD_MIN_WIDTH - 1e-9:
+        raise ValueError(f"{name}: the pSD beside the tie's hole is narrower than pSD.a")
+    canvas.frame(psd_hole=(hole_x0, hole_y0, hole_x1, hole_y1))
     canvas.box(ACTIV, well_x0, well_y0, well_x1, well_y1)
     tie_x = well_x0 + CONT_ACTIV_ENC
     low, _ = canvas.contacts(tie_x, well_y0 + CONT_ACTIV_ENC, well_y1 - CONT_ACTIV_ENC,
@@ -118,7 +122,7 @@ def tap(name: str, sites: int) -> Canvas:
 
     # substrate tie in the pSD band
     x0, x1 = t.active_margin_um, canvas.width - t.active_margin_um
-    sub_y0 = NWELL_TIE_INSET
+    sub_y0 = SUBSTRATE_TIE_INSET
     canvas.box(ACTIV, x0, sub_y0, x1, sub_y0 + tie_height)
     canvas.contact_row(x0 + CONT_ACTIV_ENC, x1 - CONT_ACTIV_ENC, sub_y0 + CONT_ACTIV_ENC)
     return canvas

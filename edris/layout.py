@@ -112,7 +112,7 @@ class Canvas:
     # Row frame
     # -----------------------------------------------------------------------
 
-    def frame(self, psd_notch: tuple[float, float, float] | None = None,
+    def frame(self, psd_hole: tuple[float, float, float, float] | None = None,
               implant: bool = True) -> None:
         """Boundary, rails, wells, implant and markers shared by every cell.
 
@@ -137,13 +137,14 @@ class Canvas:
         # cell sides so that abutted cells tile them without narrow necks
         if not implant:
             pass
-        elif psd_notch is None:
+        elif psd_hole is None:
             self.box(PSD, 0, t.well_edge_um, width, height)
         else:
-            notch_x0, notch_x1, notch_y0 = psd_notch
-            self.box(PSD, 0, t.well_edge_um, width, notch_y0)
-            self.box(PSD, 0, notch_y0, notch_x0, height)
-            self.box(PSD, notch_x1, notch_y0, width, height)
+            hole_x0, hole_y0, hole_x1, hole_y1 = psd_hole
+            self.box(PSD, 0, t.well_edge_um, width, hole_y0)
+            self.box(PSD, 0, hole_y1, width, height)
+            self.box(PSD, 0, hole_y0, hole_x0, hole_y1)
+            self.box(PSD, hole_x1, hole_y0, width, hole_y1)
         if implant:
             self.box(PSD, 0, 0, width, t.tie_band_um)
 

@@ -16,7 +16,7 @@ MACRO ed_hv_tap
     PORT
       LAYER Metal1 ;
         RECT 0 4.85 1 6.07 ;
-        RECT 0.42 4.71 0.58 4.85 ;
+        RECT 0.42 4.5 0.58 4.85 ;
     END
   END VDD
   PIN VSS
