@@ -229,8 +229,50 @@ node sets, run at typ_3p30V_25C on the netlist of the ``make charz`` run
 of section 7) gives 2.45 pW and 3.21 pW for a stored 0 and 1, where the
 Liberty gives 2.38 pW and 3.21 pW.
 
-5. Cells with no logic
-======================
+5. Cells with no logic output
+==============================
+
+ed_hv_hdrsw_8 has one input (EN) and two bidirectional signal pins (VIN and
+VVDD), and no logic output. Its Liberty entry holds the capacitance of each
+pin and two leakage states, and no arc. Each bidirectional pin's
+capacitance is taken with the switch open, with EN and the far pin held at
+0, because a closed switch would add the far side's junctions and the
+channel to the pin. EN is taken with VIN and VVDD at 0. The charge over
+swing is measured as for an input (section 2).
+
+The header's rail VDD touches only its NWell, and its leakage flows from
+VIN. Its leakage deck therefore drives every port from its own source and
+sums the power that each source delivers at a DC operating point. The two
+states are given in the following table. VIN sits at 1.32 V in both,
+which is the top of the range that the header serves and the level of its
+off-current rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 42
+
+   * - when
+     - EN
+     - VIN
+     - VVDD
+     - Leakage
+   * - !EN
+     - 0
+     - 1.32 V
+     - 0
+     - the off current through the open switch and the VIN junction, times
+       1.32 V
+   * - EN
+     - VDD
+     - 1.32 V
+     - 1.32 V
+     - the junctions of VIN and VVDD and the gate
+
+The Verilog model joins VIN and VVDD through a ``tranif1`` gated by EN,
+with no specify block. signoff judges the header by its bench
+(``benches/hdrsw.sp``) in place of the logic and arcs checks, so the
+figures of its Liberty entry are compared with second sources in
+``tests/figures`` (section 6).
 
 ed_hv_tap has no signal pin. Its Liberty entry holds the area, a
 ``cell_leakage_power`` of 0, ``dont_touch`` and ``dont_use``, and a comment
@@ -280,6 +322,20 @@ simulation or a hand calculation, as in the following table.
    * - cell_leakage_power
      - the mean of the leakage_power states, by hand
      - within 0.1 %
+   * - ed_hv_hdrsw_8 capacitance of EN, VIN and VVDD
+     - An AC analysis at 1 MHz at 166 biases from 0 to VDD on the
+       extracted netlist (``tests/cases/charz/hdrsw_8_ac_capacitance.sp``),
+       integrated over the swing, with the switch open for VIN and VVDD.
+     - within 25 %, while VIN taken with the switch closed and VVDD
+       undriven lies outside that band
+   * - ed_hv_hdrsw_8 leakage_power with EN low
+     - 1.32 V times the off current into VIN that the header bench prints
+       at the typical corner (``signoff sim``)
+     - within 10 %, while the two states differ by more than 20 %
+   * - ed_hv_hdrsw_8 on-resistance (the bench's ron at VIN 0.4 V, typical)
+     - The reciprocal slope of the VIN current against VIN - VVDD over a
+       0 to 20 mV DC sweep (``tests/cases/charz/hdrsw_8_ron_slope.sp``)
+     - within 10 %
    * - specify delays
      - the Liberty table entry that the Verilog banner names
      - equal to the printed precision
@@ -337,6 +393,21 @@ cells took the transients and CPU time given in the following table.
      - 1,264
      - 0
      - 1,272.7
+   * - ed_hv_hdrsw_8
+     - typ_3p30V_25C
+     - 3
+     - 2
+     - 1.2
+   * - ed_hv_hdrsw_8
+     - slow_3p00V_125C
+     - 3
+     - 2
+     - 1.2
+
+The ed_hv_hdrsw_8 rows come from the ``make charz`` run of 2026-12-20 on
+8 cores, which added the header. In that run the other cells took the
+same transient counts, and between 67 % and 107 % of the CPU seconds given
+above.
 
 The flip-flop's bisections start cold, from the whole bracket, and took 7
 to 16 transients each at the typical corner, two of them for the bracket's

@@ -5,17 +5,18 @@ Design review findings
 The findings of Design review of the architecture are tracked by the
 project in the table below, together with one fault found while the Edris
 architecture was being written and one case from a second reading of that
-plan. At present the ed_hv template, ed_hv_inv_1, ed_hv_tap and the
-characteriser are built and CI runs the sign-off stage, and no other part
-exists yet.
+plan. At present the ed_hv template, ed_hv_inv_1, ed_hv_mux2_1,
+ed_hv_dfrbp_1, ed_hv_hdrsw_8, ed_hv_tap and the characteriser are built and
+CI runs the sign-off stage. No other part exists yet.
 
 1. Findings
 ===========
 
-Rows 1 to 13 are the findings of the design review, row P1 is the fault found
-during planning, and row S1 is the case from the second reading. Section
-numbers in the fix column refer to the Edris architecture. The fifteen rows
-are given in the following table.
+Rows 1 to 13, 16 and 17 are findings of the design review, row P1 is the
+fault found during planning, and row S1 is the case from the second reading.
+Findings 14, 15 and 18 are entered with the parts that carry their tests.
+Section numbers in the fix column refer to the Edris architecture. The
+seventeen rows are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -173,6 +174,32 @@ are given in the following table.
        cap is an error. signoff's arcs check runs ed_hv_dfrbp_1 at each
        setup, hold, recovery, removal and pulse width of one grid point and
        30 % short of it, at both corners.
+   * - 16
+     - The header's off current was bound only at 25 C typical and at the
+       slow corner (37 pA). Typical devices at 125 C leak 159 pA, and fast
+       devices at 125 C 692 pA, which no ed_hv corner covers.
+     - medium
+     - A locked row hdrsw_off_hot, at most 500 pA with typical devices at
+       125 C. Fast devices at 125 C are bound by the structures' corners
+       through the array-size rule (section 9).
+     - Row hdrsw_off_hot of the header bench, run by
+       ``signoff run signoff/ed_hv.toml`` in the spec check at the typical
+       corner with the temperature at 125 C. Fast devices at 125 C are not
+       simulated for the header, because ed_hv has no such corner. That
+       case waits for the structures' corners.
+   * - 17
+     - The header's bench stands in for the arcs check, so nothing simulates
+       its Liberty capacitances again. VIN measured with the switch closed
+       reads about twice too high and passes every check, and OpenSTA then
+       times the EN drivers against a wrong load.
+     - medium
+     - Each pin capacitance is compared with a hand calculation from the
+       extracted netlist or an AC simulation, within 25 %.
+     - ``tests/figures/test_hdrsw_8_figures.py`` (figures stage) integrates
+       the AC capacitance of EN, VIN and VVDD over the 0 to 3.3 V swing on
+       the extracted netlist and holds each Liberty capacitance to it within
+       25 %. The same test shows that VIN taken with the switch closed and
+       VVDD undriven lies outside that band, so such a figure would fail.
    * - P1
      - A thick-oxide PMOS header passes only 2.8 nA per 10 um at a 10 mV
        drop from a 0.4 V supply, far below the lv array's leakage. It cannot
@@ -180,9 +207,11 @@ are given in the following table.
      - high
      - ed_hv_hdrsw_8 is a thick-oxide NMOS high-side switch with its gate on
        VAON (section 5).
-     - To be carried by the header bench, which states the on-resistance at
-       VIN of 0.2, 0.4 and 1.2 V at all corners. ed_hv_hdrsw_8 is not built,
-       and the bench is held in signoff/pending.
+     - The header bench ``benches/hdrsw.sp`` on the extracted
+       ed_hv_hdrsw_8, judged by ``signoff run signoff/ed_hv.toml`` in the
+       spec check. Row hdrsw_ron holds the on-resistance at VIN of 0.2, 0.4,
+       1.2 and 1.32 V to 1 kohm at both corners. The figures are given in
+       doc/datasheet.rst.
    * - S1 (second reading)
      - The ring rows check that the pad toggles but not the frequency read
        there, although gate speed is taken as pad frequency times the

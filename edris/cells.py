@@ -65,5 +65,8 @@ CELLS = {
                            Pin("Q", "OUTPUT", "SIGNAL", "IQ"),
                            Pin("Q_N", "OUTPUT", "SIGNAL", "IQN")) + RAILS,
                           Flop(clocked_on="CLK", next_state="D", clear="!RESET_B")),
+    "ed_hv_hdrsw_8": Cell("ed_hv_hdrsw_8", 15, "CORE",
+                          (Pin("EN", "INPUT", "SIGNAL"), Pin("VIN", "INOUT", "SIGNAL"),
+                           Pin("VVDD", "INOUT", "SIGNAL")) + RAILS),
     "ed_hv_tap":   Cell("ed_hv_tap", 2, "CORE WELLTAP", RAILS),
 }

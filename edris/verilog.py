@@ -10,9 +10,10 @@ Each output gets an assign from its Liberty function and each timing group
 one specify path, with the cell_rise and cell_fall delays at the middle
 entry of their tables. A cell with one ff group (rising clock, optional
 clear on one pin) also gets a state register and the setup, hold,
-recovery, removal and pulse width checks of its inputs. Every cell is read
-and checked before any file is written: one error leaves the output folder
-as it was.
+recovery, removal and pulse width checks of its inputs. A cell with one
+input, two inout pins and no output is a pass switch between the inout
+pins, closed while the input is high. Every cell is read and checked before
+any file is written: one error leaves the output folder as it was.
 """
 
 from __future__ import annotations
@@ -308,6 +309,7 @@ class Model:
     arcs:    list[Arc]
     flop:    Flop | None        = None
     checks:  tuple[Check, ...]  = ()
+    inouts:  tuple[str, ...]    = ()
 
 
 SEQUENTIAL = ("latch", "statetable", "ff_bank", "latch_bank")
@@ -328,7 +330,7 @@ def read_cell(cell: Group, library: Group) -> Model:
         raise VerilogError(f"{cell.name}: {len(flops)} ff groups; only cells with one are modelled")
 
     # ports
-    outputs, inputs = [], []
+    outputs, inputs, inouts = [], [], []
     for pin in liberty.pins(cell):
         if len(pin.names) != 1:
             raise VerilogError(f"{cell.name}: pin ({', '.join(pin.names)}) at line {pin.line} names more than one pin")
@@ -339,8 +341,13 @@ def read_cell(cell: Group, library: Group) -> Model:
             outputs.append(pin)
         elif direction == "input":
             inputs.append(pin)
+        elif direction == "inout":
+            inouts.append(pin)
         else:
-            raise VerilogError(f"{cell.name}: pin {pin.name} has direction {direction!r}, not input or output")
+            raise VerilogError(f"{cell.name}: pin {pin.name} has direction {direction!r},"
+                               " not input, output or inout")
+    if inouts:
+        return read_switch(cell, inputs, inouts, outputs, flops)
     input_names = [pin.name for pin in inputs]
     all_names   = [pin.name for pin in outputs] + input_names
 
@@ -419,6 +426,27 @@ def read_cell(cell: Group, library: Group) -> Model:
     return Model(cell.name, [pin.name for pin in outputs], input_names, assigns, arcs, flop, tuple(checks))
 
 
+CHANNEL = "channel"
+
+
+def read_switch(cell: Group, inputs: list[Group], inouts: list[Group], outputs: list[Group],
+                flops: list[Group]) -> Model:
+    """A pass switch: two inout pins joined while its one input is high."""
+    if outputs or flops:
+        raise VerilogError(f"{cell.name}: inout pins with an output or an ff group are not modelled")
+    if len(inputs) != 1 or len(inouts) != 2:
+        raise VerilogError(f"{cell.name}: a switch is modelled with one input and two inout pins,"
+                           f" not {len(inputs)} and {len(inouts)}")
+    for pin in inputs + inouts:
+        if pin.name == CHANNEL:
+            raise VerilogError(f"{cell.name}: pin {pin.name} has the name of the switch primitive of the model")
+        if liberty.timings(pin):
+            raise VerilogError(f"{cell.name}: pin {pin.name} of a switch has timing groups; not modelled")
+        if pin.get("function") is not None:
+            raise VerilogError(f"{cell.name}: pin {pin.name} of a switch has a function; not modelled")
+    return Model(cell.name, [], [inputs[0].name], [], [], inouts=tuple(pin.name for pin in inouts))
+
+
 # ---------------------------------------------------------------------------
 # Text
 # ---------------------------------------------------------------------------
@@ -479,8 +507,14 @@ def model_text(model: Model, liberty_name: str) -> str:
         "// Do not edit by hand; change the Liberty and run edris.verilog again.",
         "`timescale 1ns/1ps",
         "`celldefine",
-        f"module {model.name} ({', '.join(model.outputs + model.inputs)});",
+        f"module {model.name} ({', '.join(model.outputs + model.inputs + list(model.inouts))});",
     ]
+    if model.inouts:
+        lines += [f"  input {name};" for name in model.inputs]
+        lines += [f"  inout {name};" for name in model.inouts]
+        lines += ["", f"  tranif1 {CHANNEL} ({', '.join(model.inouts + tuple(model.inputs))});",
+                  "endmodule", "`endcelldefine", ""]
+        return "\n".join(lines)
     if model.outputs:
         lines.append(f"  output {', '.join(model.outputs)};")
     if model.inputs:

@@ -7,7 +7,9 @@ from pathlib import Path
 
 import pytest
 
+from edris.cells import CELLS, Cell, Pin, RAILS
 from edris.charz import decks, measure, run, setup, writer
+from edris.charz.__main__ import CharzError, SwitchPlan, characterise, report_text
 from edris.charz.decks import Deck, DeckError, Point, Window
 from edris.charz.function import Arc, Function, FunctionError, when
 from edris.charz.measure import MeasureError
@@ -291,3 +293,173 @@ def test_ngspice_is_required(monkeypatch, tmp_path):
     monkeypatch.setattr(shutil, "which", lambda name: None)
     with pytest.raises(run.RunError, match="ngspice is not on PATH"):
         run.prepare(tmp_path, 1)
+
+
+# ---------------------------------------------------------------------------
+# Header switch
+# ---------------------------------------------------------------------------
+
+HEADER  = CELLS["ed_hv_hdrsw_8"]
+TYPICAL = setup.Corner("typ_3p30V_25C", "tt", 3.3, 25.0)
+PORTS   = ["EN", "VIN", "VVDD", "VDD", "VSS"]
+
+
+@pytest.fixture
+def header_plan(tmp_path, monkeypatch):
+    """The header's plan on a one-device netlist, with an empty kit folder."""
+    (tmp_path / "ihp-sg13g2").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    netlist = tmp_path / "ed_hv_hdrsw_8.spice"
+    netlist.write_text(".subckt ed_hv_hdrsw_8 EN VIN VVDD VDD VSS\n"
+                       "X0 VIN EN VVDD VSS sg13_hv_nmos w=8u l=0.45u\n.ends\n")
+    return SwitchPlan(HEADER, netlist, [TYPICAL])
+
+
+def deck_of(plan, kind, subject=None):
+    return next(deck for entry, pin, deck in plan.decks[TYPICAL.name]
+                if entry == kind and pin == subject)
+
+
+def sources(text: str) -> dict:
+    """Node to level of every source line; a ramp reads as 'ramp'."""
+    levels = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 4 and line.startswith("v") and words[2] == "0":
+            levels[words[1]] = "ramp" if words[3].startswith("pwl(") else float(words[3])
+    return levels
+
+
+# pin: levels of the nets in its capacitance deck
+HELD = {
+    "EN":   {"en": "ramp", "vin": 0.0, "vvdd": 0.0, "vdd": 3.3, "vss": 0.0},
+    "VIN":  {"en": 0.0, "vin": "ramp", "vvdd": 0.0, "vdd": 3.3, "vss": 0.0},
+    "VVDD": {"en": 0.0, "vin": 0.0, "vvdd": "ramp", "vdd": 3.3, "vss": 0.0},
+}
+
+
+@pytest.mark.parametrize("pin", HELD)
+def test_header_capacitance_decks(header_plan, pin):
+    deck = deck_of(header_plan, "capacitance", pin)
+    assert sources(deck.text) == HELD[pin]
+    ramp = next(line for line in deck.text.splitlines() if "pwl(" in line)
+    assert ramp.split()[7:9] == ["'2.000000e-10+ramp'", "3.3"]
+    assert f"integ i(v{pin.lower()})" in deck.text
+    assert not any(line.startswith("c") for line in deck.text.splitlines())
+
+
+def test_header_leakage_deck(header_plan):
+    deck = deck_of(header_plan, "leakage")
+    lines = deck.text.splitlines()
+    states = [lines[k - 3:k] for k, line in enumerate(lines) if line == "op"]
+    assert states == [["alter ven dc = 0", "alter vvin dc = 1.32", "alter vvvdd dc = 0"],
+                      ["alter ven dc = 3.3", "alter vvin dc = 1.32", "alter vvvdd dc = 1.32"]]
+    for k in range(2):
+        for port in PORTS:
+            net = port.lower()
+            assert f"let p_{k}_{net} = -v({net})*i(v{net})" in lines
+    assert deck.expected == [f"p_{k}_{port.lower()}" for k in range(2) for port in PORTS]
+    assert deck.dc_points == 2
+
+
+@pytest.mark.parametrize("supply, switched", [(3e-13, 1e-13), (1e-13, 3e-13)])
+def test_leakage_sums_every_source(supply, switched):
+    values = {f"p_{k}_{port.lower()}": 0.0 for k in range(2) for port in PORTS}
+    values.update({"p_1_vin": supply, "p_1_vvdd": switched, "p_1_en": -1e-16})
+    powers = measure.source_leakage(values, 2, PORTS, "deck")
+    assert powers == pytest.approx([0.0, (supply + switched - 1e-16) * 1e12])
+
+
+def test_negative_leakage_sum_fails():
+    values = {f"p_0_{port.lower()}": 0.0 for port in PORTS}
+    values.update({"p_0_vin": 1e-13, "p_0_en": -2e-13})
+    with pytest.raises(MeasureError, match="state 0 leakage -0.1 pW is negative"):
+        measure.source_leakage(values, 1, PORTS, "deck")
+
+
+def leakage_output(**changes) -> str:
+    lines = {f"p_{k}_{port.lower()}": f"EDRIS p_{k}_{port.lower()} 1.0E-15"
+             for k in range(2) for port in PORTS}
+    lines.update(changes)
+    return "\n".join(line for line in lines.values() if line is not None) + "\n"
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"p_1_vin": None},                       "no value for p_1_vin"),
+    ({"p_0_vvdd": "EDRIS p_0_vvdd 4.2E-13x"}, "measure p_0_vvdd is not a number: '4.2E-13x'"),
+    ({"p_0_en": "EDRIS p_0_en"},              "measure p_0_en has no value"),
+])
+def test_header_leakage_lines_must_be_whole(header_plan, changes, words):
+    deck = deck_of(header_plan, "leakage")
+    with pytest.raises(MeasureError, match=words):
+        measure.parse(leakage_output(**changes), deck.expected, deck.key)
+
+
+def test_leakage_sum_needs_every_source():
+    values = {"p_0_vin": 1e-13, "p_0_vvdd": 0.0, "p_1_vvdd": 0.0}
+    with pytest.raises(MeasureError, match="state 1 has no value for p_1_vin"):
+        measure.source_leakage(values, 2, ["VIN", "VVDD"], "deck")
+
+
+def test_header_cell_data_and_report(header_plan):
+    outputs = {"capacitance": "EDRIS q_r -5.94E-14\nEDRIS q_f 5.94E-14\n",
+               "leakage": leakage_output(p_0_vin="EDRIS p_0_vin 4.0E-13")}
+    results = {deck.key: run.Result(deck.key, outputs[kind], 0.5)
+               for kind, _, deck in header_plan.decks[TYPICAL.name]}
+    data = header_plan.cell_data(TYPICAL, results)
+
+    assert [(pin.name, pin.direction) for pin in data.pins] == \
+        [("EN", "input"), ("VIN", "inout"), ("VVDD", "inout")]
+    assert data.pins[1].rise_capacitance == pytest.approx(0.018)
+    assert [when for when, _ in data.leakage] == ["!EN", "EN"]
+    assert [power for _, power in data.leakage] == pytest.approx([0.404, 0.005])
+    assert "VIN at 1.32 V" in data.comment and "switch open (EN low)" in data.comment
+
+    report = report_text([header_plan], [TYPICAL], results, 3).splitlines()
+    assert report[3].split() == ["ed_hv_hdrsw_8", "typ_3p30V_25C", "4", "3", "2", "2.0"]
+
+
+def test_switch_needs_one_input_and_two_inouts(tmp_path):
+    cell = Cell("ed_hv_probe", 4, "CORE", (Pin("EN", "INPUT", "SIGNAL"),
+                                           Pin("VIN", "INOUT", "SIGNAL")) + RAILS)
+    with pytest.raises(CharzError, match="one input and two inout pins"):
+        SwitchPlan(cell, tmp_path / "absent.spice", [TYPICAL])
+
+
+def test_cell_without_output_or_inout_is_refused(tmp_path, monkeypatch):
+    cell = Cell("ed_hv_probe", 4, "CORE", (Pin("A", "INPUT", "SIGNAL"),) + RAILS)
+    monkeypatch.setitem(CELLS, cell.name, cell)
+    with pytest.raises(CharzError, match="ed_hv_probe has no output, no inout signal pin"):
+        characterise(ROOT / "signoff" / "ed_hv.limits.toml", tmp_path, tmp_path / "lib",
+                     tmp_path / "work", tmp_path / "report.txt", [cell.name], 1)
+    assert not (tmp_path / "lib").exists()
+
+
+def switch_cell(**pin_fields) -> writer.CellData:
+    pins = [writer.PinData("EN", "input", rise_capacitance=0.018, fall_capacitance=0.016),
+            writer.PinData("VIN", "inout", rise_capacitance=0.004, fall_capacitance=0.0042,
+                           **pin_fields)]
+    return writer.CellData("ed_hv_hdrsw_8", 40.95, pins, [("!EN", 0.4), ("EN", 0.01)],
+                           comment="VIN capacitance with the switch open")
+
+
+def test_writer_inout_pin():
+    lines = writer.cell_lines(switch_cell())
+    assert lines[:4] == ["  cell (ed_hv_hdrsw_8) {", "    area : 40.95;",
+                         "    /* VIN capacitance with the switch open */",
+                         "    cell_leakage_power : 0.205;"]
+    start = lines.index("    pin (VIN) {")
+    assert lines[start:] == ["    pin (VIN) {",
+                             "      direction : inout;",
+                             "      capacitance : 0.0041;",
+                             "      rise_capacitance : 0.004;",
+                             "      fall_capacitance : 0.0042;",
+                             "    }",
+                             "  }"]
+    assert lines[lines.index("    pin (EN) {") + 1] == "      direction : input;"
+    assert "      max_transition : 1.5;" in lines[:start]
+
+
+def test_writer_refuses_arcs_on_inout_pin():
+    with pytest.raises(ValueError, match="inout pin VIN has a function or arcs"):
+        writer.cell_lines(switch_cell(function="EN"))

@@ -12,6 +12,7 @@ from edris.liberty import LibertyError
 
 CASES     = Path(__file__).resolve().parent / "cases"
 TWO_CELLS = CASES / "liberty_two_cells.lib"
+HDRSW     = CASES / "verilog_hdrsw.lib"
 KIT_LIB   = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 
 
@@ -69,6 +70,18 @@ def test_two_cells():
     nand = liberty.find_cell(library, "ed_hv_nand2_1")
     scalar = liberty.table(liberty.timings(liberty.find_pin(nand, "Y"))[0].group("cell_fall"), library)
     assert scalar == ([], [], [[0.102]])
+
+
+def test_header_switch():
+    """The header as the characteriser writes it: a comment and inout pins in the cell."""
+    header = liberty.find_cell(liberty.read(HDRSW), "ed_hv_hdrsw_8")
+
+    assert [(pin.name, pin.get("direction")) for pin in liberty.pins(header)] == [
+        ("EN", "input"), ("VIN", "inout"), ("VVDD", "inout")]
+    assert list(liberty.find_pin(header, "VIN").simple) == [
+        "direction", "capacitance", "rise_capacitance", "fall_capacitance"]
+    assert [group.get("when") for group in header.children("leakage_power")] == ["!EN", "EN"]
+    assert header.get("cell_leakage_power") == "0.218112"
 
 
 def test_unknown_cell():

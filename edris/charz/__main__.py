@@ -220,6 +220,80 @@ class FlopPlan:
         return data
 
 
+class SwitchPlan:
+    """The decks of one pass switch at every corner.
+
+    The switch has one input, its gate, and two inout pins, of which the
+    first is the supply side (VIN) and the second the switched side (VVDD).
+    """
+
+    def __init__(self, cell: Cell, netlist: Path, corners: list):
+        self.cell    = cell
+        self.netlist = netlist
+        self.inputs  = cell.signal_pins("INPUT")
+        self.inouts  = cell.signal_pins("INOUT")
+        if len(self.inputs) != 1 or len(self.inouts) != 2:
+            raise CharzError(f"{cell.name}: a switch needs one input and two inout pins, "
+                             f"not {self.inputs} and {self.inouts}")
+        self.pins  = self.inputs + self.inouts
+        self.ports = decks.subckt_ports(netlist.read_text(), cell.name)
+        self.decks = {}
+
+        # Every other pin is held low, so the gate keeps the switch open while
+        # VIN or VVDD swings. A closed switch would add the far side to the pin.
+        sides  = {pin: {other: False for other in self.pins if other != pin}
+                  for pin in self.pins}
+        middle = decks.Point(0, setup.CAPACITANCE_SLEW_NS * 1e-9,
+                             setup.CAPACITANCE_LOAD_PF * 1e-12)
+        for corner in corners:
+            entries = []
+            for pin in self.pins:
+                entries.append(("capacitance", pin, decks.capacitance_deck(
+                    cell.name, pin, sides[pin], self.pins, [], cell.rails, corner,
+                    netlist, middle)))
+            levels = [level for _, level in self.states(corner)]
+            entries.append(("leakage", None, decks.switch_leakage_deck(
+                cell.name, levels, self.pins, cell.rails, corner, netlist)))
+            self.decks[corner.name] = entries
+
+    def states(self, corner) -> list[tuple[str, dict]]:
+        """Liberty condition and pin levels of the open and the closed switch."""
+        gate, supply, switched = self.pins
+        top = setup.SWITCH_VIN
+        return [(f"!{gate}", {gate: 0.0, supply: top, switched: 0.0}),
+                (gate, {gate: corner.vdd, supply: top, switched: top})]
+
+    def comment(self) -> str:
+        gate, supply, switched = self.pins
+        top = f"{setup.SWITCH_VIN:g} V"
+        return (f"{supply} and {switched} capacitance with the switch open ({gate} low), "
+                f"leakage with {supply} at {top} and {switched} at 0 V (!{gate}) "
+                f"or {top} ({gate})")
+
+    def all_decks(self) -> list:
+        return [deck for entries in self.decks.values() for _, _, deck in entries]
+
+    def cell_data(self, corner, results: dict) -> writer.CellData:
+        data = writer.CellData(self.cell.name, area_um2(self.cell), comment=self.comment())
+        capacitances = {}
+        for kind, subject, deck in self.decks[corner.name]:
+            values = measure.parse(results[deck.key].output, deck.expected, deck.key)
+            if kind == "capacitance":
+                capacitances[subject] = measure.capacitance(values, corner.vdd, deck.key)
+            else:
+                states = self.states(corner)
+                powers = measure.source_leakage(values, len(states), self.ports, deck.key)
+                data.leakage = [(condition, power)
+                                for (condition, _), power in zip(states, powers)]
+
+        for pin in self.pins:
+            rise, fall = capacitances[pin]
+            direction = "input" if pin in self.inputs else "inout"
+            data.pins.append(writer.PinData(pin, direction, rise_capacitance=rise,
+                                            fall_capacitance=fall))
+        return data
+
+
 # ---------------------------------------------------------------------------
 # Report
 # ---------------------------------------------------------------------------
@@ -262,15 +336,22 @@ def characterise(limits: Path, netlists: Path, out: Path, work: Path, report: Pa
 
     plans, physical = [], []
     for cell in cells:
-        if not cell.signal_pins("OUTPUT"):
+        outputs = cell.signal_pins("OUTPUT")
+        if not outputs and not cell.signal_pins("INOUT"):
             if cell.name not in PHYSICAL:
-                raise CharzError(f"{cell.name} has no output and no stated reason for it")
+                raise CharzError(f"{cell.name} has no output, no inout signal pin "
+                                 "and no stated reason for it")
             physical.append(cell)
             continue
         netlist = netlists / f"{cell.name}.spice"
         if not netlist.is_file():
             raise CharzError(f"no extracted netlist {netlist}; run signoff extract first")
-        plan = FlopPlan if cell.flop is not None else CellPlan
+        if cell.flop is not None:
+            plan = FlopPlan
+        elif not outputs:
+            plan = SwitchPlan
+        else:
+            plan = CellPlan
         plans.append(plan(cell, netlist, corners))
 
     all_decks = [deck for plan in plans for deck in plan.all_decks()]

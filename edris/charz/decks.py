@@ -305,3 +305,46 @@ def leakage_deck(cell: str, states: list[dict], inputs: list[str], outputs: list
     lines += ["quit", ".endc", ".end"]
     deck.text = "\n".join(lines) + "\n"
     return deck
+
+
+# ---------------------------------------------------------------------------
+# Leakage of a switch
+# ---------------------------------------------------------------------------
+
+def power_name(state: int, port: str) -> str:
+    return f"p_{state}_{port.lower()}"
+
+
+def switch_leakage_deck(cell: str, states: list[dict], pins: list[str], rails: dict,
+                        corner: setup.Corner, netlist: Path) -> Deck:
+    """Power that every source delivers at a DC operating point in each state.
+
+    A switch's leakage flows from its signal pins, not from its power rail,
+    so every port has its own source and each one's power is printed.
+    """
+    deck  = Deck(f"{cell}.{corner.name}.leakage", cell, corner.name, "leakage")
+    ports = subckt_ports(Path(netlist).read_text(), cell)
+    loose = [port for port in ports if port not in rails and port not in pins]
+    if loose:
+        raise DeckError(f"{cell}: port {', '.join(loose)} has no source in the leakage deck")
+
+    lines = preamble(f"{cell} leakage at {corner.name}", cell, corner, netlist, rails)
+    for pin in pins:
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 0")
+    lines.append(OPTIONS)
+
+    lines.append(".control")
+    for k, state in enumerate(states):
+        if sorted(state) != sorted(pins):
+            raise DeckError(f"{cell}: leakage state {k} sets {sorted(state)}, not {sorted(pins)}")
+        for pin in pins:
+            lines.append(f"alter v{pin.lower()} dc = {state[pin]:g}")
+        lines.append("op")
+        for port in ports:
+            name = power_name(k, port)
+            lines += [f"let {name} = -v({port.lower()})*i(v{port.lower()})", _echo(name)]
+            deck.expected.append(name)
+        deck.dc_points += 1
+    lines += ["quit", ".endc", ".end"]
+    deck.text = "\n".join(lines) + "\n"
+    return deck

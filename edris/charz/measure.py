@@ -13,7 +13,7 @@ import math
 from dataclasses import dataclass
 
 from edris.charz import setup
-from edris.charz.decks import PREFIX, Point, Window, edge_names
+from edris.charz.decks import PREFIX, Point, Window, edge_names, power_name
 from edris.charz.function import Arc
 
 
@@ -191,6 +191,21 @@ def leakage(values: dict, count: int, where: str) -> list[float]:
     powers = []
     for k in range(count):
         value = values[f"p_{k}"] * 1e12
+        if value < 0:
+            raise MeasureError(f"{where}: state {k} leakage {value:.4g} pW is negative")
+        powers.append(value)
+    return powers
+
+
+def source_leakage(values: dict, count: int, ports: list[str], where: str) -> list[float]:
+    """Leakage power of each state in pW, the sum of what every source delivers."""
+    powers = []
+    for k in range(count):
+        names   = [power_name(k, port) for port in ports]
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise MeasureError(f"{where}: state {k} has no value for {', '.join(missing)}")
+        value = sum(values[name] for name in names) * 1e12
         if value < 0:
             raise MeasureError(f"{where}: state {k} leakage {value:.4g} pW is negative")
         powers.append(value)

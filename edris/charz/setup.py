@@ -50,6 +50,14 @@ MAX_STEP_NS = 0.01
 SETTLED     = 0.01          # output within this share of a rail at window end
 
 # ---------------------------------------------------------------------------
+# Header switch
+# ---------------------------------------------------------------------------
+
+# VIN in both leakage states: the top of the supply range that the header
+# serves, where its off current is specified.
+SWITCH_VIN = 1.32           # V
+
+# ---------------------------------------------------------------------------
 # Corners
 # ---------------------------------------------------------------------------
 

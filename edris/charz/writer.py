@@ -13,7 +13,7 @@ from edris.charz import setup
 @dataclass
 class PinData:
     name:      str
-    direction: str                          # input or output
+    direction: str                          # input, output or inout
     function:  str = ""
     rise_capacitance: float = 0.0           # pF
     fall_capacitance: float = 0.0
@@ -48,6 +48,7 @@ class CellData:
     pins:     list = field(default_factory=list)
     leakage:  list = field(default_factory=list)     # (when, pW)
     physical: str = ""                      # reason, for a cell with no logic
+    comment:  str = ""                      # conditions of a switch's figures
     ff:       tuple = ()                    # (states, clocked_on, next_state, clear)
 
 
@@ -164,8 +165,17 @@ def header(library: str, corner: setup.Corner, generator: str) -> list[str]:
 # Cells
 # ---------------------------------------------------------------------------
 
+def _capacitance_lines(pin: PinData) -> list[str]:
+    mean = (pin.rise_capacitance + pin.fall_capacitance) / 2
+    return [f"      capacitance : {_number(mean)};",
+            f"      rise_capacitance : {_number(pin.rise_capacitance)};",
+            f"      fall_capacitance : {_number(pin.fall_capacitance)};"]
+
+
 def cell_lines(cell: CellData) -> list[str]:
     lines = [f"  cell ({cell.name}) {{", f"    area : {_number(cell.area)};"]
+    if cell.comment:
+        lines.append(f"    /* {cell.comment} */")
     if cell.physical:
         lines += [f"    /* {cell.physical} */",
                   "    cell_leakage_power : 0;",
@@ -195,14 +205,16 @@ def cell_lines(cell: CellData) -> list[str]:
 
     for pin in cell.pins:
         lines += [f"    pin ({pin.name}) {{", f"      direction : {pin.direction};"]
-        if pin.direction == "input":
-            mean = (pin.rise_capacitance + pin.fall_capacitance) / 2
+        if pin.direction == "inout":
+            if pin.function or pin.timings or pin.groups or pin.checks:
+                raise ValueError(f"{cell.name}: inout pin {pin.name} has a function or arcs, "
+                                 "but only its capacitance is written")
+            lines += _capacitance_lines(pin)
+        elif pin.direction == "input":
             if pin.clock:
                 lines.append("      clock : true;")
-            lines += [f"      capacitance : {_number(mean)};",
-                      f"      rise_capacitance : {_number(pin.rise_capacitance)};",
-                      f"      fall_capacitance : {_number(pin.fall_capacitance)};",
-                      f"      max_transition : {_number(setup.SLEWS_NS[-1])};"]
+            lines += _capacitance_lines(pin)
+            lines.append(f"      max_transition : {_number(setup.SLEWS_NS[-1])};")
             for check in pin.checks:
                 lines += ["      timing () {",
                           f'        related_pin : "{check.related}";',

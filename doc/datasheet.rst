@@ -1,0 +1,154 @@
+=====================
+ed_hv cell datasheet
+=====================
+
+This datasheet gives the measured figures of the ed_hv cells. The cells'
+functions, sizes and drawing methods are listed in the README, and the
+characterisation method in doc/characterisation.rst.
+
+1. ed_hv_hdrsw_8 header switch
+==============================
+
+ed_hv_hdrsw_8 connects a swept low-voltage supply (VIN) to a gated
+structure (VVDD) while EN is high. It is one sg13_hv_nmos of eight
+1.0/0.45 um fingers, with its drain on VIN, its source on VVDD, its gate on
+EN and its body on the substrate. EN is driven from the always-on rows, so
+the gate sits at VAON. The cell is 15 sites wide and keeps the template's
+rails, NWell strip and pSD, so a row runs through it unbroken. Its NWell
+holds no device and is tied to VDD by the row's taps.
+
+1.1 Pins
+--------
+
+The pins are given in the following table. Every signal pin is a Metal1
+shape that covers at least one Metal2 track.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Pin
+     - Direction
+     - Function
+   * - EN
+     - input
+     - closes the switch when high (at VAON)
+   * - VIN
+     - inout
+     - the swept supply, 0.2 to 1.32 V
+   * - VVDD
+     - inout
+     - the gated supply of the structure
+   * - VDD, VSS
+     - power, ground
+     - row rails. VDD ties the NWell strip, VSS the substrate through the
+       taps.
+
+1.2 On-resistance
+-----------------
+
+The on-resistance is taken with EN at the corner's VAON and 10 mV across
+the closed switch, on the netlist that ``signoff extract`` writes. The
+figures in the following table come from ``signoff run
+signoff/ed_hv.toml`` of 2026-12-20 (its ``spec/values.csv``), on the tree
+that added this page. The limit is 1000 ohm at every point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - VIN 0.2 V
+     - VIN 0.4 V
+     - VIN 1.2 V
+     - VIN 1.32 V
+   * - typ_3p30V_25C
+     - 194 ohm
+     - 205 ohm
+     - 295 ohm
+     - 322 ohm
+   * - slow_3p00V_125C
+     - 312 ohm
+     - 340 ohm
+     - 599 ohm
+     - 694 ohm
+
+The highest VIN at which the closed switch stays at or below 1000 ohm is
+1.54 V at slow_3p00V_125C, from the same run. At typ_3p30V_25C the bench
+prints 2.02 V (``signoff sim signoff/ed_hv.toml hdrsw``, 2026-12-20), a
+figure that no row judges.
+
+The extraction holds capacitance only, so the figures leave out the
+resistance of the Metal1 combs and the contacts. signoff's resistance
+extraction (``parasitics = "rc"``) stops on this cell, because the cell
+alone has no substrate tie and Magic then finds the transistors' body
+unconnected.
+
+1.3 Off current
+---------------
+
+The off current is the current into VIN with EN low, VIN at 1.32 V and
+VVDD at 0. The figures in the following table come from the same signoff
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Current
+     - Limit
+     - Row
+   * - typ_3p30V_25C
+     - 0.32 pA
+     - 5 pA
+     - hdrsw_off_typ
+   * - slow_3p00V_125C
+     - 37.5 pA
+     - 200 pA
+     - hdrsw_off_slow
+   * - typical devices at 125 C
+     - 159 pA
+     - 500 pA
+     - hdrsw_off_hot
+
+Fast devices at 125 C are not simulated for the header, because no ed_hv
+corner holds them.
+
+1.4 Capacitance and leakage
+---------------------------
+
+The Liberty figures are given in the following table. They come from the
+``make charz`` run of 2026-12-20 on the tree that added this page, copied
+into ``views/liberty``. VIN and VVDD are taken with the switch open.
+Leakage is the power of every source at 1.32 V on VIN, with VVDD at 0
+(EN low) or 1.32 V (EN high).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - typ_3p30V_25C
+     - slow_3p00V_125C
+   * - EN capacitance
+     - 18.07 fF
+     - 17.16 fF
+   * - VIN capacitance
+     - 4.14 fF
+     - 4.27 fF
+   * - VVDD capacitance
+     - 5.24 fF
+     - 5.40 fF
+   * - leakage, EN low
+     - 0.428 pW
+     - 49.5 pW
+   * - leakage, EN high
+     - 0.0080 pW
+     - 0.461 pW
+
+1.5 Area
+--------
+
+The cell is 7.50 by 5.46 um, which is 40.95 um2. The kit has no header
+cell to compare with.

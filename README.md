@@ -18,6 +18,7 @@ model (`views/verilog`).
 | ed_hv_inv_1 | Y = !A | 1.50 x 5.46 | klayout.db (`edris/hv_cells.py`) | NMOS 1.0/0.45 um, PMOS 1.9/0.45 um |
 | ed_hv_mux2_1 | X = S ? A1 : A0 | 6.00 x 5.46 | c4m-flexcell mux2, unchanged (`edris/c4m_cells.py`) | inverted inputs, transmission gates, output inverter; 12 devices |
 | ed_hv_dfrbp_1 | Q, Q_N on rising CLK, RESET_B low clears | 16.00 x 5.46 | c4m-flexcell reset flip-flop, extended (`edris/c4m_cells.py`) | an added inverter column drives Q_N from Q; 30 devices |
+| ed_hv_hdrsw_8 | VVDD = VIN while EN is high | 7.50 x 5.46 | klayout.db (`edris/switch_cells.py`) | header switch, sg13_hv_nmos 8 x 1.0/0.45 um; VIN and VVDD are INOUT signal pins |
 | ed_hv_tap | NWell and substrate ties | 1.00 x 5.46 | klayout.db (`edris/hv_cells.py`) | the library's tap; tapless cells rely on it |
 
 ed_hv_mux2_1 and ed_hv_dfrbp_1 are generated with c4m-flexcell on a
@@ -49,6 +50,15 @@ bisection. Both are committed with their generators and say so in their
 banners. ed_hv_tap is in the Liberty with its area only, because it has no
 signal pin and therefore no arc, capacitance or input state.
 `doc/characterisation.rst` gives the method, the conditions and the checks.
+
+ed_hv_hdrsw_8 gates a swept low-voltage supply (VIN) onto a structure
+(VVDD) from the always-on rows. It has no logic output, so signoff judges it
+by its bench `benches/hdrsw.sp` in place of the logic and arcs checks. The
+bench prints the on-resistance with 10 mV across the closed switch, the off
+current into VIN, and the highest VIN that the closed switch serves at
+1 kohm. Its Liberty holds the capacitance of EN, and of VIN and VVDD with
+the switch open, and leakage with EN low and high. `doc/datasheet.rst`
+gives its figures.
 
 The plan's other cells, structures, the control block and the die are not
 built yet. Each stands as a row in `signoff/pending`.
