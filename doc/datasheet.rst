@@ -78,11 +78,24 @@ The highest VIN at which the closed switch stays at or below 1000 ohm is
 prints 2.02 V (``signoff sim signoff/ed_hv.toml hdrsw``, 2026-12-20), a
 figure that no row judges.
 
+Two figures are held to second sources in
+``tests/figures/test_hdrsw_8_figures.py``. The on-resistance at VIN 0.4 V
+(typical) must agree within 10 % with the reciprocal slope of a 0 to 20 mV
+DC sweep on the same netlist, and the bench run at VIN equal to its own
+reach at the slow corner must print 1000 ohm within 2 %. In the ``make figures``
+run of 2026-12-20 the slope gave 205.2 ohm against the bench's 205.5 ohm,
+and the reach gave 999.97 ohm.
+
 The extraction holds capacitance only, so the figures leave out the
 resistance of the Metal1 combs and the contacts. signoff's resistance
 extraction (``parasitics = "rc"``) stops on this cell, because the cell
 alone has no substrate tie and Magic then finds the transistors' body
-unconnected.
+unconnected. A hand estimate with the kit's typical interconnect
+technology file (Metal1 0.110 ohm per square, 17 ohm per contact to Activ)
+puts the left-out part near 6 ohm. The contacts take about 2.8 ohm (three
+per column, four VIN columns and the VVDD columns in parallel), and the
+two 0.20 um combs about 1.4 ohm each when the route meets them at one end.
+That is 3 % of the lowest figure above and 1 % of the highest.
 
 1.3 Off current
 ---------------

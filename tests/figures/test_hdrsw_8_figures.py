@@ -26,6 +26,8 @@ CAP_TOL    = 0.25
 LEAK_TOL   = 0.10
 OFF_VIN    = 1.32           # V, the leakage state's VIN and the bench's off point
 RON_VIN    = 0.4
+REACH_OHM  = 1000.0         # the limit at which the bench's reach is taken
+REACH_TOL  = 0.02
 SPEC_DIR   = ROOT / "build" / "signoff" / "ed_hv.sim.hdrsw" / "spec"
 
 
@@ -35,15 +37,27 @@ def header():
     return library, liberty.find_cell(library, CELL)
 
 
+def signoff_sim(corner: str, at: str | None = None) -> dict:
+    """The bench's figures at one corner, as signoff sim prints them.
+
+    signoff sim exits with 1 when a row misses its limit, which the other
+    corner's off-current row does wherever the sim is run, so 1 is taken
+    and the figures are read from a values.csv that this run wrote.
+    """
+    command = ["signoff", "sim", "signoff/ed_hv.toml", "hdrsw", "--corner", corner]
+    if at:
+        command += ["--at", at]
+    values = SPEC_DIR / "values.csv"
+    values.unlink(missing_ok=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if done.returncode not in (0, 1):
+        pytest.fail(f"signoff sim failed ({done.returncode}):\n{done.stdout}\n{done.stderr}")
+    return read_values(values)
+
+
 @pytest.fixture(scope="module")
 def bench():
-    """The bench's figures at the typical corner, as signoff sim prints them."""
-    command = ["signoff", "sim", "signoff/ed_hv.toml", "hdrsw", "--corner", CORNER,
-               "--at", f"vin={RON_VIN},{OFF_VIN}"]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        pytest.fail(f"signoff sim failed ({done.returncode}):\n{done.stdout}\n{done.stderr}")
-    return read_values(SPEC_DIR / "values.csv")
+    return signoff_sim(CORNER, f"vin={RON_VIN},{OFF_VIN}")
 
 
 def read_values(path) -> dict:
@@ -57,8 +71,8 @@ def read_values(path) -> dict:
     return values
 
 
-def bench_value(values: dict, row: str, vin: float) -> float:
-    where = f"{CORNER} vin={vin:g}"
+def bench_value(values: dict, row: str, vin: float | None, corner: str = CORNER) -> float:
+    where = corner if vin is None else f"{corner} vin={vin:g}"
     if (row, where) not in values:
         pytest.fail(f"the bench printed no {row} at {where}")
     return values[(row, where)]
@@ -97,6 +111,14 @@ def test_ron_against_dc_slope(bench, tmp_path):
     ron_slope = 1 / slope
     ron_bench = bench_value(bench, "hdrsw_ron", RON_VIN)
     assert ron_bench == pytest.approx(ron_slope, rel=RON_TOL)
+
+
+def test_reach_is_where_ron_meets_its_limit():
+    """The bench's reach, fed back as VIN, gives 1 kohm from its own op point."""
+    slow = "slow_3p00V_125C"
+    reach = bench_value(signoff_sim(slow), "hdrsw_vin_max", None, slow)
+    ron = bench_value(signoff_sim(slow, f"vin={reach:g}"), "hdrsw_ron", reach, slow)
+    assert ron == pytest.approx(REACH_OHM, rel=REACH_TOL)
 
 
 # ---------------------------------------------------------------------------
