@@ -82,9 +82,10 @@ Two figures are held to second sources in
 ``tests/figures/test_hdrsw_8_figures.py``. The on-resistance at VIN 0.4 V
 (typical) must agree within 10 % with the reciprocal slope of a 0 to 20 mV
 DC sweep on the same netlist, and the bench run at VIN equal to its own
-reach at the slow corner must print 1000 ohm within 2 %. In the ``make figures``
-run of 2026-12-20 the slope gave 205.2 ohm against the bench's 205.5 ohm,
-and the reach gave 999.97 ohm.
+reach at the slow corner must print 1000 ohm within 2 %. The test's slope
+deck, run with ngspice on 2026-12-20, gave 205.2 ohm against the bench's
+205.5 ohm, and ``signoff sim`` at the slow corner with VIN at 1.53812 V
+gave 999.97 ohm.
 
 The extraction holds capacitance only, so the figures leave out the
 resistance of the Metal1 combs and the contacts. signoff's resistance
