@@ -113,3 +113,15 @@ def test_python_without_klayout_named(tmp_path):
     assert result.returncode == 1
     assert result.stderr.splitlines() == [
         f"edris: PYTHON_EXE ({python}) can't import klayout.db"]
+
+
+def test_python_not_executable_named(tmp_path):
+    python = tmp_path / "python3"
+    python.write_text("#!/bin/sh\nexit 0\n")
+    python.chmod(0o644)
+
+    result = run_check(dict(os.environ, PYTHON_EXE=str(python)))
+
+    assert result.returncode == 1
+    assert result.stderr.splitlines() == [
+        f"edris: PYTHON_EXE ({python}) is not an executable file"]
