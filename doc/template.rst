@@ -63,10 +63,12 @@ edge.
        overhang left 0.10 um necks where two rows met at a diagonal (pSD.a in
        the abutment check). The tap leaves a hole of at least 0.25 um2
        (pSD.l) over its NWell tie, closed inside the cell by a strip 0.31 um
-       wide (pSD.a) along the top edge. An earlier notch open to the top
-       edge left a 0.14 um neck when taps in neighbouring rows stood one
-       site apart, which the abutment check reported once its sample
-       placed a tap over a tap at that offset.
+       wide (pSD.a) along the top edge, so the tap is legal beside any
+       cell, in either flip and at any offset of the next row. An earlier
+       notch open to the top edge was closed only where the next row's
+       pSD covered it, and left a 0.14 um neck when taps in neighbouring
+       rows stood one site apart, as tapcell's staggered placement puts
+       them. ed_hv_tap_array holds that arrangement (section 3).
    * - Tie band
      - 0 to 0.55
      - A pSD band under the VSS rail in every cell, so that the tap's
@@ -178,8 +180,38 @@ table, as ``make lef`` prints them.
      - 1.00 (2 sites)
      - none
      - none
+   * - ed_hv_fill
+     - 0.50 (1 site)
+     - none
+     - none
 
-3. Inverter trials
+3. Physical cells
+=================
+
+The row is closed by two cells with no logic, which the placer puts into
+every position that logic leaves. ed_hv_tap holds an NWell tie under VDD
+and a substrate tie under VSS, and is placed by tapcell at most 20 um
+apart (section 1). ed_hv_fill is one site wide and holds the template's
+frame alone: the rails, NWell, the pSD of the PMOS half, the tie band,
+ThickGateOx and DigiBnd, all running across the cell from side to side.
+Every gap of any number of sites can therefore be closed, so NWell stays
+one strip along the row and pSD and ThickGateOx stay unbroken. An open
+gap would leave NWell islands with no tie and break TGO.e, pSD.b, NW.b and
+LU.a. ed_hv_fill is the library's filler (``FILL_CELLS`` of the flow in
+flow/ed_hv/config.mk).
+
+ed_hv_tap_array is not a library cell. It is three rows of ten sites, with
+the middle row flipped, so that the lower pair of rows shares VDD and the
+upper pair shares VSS. Each row holds two taps and is packed with
+ed_hv_fill. Every tap of the middle row stands one site right of a tap in
+each neighbouring row, or one site left, with one tap of each row mirrored
+in x. signoff lists the array with ``row = false`` (LEF CLASS BLOCK, a
+schematic of ports only), so its drc and lvs run on it while the abutment
+and routed checks leave it out. The fault
+``tests/faults/tap_open_notch.patch`` opens the tap's pSD hole to the top
+edge again, and signoff's drc must then fail the array on pSD.a.
+
+4. Inverter trials
 ==================
 
 ed_hv_inv_1 was drawn two ways on this template, and the smaller clean one

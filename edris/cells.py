@@ -37,6 +37,12 @@ class Cell:
     lef_class: str
     pins:      tuple
     flop:      Flop | None = None
+    rows:      int = 1      # a block (LEF CLASS BLOCK) may span several rows
+
+    @property
+    def row(self) -> bool:
+        """True for a cell that is placed in a row on the site."""
+        return self.lef_class != "BLOCK"
 
     def signal_pins(self, direction: str) -> list[str]:
         return [pin.name for pin in self.pins if pin.use == "SIGNAL" and pin.direction == direction]
@@ -69,4 +75,8 @@ CELLS = {
                           (Pin("EN", "INPUT", "SIGNAL"), Pin("VIN", "INOUT", "SIGNAL"),
                            Pin("VVDD", "INOUT", "SIGNAL")) + RAILS),
     "ed_hv_tap":   Cell("ed_hv_tap", 2, "CORE WELLTAP", RAILS),
+    "ed_hv_fill":  Cell("ed_hv_fill", 1, "CORE SPACER", RAILS),
+
+    # taps over taps one site apart, in rows of both flips, for drc and lvs
+    "ed_hv_tap_array": Cell("ed_hv_tap_array", 10, "BLOCK", RAILS, rows=3),
 }

@@ -1,15 +1,15 @@
 # ---------------------------------------------------------------------------
 # hv_cells.py -- ed_hv cells drawn with klayout.db
 # ---------------------------------------------------------------------------
-"""Generators for the ed_hv cells that c4m-flexcell does not draw smaller."""
+"""Generators for the ed_hv logic cells that c4m-flexcell does not draw smaller."""
 
 from __future__ import annotations
 
 from edris.cells import CELLS
 from edris.layout import (
     ACTIV, CONT_ACTIV_ENC, CONT_GATE_SPACE, CONT_POLY_ACTIV, CONT_POLY_ENC,
-    CONT_SIZE, CONT_SPACE, GATPOLY, HV_GATE_LENGTH, M1_ENDCAP, M1_WIDE_SPACE,
-    METAL1, POLY_ENDCAP, Canvas,
+    CONT_SIZE, GATPOLY, HV_GATE_LENGTH, M1_ENDCAP, M1_WIDE_SPACE, METAL1,
+    POLY_ENDCAP, Canvas,
 )
 
 # ---------------------------------------------------------------------------
@@ -21,13 +21,6 @@ INV_1_PMOS_W = 1.90
 
 # Device rows keep this far from the well edge (pSD.i1 and pSD.j1 on the gate)
 GATE_TO_WELL_EDGE = 0.40
-
-# Tap geometry: the NWell tie is a column of contacts, one contact wide
-NWELL_TIE_CONTACTS  = 2
-SUBSTRATE_TIE_INSET = 0.13
-PSD_TIE_SPACE       = 0.03   # pSD.d1
-PSD_MIN_WIDTH       = 0.31   # pSD.a
-PSD_HOLE_AREA       = 0.25   # pSD.l
 
 
 def inverter(name: str, sites: int, nmos_w: float, pmos_w: float) -> Canvas:
@@ -90,49 +83,11 @@ def inverter(name: str, sites: int, nmos_w: float, pmos_w: float) -> Canvas:
     return canvas
 
 
-def tap(name: str, sites: int) -> Canvas:
-    """NWell tie under VDD and substrate tie under VSS."""
-    canvas = Canvas(name, sites)
-    t = canvas.template
-    tie_height = CONT_SIZE + 2 * CONT_ACTIV_ENC
-    centre = canvas.width / 2
-
-    # NWell tie in a pSD hole closed inside the cell
-    # The hole keeps a full pSD.a width of pSD above it, so that no tap in
-    # the next row, at any offset or flip, can leave a neck at the shared
-    # edge; an open notch did when two taps sat one site apart.
-    column = NWELL_TIE_CONTACTS * CONT_SIZE + (NWELL_TIE_CONTACTS - 1) * CONT_SPACE
-    well_x0, well_x1 = centre - tie_height / 2, centre + tie_height / 2
-    hole_y1 = canvas.height - PSD_MIN_WIDTH
-    well_y1 = round(hole_y1 - PSD_TIE_SPACE, 6)
-    well_y0 = round(well_y1 - column - 2 * CONT_ACTIV_ENC, 6)
-    hole_x0, hole_x1 = well_x0 - PSD_TIE_SPACE, well_x1 + PSD_TIE_SPACE
-    hole_y0 = round(min(well_y0 - PSD_TIE_SPACE,
-                        hole_y1 - PSD_HOLE_AREA / (hole_x1 - hole_x0)), 2)
-    if hole_x0 < PSD_MIN_WIDTH - 1e-9:
-        raise ValueError(f"{name}: the pSD beside the tie's hole is narrower than pSD.a")
-    canvas.frame(psd_hole=(hole_x0, hole_y0, hole_x1, hole_y1))
-    canvas.box(ACTIV, well_x0, well_y0, well_x1, well_y1)
-    tie_x = well_x0 + CONT_ACTIV_ENC
-    low, _ = canvas.contacts(tie_x, well_y0 + CONT_ACTIV_ENC, well_y1 - CONT_ACTIV_ENC,
-                             count=NWELL_TIE_CONTACTS)
-
-    # The lower contact lies below the VDD rail, so a strap carries it up.
-    canvas.box(METAL1, tie_x, low - M1_ENDCAP, tie_x + CONT_SIZE, canvas.height)
-
-    # substrate tie in the pSD band
-    x0, x1 = t.active_margin_um, canvas.width - t.active_margin_um
-    sub_y0 = SUBSTRATE_TIE_INSET
-    canvas.box(ACTIV, x0, sub_y0, x1, sub_y0 + tie_height)
-    canvas.contact_row(x0 + CONT_ACTIV_ENC, x1 - CONT_ACTIV_ENC, sub_y0 + CONT_ACTIV_ENC)
-    return canvas
-
-
 # ---------------------------------------------------------------------------
 # Registry
 # ---------------------------------------------------------------------------
 
 GENERATORS = {
-    "ed_hv_inv_1": lambda: inverter("ed_hv_inv_1", CELLS["ed_hv_inv_1"].sites, INV_1_NMOS_W, INV_1_PMOS_W),
-    "ed_hv_tap":   lambda: tap("ed_hv_tap", CELLS["ed_hv_tap"].sites),
+    "ed_hv_inv_1": lambda: inverter("ed_hv_inv_1", CELLS["ed_hv_inv_1"].sites, INV_1_NMOS_W,
+                                    INV_1_PMOS_W),
 }

@@ -58,12 +58,12 @@ def um(value: float) -> int:
 class Canvas:
     """One top cell in its own layout, drawn in um."""
 
-    def __init__(self, name: str, sites: int, template: Template = ED_HV):
+    def __init__(self, name: str, sites: int, template: Template = ED_HV, rows: int = 1):
         self.template = template
         self.name = name
         self.width = template.width_um(sites)
-        self.height = template.height_um
-        template.check_cell(self.width, self.height)
+        self.height = round(rows * template.height_um, 6)
+        template.check_cell(self.width, self.height, rows)
 
         self.layout = db.Layout()
         self.layout.dbu = DBU

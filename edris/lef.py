@@ -81,7 +81,7 @@ def read_cell(gds: Path, cell: Cell, template: Template = ED_HV) -> Abstract:
     width, height = boundary.width(), boundary.height()
     width_um, height_um = round(width * layout.dbu, 6), round(height * layout.dbu, 6)
     try:
-        template.check_cell(width_um, height_um)
+        template.check_cell(width_um, height_um, cell.rows)
     except TemplateError as error:
         raise LefError(f"{cell.name}: {error}") from None
     if abs(width_um - template.width_um(cell.sites)) > 1e-9:
@@ -318,9 +318,9 @@ def macro_lef(abstract: Abstract, cell: Cell, template: Template = ED_HV) -> str
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {cell.name} 0 0 ;",
         f"  SIZE {_um(abstract.width, dbu)} BY {_um(abstract.height, dbu)} ;",
-        "  SYMMETRY X Y ;",
-        f"  SITE {template.site_name} ;",
     ]
+    if cell.row:
+        lines += ["  SYMMETRY X Y ;", f"  SITE {template.site_name} ;"]
 
     for pin in cell.pins:
         lines += [

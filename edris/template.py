@@ -166,11 +166,15 @@ class Template:
                 f"tap pitch {self.tap_pitch_um} um is past the {self.latchup_um} um "
                 f"of LU.a and LU.b")
 
-    def check_cell(self, width_um: float, height_um: float) -> None:
+    def check_cell(self, width_um: float, height_um: float, rows: int = 1) -> None:
         """Reject a cell whose size is off the site or track grid."""
-        if not _is_multiple(height_um, self.m1_track_um) or abs(height_um - self.height_um) > 1e-9:
+        if rows < 1:
+            raise TemplateError(f"a cell spans at least one row, got {rows}")
+        height = round(rows * self.height_um, 6)
+        if not _is_multiple(height_um, self.m1_track_um) or abs(height_um - height) > 1e-9:
+            span = "" if rows == 1 else f" times {rows} rows"
             raise TemplateError(
-                f"cell height {height_um} um is not the template's {self.height_um} um "
+                f"cell height {height_um} um is not the template's {self.height_um} um{span} "
                 f"({self.height_tracks} tracks of {self.m1_track_um} um)")
         if width_um <= 0 or not _is_multiple(width_um, self.site_width_um):
             raise TemplateError(

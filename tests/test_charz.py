@@ -289,6 +289,14 @@ def test_logic_cell_without_states_fails():
         writer.cell_lines(writer.CellData("ed_hv_x", 8.19))
 
 
+def test_block_of_rows_is_not_characterised(tmp_path):
+    limits = ROOT / "signoff" / "ed_hv.limits.toml"
+    with pytest.raises(CharzError, match="ed_hv_tap_array: a block of rows"):
+        characterise(limits, tmp_path, tmp_path / "lib", tmp_path / "work",
+                                tmp_path / "report.txt", ["ed_hv_tap_array"], 1)
+    assert not (tmp_path / "lib").exists()
+
+
 def test_ngspice_is_required(monkeypatch, tmp_path):
     monkeypatch.setattr(shutil, "which", lambda name: None)
     with pytest.raises(run.RunError, match="ngspice is not on PATH"):

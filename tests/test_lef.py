@@ -186,6 +186,25 @@ def test_tap_has_rails_only(dirs):
     assert "  SIZE 1 BY 5.46 ;" in text.splitlines()
 
 
+def test_block_has_no_site(dirs):
+    gds_dir, out_dir = dirs
+    pins = {"VSS": (0, -0.61, 5.0, 0.61), "VDD": (0, 4.85, 5.0, 6.07)}
+    draw(gds_dir / "ed_hv_tap_array.gds", name="ed_hv_tap_array", width=5.0, height=16.38,
+         pins=pins)
+
+    assert run(gds_dir, out_dir, "ed_hv_tap_array") == 0
+    lines = (out_dir / "ed_hv_tap_array.lef").read_text().splitlines()
+    assert "  CLASS BLOCK ;" in lines
+    assert "  SIZE 5 BY 16.38 ;" in lines
+    assert not any(line.strip().startswith(("SITE", "SYMMETRY")) for line in lines)
+
+
+def test_block_of_one_row_height_refused(dirs, capsys):
+    pins = {"VSS": (0, -0.61, 5.0, 0.61), "VDD": (0, 4.85, 5.0, 6.07)}
+    draw(dirs[0] / "ed_hv_tap_array.gds", name="ed_hv_tap_array", width=5.0, pins=pins)
+    assert "3 rows" in refused(dirs, capsys, "ed_hv_tap_array")
+
+
 def test_pin_on_track_edge_passes(dirs, capsys):
     gds_dir, out_dir = dirs
     pins = {**rails(1.5), "A": (0.30, 1.40, 0.75, 4.63), "Y": PIN_Y}

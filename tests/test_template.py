@@ -34,6 +34,21 @@ def test_height_off_track_grid(height):
         ED_HV.check_cell(1.5, height)
 
 
+def test_block_of_rows_on_grid():
+    ED_HV.check_cell(5.0, 16.38, rows=3)
+
+
+@pytest.mark.parametrize("height, rows", [(16.38, 1), (5.46, 3), (16.385, 3), (16.375, 3)])
+def test_block_height_must_be_its_rows(height, rows):
+    with pytest.raises(TemplateError, match="height"):
+        ED_HV.check_cell(5.0, height, rows=rows)
+
+
+def test_block_of_no_rows_refused():
+    with pytest.raises(TemplateError, match="at least one row"):
+        ED_HV.check_cell(5.0, 0.0, rows=0)
+
+
 @pytest.mark.parametrize("width", [1.505, 1.495, 0.0, 0.25])
 def test_width_off_site_grid(width):
     with pytest.raises(TemplateError, match="width"):

@@ -26,8 +26,10 @@ GENERATOR = "edris/charz"
 
 # Cells with no logic, and why they have no tables
 PHYSICAL = {
-    "ed_hv_tap": "well tap: NWell and substrate ties only, no signal pin, so no arc, "
-                 "capacitance or state to characterise",
+    "ed_hv_tap":  "well tap: NWell and substrate ties only, no signal pin, so no arc, "
+                  "capacitance or state to characterise",
+    "ed_hv_fill": "filler: rails and wells only, no device, so no arc, capacitance, "
+                  "state or leakage to characterise",
 }
 
 
@@ -332,7 +334,12 @@ def characterise(limits: Path, netlists: Path, out: Path, work: Path, report: Pa
     unknown = [name for name in names if name not in CELLS]
     if unknown:
         raise CharzError(f"unknown cell(s): {', '.join(unknown)}")
-    cells = [CELLS[name] for name in (names or sorted(CELLS))]
+    blocks = [name for name in names if not CELLS[name].row]
+    if blocks:
+        raise CharzError(f"{', '.join(blocks)}: a block of rows, not a library cell")
+
+    # Blocks are drawn for the drawn checks alone, so no Liberty carries them.
+    cells = [CELLS[name] for name in (names or sorted(CELLS)) if CELLS[name].row]
 
     plans, physical = [], []
     for cell in cells:
