@@ -1,0 +1,82 @@
+# ---------------------------------------------------------------------------
+# test_ctrl_rtl.py -- edris_ctrl bench on clean and planted-bug RTL
+# ---------------------------------------------------------------------------
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT  = Path(__file__).resolve().parent.parent
+RTL   = ROOT / "rtl"
+MODEL = ROOT / "views" / "verilog" / "ed_hv_hdrsw_8.v"
+PATCH = ROOT / "tests" / "faults" / "ctrl_enable_swap.patch"
+
+VERDICT = re.compile(r"^edris_ctrl_tb: (PASS|FAIL \((\d+) errors\))$")
+
+
+# ---------------------------------------------------------------------------
+# Helpers
+# ---------------------------------------------------------------------------
+
+def tool(name):
+    """Path of a tool on PATH; a missing one fails the test."""
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH; the edris_ctrl bench cannot run without it")
+    return path
+
+
+def simulate(rtl_dir, model, build_dir):
+    """Compile and run the bench; return its verdict, stdout and exit status."""
+    iverilog, vvp = tool("iverilog"), tool("vvp")
+    compiled = build_dir / "edris_ctrl_tb.vvp"
+
+    built = subprocess.run([iverilog, "-g2012", "-o", str(compiled),
+                            str(rtl_dir / "edris_ctrl_tb.v"), str(rtl_dir / "edris_ctrl.v"), str(model)],
+                           capture_output=True, text=True, timeout=60)
+    assert built.returncode == 0, built.stderr
+
+    run = subprocess.run([vvp, "-n", str(compiled)], cwd=build_dir,
+                         capture_output=True, text=True, timeout=120)
+    verdicts = [line for line in run.stdout.splitlines() if VERDICT.match(line)]
+    assert len(verdicts) == 1, f"no single verdict line:\n{run.stdout}{run.stderr}"
+    return verdicts[0], run.stdout, run.returncode
+
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
+
+def test_clean_rtl_passes(tmp_path):
+    verdict, stdout, status = simulate(RTL, MODEL, tmp_path)
+
+    assert verdict == "edris_ctrl_tb: PASS", stdout
+    assert stdout.splitlines()[-1] == verdict
+    assert status == 0, stdout
+
+
+def test_swapped_enables_fail(tmp_path):
+    patch = tool("patch")
+    shutil.copytree(RTL, tmp_path / "rtl")
+    (tmp_path / "views" / "verilog").mkdir(parents=True)
+    model = Path(shutil.copy(MODEL, tmp_path / "views" / "verilog"))
+
+    applied = subprocess.run([patch, "-p1", "-i", str(PATCH)], cwd=tmp_path,
+                             capture_output=True, text=True, timeout=60)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    verdict, stdout, status = simulate(tmp_path / "rtl", model, tmp_path)
+
+    assert verdict.startswith("edris_ctrl_tb: FAIL"), stdout
+    assert int(VERDICT.match(verdict).group(2)) > 0
+    assert "EN_RING_HV is on" in stdout and "EN_SHIFT_64 is on" in stdout
+    assert status != 0
+
+
+def test_missing_simulator_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+
+    with pytest.raises(pytest.fail.Exception, match="iverilog is not on PATH"):
+        tool("iverilog")
