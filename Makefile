@@ -5,7 +5,7 @@
 PY              = .venv/bin/python
 VENV_STAMP      = .venv/.installed
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TEST_STAGES     = .venv tools unit build charz figures signoff-all
+TEST_STAGES     = .venv tools unit build charz figures block signoff-all
 LIMITS          = signoff/ed_hv.limits.toml
 TYPICAL_LIB     = build/liberty/ed_hv_typ_3p30V_25C.lib
 
@@ -19,10 +19,10 @@ LEF_STAMP       = build/lef/.stamp
 EXTRACT_STAMP   = build/extracted/.stamp
 CHARZ_REPORT    = build/charz/report.txt
 
-.PHONY: all .venv tools gds lef trial build extract charz figures views \
+.PHONY: all .venv tools gds lef trial build extract charz figures views block \
         signoff-ed_hv signoff-all unit test clean
 
-all: tools gds lef charz signoff-ed_hv
+all: tools gds lef charz block signoff-ed_hv
 
 # ---------------------------------------------------------------------------
 # Python environment
@@ -96,6 +96,15 @@ views: lef charz
 	cp build/lef/*.lef views/lef/
 	cp build/liberty/*.lib views/liberty/
 	cp build/verilog/*.v views/verilog/
+
+# ---------------------------------------------------------------------------
+# Block
+# ---------------------------------------------------------------------------
+
+# edris_ctrl placed and routed with ORFS on the built cells of build/gds;
+# sign-off's routed check reads its final database and GDS
+block: $(GDS_STAMP)
+	bash scripts/block.sh
 
 # ---------------------------------------------------------------------------
 # Sign-off

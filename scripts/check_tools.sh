@@ -4,7 +4,7 @@
 # ---------------------------------------------------------------------------
 set -uo pipefail
 
-tools=(ngspice magic netgen yosys openroad klayout iverilog vvp signoff)
+tools=(ngspice magic netgen yosys openroad sta klayout iverilog vvp patch signoff)
 kit=ihp-sg13g2
 
 missing=0
@@ -21,6 +21,15 @@ if [ -z "${PDK_ROOT:-}" ]; then
     missing=1
 elif [ ! -d "$PDK_ROOT/$kit" ]; then
     echo "edris: process kit '$kit' is not in PDK_ROOT ($PDK_ROOT)" >&2
+    missing=1
+fi
+
+# OpenROAD-flow-scripts for the control block
+if [ -z "${FLOW_HOME:-}" ]; then
+    echo "edris: FLOW_HOME is not set" >&2
+    missing=1
+elif [ ! -f "$FLOW_HOME/Makefile" ]; then
+    echo "edris: FLOW_HOME ($FLOW_HOME) holds no ORFS Makefile" >&2
     missing=1
 fi
 
@@ -51,4 +60,4 @@ if [ "$missing" -ne 0 ]; then
     exit 1
 fi
 
-echo "edris: tools found: ${tools[*]}; kit $kit in $PDK_ROOT; klayout.db in $PYTHON_EXE"
+echo "edris: tools found: ${tools[*]}; kit $kit in $PDK_ROOT; ORFS in $FLOW_HOME; klayout.db in $PYTHON_EXE"

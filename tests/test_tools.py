@@ -8,7 +8,8 @@ from pathlib import Path
 
 ROOT  = Path(__file__).resolve().parent.parent
 CHECK = ROOT / "scripts" / "check_tools.sh"
-TOOLS = ["ngspice", "magic", "netgen", "yosys", "openroad", "klayout", "iverilog", "vvp", "signoff"]
+TOOLS = ["ngspice", "magic", "netgen", "yosys", "openroad", "sta", "klayout", "iverilog", "vvp",
+         "patch", "signoff"]
 
 
 # ---------------------------------------------------------------------------
@@ -77,6 +78,24 @@ def test_missing_kit_named(tmp_path):
 
     assert result.returncode == 1
     assert "'ihp-sg13g2'" in result.stderr
+
+
+def test_unset_flow_home_named():
+    env = dict(os.environ)
+    env.pop("FLOW_HOME", None)
+
+    result = run_check(env)
+
+    assert result.returncode == 1
+    assert result.stderr.splitlines() == ["edris: FLOW_HOME is not set"]
+
+
+def test_flow_home_without_orfs_named(tmp_path):
+    result = run_check(dict(os.environ, FLOW_HOME=str(tmp_path)))
+
+    assert result.returncode == 1
+    assert result.stderr.splitlines() == [
+        f"edris: FLOW_HOME ({tmp_path}) holds no ORFS Makefile"]
 
 
 # ---------------------------------------------------------------------------
