@@ -4,19 +4,22 @@ Design review findings
 
 The findings of Design review of the architecture are tracked by the
 project in the table below, together with one fault found while the Edris
-architecture was being written and one case from a second reading of that
-plan. At present the ed_hv template, ed_hv_inv_1, ed_hv_mux2_1,
-ed_hv_dfrbp_1, ed_hv_hdrsw_8, ed_hv_tap and the characteriser are built and
-CI runs the sign-off stage. No other part exists yet.
+architecture was being written, one case from a second reading of that
+plan and two cell faults found by a router probe. At present the ed_hv
+template, ed_hv_inv_1, ed_hv_mux2_1, ed_hv_dfrbp_1, ed_hv_hdrsw_8,
+ed_hv_tap, ed_hv_fill, the characteriser and the control block edris_ctrl
+are built, and CI places and routes the block and runs the sign-off
+stage. No other part exists yet.
 
 1. Findings
 ===========
 
-Rows 1 to 13, 16 and 17 are findings of the design review, row P1 is the
-fault found during planning, and row S1 is the case from the second reading.
-Findings 14, 15 and 18 are entered with the parts that carry their tests.
-Section numbers in the fix column refer to the Edris architecture. The
-seventeen rows are given in the following table.
+Rows 1 to 13 and 16 to 18 are findings of the design review, row P1 is
+the fault found during planning, row S1 is the case from the second
+reading, and rows R1 and R2 are the two cell faults that an ORFS probe of
+ed_hv_inv_1 rows found. Findings 14 and 15 are entered with the parts that
+carry their tests. Section numbers in the fix column refer to the Edris
+architecture. The twenty rows are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -200,6 +203,18 @@ seventeen rows are given in the following table.
        the extracted netlist and holds each Liberty capacitance to it within
        25 %. The same test shows that VIN taken with the switch closed and
        VVDD undriven lies outside that band, so such a figure would fail.
+   * - 18
+     - A tap-over-tap array listed as a row cell fails lef (size and site)
+       and abutment, and adds a ``uses`` item to the routed check that no
+       block can meet, so routed fails.
+     - medium
+     - The array is listed with ``row = false``, a schematic of ports only
+       and a CLASS BLOCK LEF (section 7).
+     - ed_hv_tap_array in ``signoff/ed_hv.toml``, run whole by
+       ``signoff run signoff/ed_hv.toml`` in the signoff-all stage. Its
+       drc, lvs, pex and lef items pass, abutment and routed leave it out,
+       and ``tests/test_lef.py`` checks that its LEF is CLASS BLOCK with no
+       site.
    * - P1
      - A thick-oxide PMOS header passes only 2.8 nA per 10 um at a 10 mV
        drop from a 0.4 V supply, far below the lv array's leakage. It cannot
@@ -228,6 +243,34 @@ seventeen rows are given in the following table.
      - To be carried by the ring benches and a spec row for that rule.
        Nothing has been simulated for this case, as the rings are not built.
        The rule is held in signoff/pending until the ring benches exist.
+
+   * - R1 (router probe)
+     - ORFS placement leaves gaps of any number of sites, and the library
+       had no one-site filler. Open gaps cut NWell into untied islands (lvs:
+       ``port vdd lacks ... sg13_hv_pmos body``) and broke TGO.e, pSD.b,
+       LU.a and NW.b, and a two-site tap cannot close an odd gap.
+     - high
+     - ed_hv_fill, one site wide, with the template's rails, NWell, pSD,
+       tie band and ThickGateOx across it, is the flow's only filler
+       (section 7).
+     - signoff's drc, abutment, lvs, lef and original on ed_hv_fill, and
+       its routed check on the control block edris_ctrl, in which every row
+       gap is filled by ed_hv_fill (``make block``, signoff-all stage).
+       ``tests/test_physical_cells.py`` checks that the filler is one site
+       wide and that every layer of the frame runs across it.
+   * - R2 (router probe)
+     - ed_hv_tap's pSD notch over its NWell tie was open to the top edge.
+       With taps of neighbouring rows one site apart, as tapcell staggers
+       them, it left a 0.14 um pSD neck (pSD.a).
+     - medium
+     - The hole is closed inside the tap by a 0.31 um strip of pSD along
+       the top edge, so the tap is legal at any offset of the next row
+       (section 7).
+     - signoff's drc on ed_hv_tap_array, which holds taps one site apart
+       both ways across a shared VDD edge and a shared VSS edge, and the
+       fault ``tests/faults/tap_open_notch.patch``, with which that drc
+       fails on pSD.a at both offsets (faults check of ``signoff run
+       signoff/ed_hv.toml``).
 
 2. How rows move
 ================

@@ -19,7 +19,8 @@ model (`views/verilog`).
 | ed_hv_mux2_1 | X = S ? A1 : A0 | 6.00 x 5.46 | c4m-flexcell mux2, unchanged (`edris/c4m_cells.py`) | inverted inputs, transmission gates, output inverter; 12 devices |
 | ed_hv_dfrbp_1 | Q, Q_N on rising CLK, RESET_B low clears | 16.00 x 5.46 | c4m-flexcell reset flip-flop, extended (`edris/c4m_cells.py`) | an added inverter column drives Q_N from Q; 30 devices |
 | ed_hv_hdrsw_8 | VVDD = VIN while EN is high | 7.50 x 5.46 | klayout.db (`edris/switch_cells.py`) | header switch, sg13_hv_nmos 8 x 1.0/0.45 um; VIN and VVDD are INOUT signal pins |
-| ed_hv_tap | NWell and substrate ties | 1.00 x 5.46 | klayout.db (`edris/hv_cells.py`) | the library's tap; tapless cells rely on it |
+| ed_hv_tap | NWell and substrate ties | 1.00 x 5.46 | klayout.db (`edris/physical_cells.py`) | the library's tap; tapless cells rely on it |
+| ed_hv_fill | none | 0.50 x 5.46 | klayout.db (`edris/physical_cells.py`) | the library's filler, one site wide; closes a gap of any width |
 
 ed_hv_mux2_1 and ed_hv_dfrbp_1 are generated with c4m-flexcell on a
 StdCellCanvas made from the template, with rails 1.22 um wide inside the
@@ -60,10 +61,29 @@ current into VIN, and the highest VIN that the closed switch serves at
 the switch open, and leakage with EN low and high. `doc/datasheet.rst`
 gives its figures.
 
-The plan's other cells, structures, the control block and the die are not
-built yet. Each stands as a row in `signoff/pending`.
+ed_hv_tap_array is not a library cell. It holds taps over taps one site
+apart in three rows of both flips, packed with ed_hv_fill, so that
+signoff's drc and lvs run on the arrangement that tapcell's staggered taps
+make. It is listed with `row = false` and has a CLASS BLOCK LEF and no
+Liberty or Verilog model. `doc/template.rst` gives the physical cells.
 
-## 2. Dependencies
+The plan's other cells, structures and the die are not built yet. Each
+stands as a row in `signoff/pending`.
+
+## 2. Control block
+
+edris_ctrl (`rtl/edris_ctrl.v`) is the always-on control of the die: a
+five-bit scan chain clocked by SCAN_CLK, an update register loaded through
+hold multiplexers on LOAD, three ed_hv_hdrsw_8 headers with their VIN and
+VVDD on block pins, and two logic enables. `make block` maps it with Yosys
+onto the typical Liberty, places and routes it with OpenROAD-flow-scripts
+on ed_hv rows from the platform sources in `flow/ed_hv`, checks that every
+row is filled, and times it with OpenSTA at both corners. It is the routed
+block of `signoff/ed_hv.toml`. Resizing and CTS are left out until ed_hv
+has a buffer cell. `doc/edris_ctrl.rst` gives the pins, the register map,
+the flow and the timing.
+
+## 3. Dependencies
 
 The Python packages are pinned in `requirements.txt` and installed into
 `.venv` by the Makefile. The parts that use each package are given in the
@@ -86,14 +106,15 @@ stops with a message naming any that is missing.
 | klayout | called by signoff for the kit's DRC deck; the c4m-flexcell trial runs the same deck through `$PYTHON_EXE` |
 | ngspice | the characteriser and its second simulations; also called by signoff |
 | magic, netgen | called by signoff for extraction and LVS |
-| iverilog, vvp | a unit test that runs the generated Verilog models |
-| yosys, openroad | called by signoff and, later, by the control block flow |
+| iverilog, vvp | unit tests that run the generated Verilog models and the control block's bench |
+| patch | the unit test that plants the control block's enable swap |
+| yosys, openroad, sta | the control block's synthesis, place and route and timing; also called by signoff |
 
-`PDK_ROOT` must point at the folder that holds `ihp-sg13g2`, and
-`PYTHON_EXE` must name a Python that can import `klayout.db`. `make tools`
-checks both.
+`PDK_ROOT` must point at the folder that holds `ihp-sg13g2`, `FLOW_HOME`
+at the `flow` folder of OpenROAD-flow-scripts, and `PYTHON_EXE` must name a
+Python that can import `klayout.db`. `make tools` checks all three.
 
-## 3. Sign-off
+## 4. Sign-off
 
 `signoff` is the sign-off of this project, and the build needs it. Its last
 line is the verdict, and only a last line of `SIGNOFF PASS` is signed off.
@@ -106,22 +127,25 @@ neither, so the stage fails.
 `signoff/ed_hv.toml` includes `signoff/ed_hv.limits.toml`, an equal copy of
 the locked limits (kind cells, the corners typ_3p30V_25C and
 slow_3p00V_125C, and the spec rows of the header switch). It names the
-Liberty file of each corner and holds the committed LEF, Liberty and
-Verilog equal to the rebuilt ones. No release is cut while
+Liberty file of each corner, holds the committed LEF, Liberty and Verilog
+equal to the rebuilt ones, and names the routed edris_ctrl as `[routed]`.
+`signoff/ed_hv_1v2.limits.toml` is the locked copy for the 1.2 V
+configuration, which is not written yet. No release is cut while
 `signoff/pending` holds a row.
 
-## 4. Build and test
+## 5. Build and test
 
 | command | does |
 |---|---|
-| `make` | checks the tools, builds the layouts, LEF, Liberty and Verilog, runs the ed_hv sign-off |
-| `make test` | the test command: tools, unit tests, layouts, LEF, the c4m-flexcell trial with the kit's DRC, characterisation, the figure checks, then every sign-off configuration |
+| `make` | checks the tools, builds the layouts, LEF, Liberty and Verilog, routes the control block, runs the ed_hv sign-off |
+| `make test` | the test command: tools, unit tests, layouts, LEF, the c4m-flexcell trial with the kit's DRC, characterisation, the figure checks, the control block, then every sign-off configuration |
+| `make block` | places and routes edris_ctrl into `build/edris_ctrl` and checks `flow/edris_ctrl/timing.txt` against its run |
 | `make charz` | extracts the cells with signoff, characterises them into `build/liberty` and writes `build/verilog`; prints the run report |
 | `make figures` | compares Liberty figures that signoff does not simulate on their own with second simulations (`tests/figures`) |
 | `make views` | copies rebuilt LEF, Liberty and Verilog into `views/` after a layout or characterisation change |
 | `make clean` | removes `build/` |
 
 CI runs `.ci/run`, which installs what it needs, calls `make test`, prints
-each stage's wall time and the core count, the characteriser's report of
-transients and CPU time per cell and corner, and `signoff/pending` at its
-end.
+each stage's wall time (the control block's as `stage block`) and the core
+count, the characteriser's report of transients and CPU time per cell and
+corner, and `signoff/pending` at its end.
