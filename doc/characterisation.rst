@@ -274,13 +274,15 @@ with no specify block. signoff judges the header by its bench
 figures of its Liberty entry are compared with second sources in
 ``tests/figures`` (section 6).
 
-ed_hv_tap has no signal pin. Its Liberty entry holds the area, a
-``cell_leakage_power`` of 0, ``dont_touch`` and ``dont_use``, and a comment
-with the reason. The reason is that the cell holds only the NWell and
-substrate ties, so it has no arc, no pin capacitance and no input state.
-signoff's logic and arcs checks note that the cell has no output and no
-arc, and its liberty check compares the cell's pins and area with the
-other views.
+ed_hv_tap and ed_hv_fill have no signal pin. The Liberty entry of each
+holds the area, a ``cell_leakage_power`` of 0, ``dont_touch`` and
+``dont_use``, and a comment with the reason. The tap holds only the NWell
+and substrate ties, and the filler only the rails and wells, so neither
+has an arc, a pin capacitance or an input state. signoff's logic and arcs
+checks note that the cells have no output and no arc, and its liberty
+check compares their pins and area with the other views.
+ed_hv_tap_array is a block of rows drawn for the drawn checks alone, so
+the characteriser refuses it and no Liberty file carries it.
 
 6. Checks
 =========

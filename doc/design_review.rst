@@ -253,9 +253,11 @@ architecture. The twenty rows are given in the following table.
      - ed_hv_fill, one site wide, with the template's rails, NWell, pSD,
        tie band and ThickGateOx across it, is the flow's only filler
        (section 7).
-     - signoff's drc, abutment, lvs, lef and original on ed_hv_fill, and
-       its routed check on the control block edris_ctrl, in which every row
+     - signoff's drc, abutment, lvs and lef on ed_hv_fill (its original
+       check notes that a cell with no device is not compared), and its
+       routed check on the control block edris_ctrl, in which every row
        gap is filled by ed_hv_fill (``make block``, signoff-all stage).
+       ``flow/check_rows.tcl`` fails the block stage on any empty site.
        ``tests/test_physical_cells.py`` checks that the filler is one site
        wide and that every layer of the frame runs across it.
    * - R2 (router probe)
