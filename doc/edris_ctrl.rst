@@ -175,8 +175,7 @@ The platform's figures are given in the following table.
        and carried to the die edge as the block's supply pins
    * - Taps
      - ed_hv_tap by tapcell with ``-distance 10``, which puts a tap every
-       20 um in each row and shifts alternate rows by 10 um. The first tap
-       of a row stands at most 20 um from its start.
+       20 um in each row and shifts alternate rows by 10 um
    * - Filler
      - ed_hv_fill in every site that no other cell takes
    * - Floorplan

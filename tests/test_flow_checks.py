@@ -235,7 +235,7 @@ def test_bad_database_fails(tmp_path, name, message):
 
 
 # ---------------------------------------------------------------------------
-# Timing of the routed block
+# Timing inputs
 # ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("missing", ["6_final.spef", "6_final.v"])
