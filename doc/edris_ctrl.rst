@@ -262,7 +262,7 @@ with the committed copy on every run.
      - SCAN_OUT, launched on the falling edge
    * - typ_3p30V_25C
      - hold
-     - 0.539
+     - 0.536
      - D of the third chain bit
    * - slow_3p00V_125C
      - setup
@@ -270,7 +270,7 @@ with the committed copy on every run.
      - SCAN_OUT
    * - slow_3p00V_125C
      - hold
-     - 0.838
+     - 0.834
      - D of the third chain bit
 
 Setup has a wide margin because the paths are one flip-flop long at a

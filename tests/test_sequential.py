@@ -34,27 +34,47 @@ def wave_of(schedule, pin):
 # Waves
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("width", [0.0001, 0.1, 0.4999, 0.5, 0.5001, 2.0])
+@pytest.mark.parametrize("width", [0.5, 0.5001, 2.0])
 def test_pulse_crossings_keep_their_spacing(width):
     wave = sq.Wave("CLK", 0.0).pulse(10.0, width, 0.5, VDD)
     first, second = crossings(wave, VDD / 2)
     assert first == pytest.approx(10.0, abs=1e-5)
     assert second - first == pytest.approx(width, abs=2e-5)
+    assert max(level for _, level in wave.points) == VDD
+    assert wave.points[-1][1] == 0.0
+
+
+def test_pulse_just_narrower_than_its_ramp_is_refused():
+    with pytest.raises(DeckError, match="narrower than its ramp"):
+        sq.Wave("CLK", 0.0).pulse(10.0, 0.4999, 0.5, VDD)
 
 
 def test_low_pulse_from_the_high_rail():
-    wave = sq.Wave("RESET_B", VDD).pulse(10.0, 0.3, 0.5, 0.0)
+    wave = sq.Wave("RESET_B", VDD).pulse(10.0, 0.6, 0.5, 0.0)
     first, second = crossings(wave, VDD / 2)
-    assert second - first == pytest.approx(0.3, abs=2e-5)
-    assert min(level for _, level in wave.points) < VDD / 2
+    assert second - first == pytest.approx(0.6, abs=2e-5)
+    assert min(level for _, level in wave.points) == 0.0
+
+
+@pytest.mark.parametrize("kind,pin,rail", [
+    ("width_clock_high", "CLK", VDD), ("width_clock_low", "CLK", 0.0),
+    ("width_reset_low", "RESET_B", 0.0)])
+def test_pulse_at_the_top_slew_reaches_the_rail_and_holds_it(kind, pin, rail):
+    ramp = sq.ramp_ns(1.5)
+    schedule = sq.search_schedule(PINS, VDD, kind, 1.5, 1.5, ramp)
+    start, top, end, back = wave_of(schedule, pin).points[-4:]
+    assert top[1] == rail and end[1] == rail
+    assert top[0] - start[0] == pytest.approx(ramp)
+    assert back[1] == start[1] == VDD - rail
+    assert end[0] >= top[0]
 
 
 def test_overlapping_edges_are_refused():
     wave = sq.Wave("D", 0.0).edge(1.0, 0.5, VDD)
     with pytest.raises(DeckError, match="overlaps"):
         wave.edge(1.2, 0.1, 0.0)
-    with pytest.raises(DeckError, match="negative"):
-        sq.Wave("D", 0.0).pulse(1.0, -0.001, 0.1, VDD)
+    with pytest.raises(DeckError, match="not positive"):
+        sq.Wave("D", 0.0).pulse(1.0, 0.1, 0.0, VDD)
 
 
 # ---------------------------------------------------------------------------
@@ -79,6 +99,19 @@ def test_constrained_edge_at_the_offset(kind, sign, pin, offset):
     ("width_reset_low", 0)])
 def test_expected_state(kind, expect):
     assert sq.search_schedule(PINS, VDD, kind, 0.17, 0.17, 0.5).expect == expect
+
+
+@pytest.mark.parametrize("kind,switch", [
+    ("setup_rise", "rise"), ("setup_fall", "fall"), ("hold_rise", "fall"), ("hold_fall", "rise"),
+    ("recovery", "rise"), ("removal", None), ("width_clock_high", "rise"),
+    ("width_clock_low", "rise"), ("width_reset_low", "fall")])
+def test_q_edge_and_the_edge_it_answers(kind, switch):
+    schedule = sq.search_schedule(PINS, VDD, kind, 0.17, 0.17, 0.5)
+    assert schedule.switch == switch
+    assert schedule.watch_ns <= schedule.edge_ns < schedule.end_ns
+    pin = "RESET_B" if kind == "width_reset_low" else "CLK"
+    assert schedule.edge_ns in [pytest.approx(time, abs=2e-6)
+                                for time in crossings(wave_of(schedule, pin), VDD / 2)]
 
 
 def test_data_rises_for_rise_constraints_and_falls_for_fall():

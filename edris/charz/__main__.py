@@ -11,7 +11,7 @@ from pathlib import Path
 
 from edris.cells import CELLS, Cell
 from edris.files import write_atomic
-from edris.charz import decks, measure, run, sequential, setup, writer
+from edris.charz import constraints, decks, measure, run, sequential, setup, writer
 from edris.charz.decks import DeckError
 from edris.charz.function import Function, FunctionError, when
 from edris.charz.measure import MeasureError
@@ -159,7 +159,7 @@ class FlopPlan:
             entries.append(("leakage", None, sequential.leakage_deck(
                 cell.name, pins, cell.rails, corner, netlist, self.states)))
             for kind in kinds:
-                entries.append(("search", kind, sequential.search_table(
+                entries.append(("search", kind, constraints.search_table(
                     cell.name, corner, netlist, pins, cell.rails, kind)))
             self.decks[corner.name] = entries
 
@@ -309,7 +309,7 @@ def report_text(plans: list, corners: list, results: dict, workers: int) -> str:
     for plan in plans:
         for corner in corners:
             entries = [deck for _, _, deck in plan.decks[corner.name]]
-            entries = [results[deck.key].table if isinstance(deck, sequential.SearchTable)
+            entries = [results[deck.key].table if isinstance(deck, constraints.SearchTable)
                        else deck for deck in entries]
             count = sum(getattr(entry, "rounds", 1) for entry in entries)
             transients = sum(deck.transients for deck in entries)
@@ -321,7 +321,47 @@ def report_text(plans: list, corners: list, results: dict, workers: int) -> str:
                 totals[k] += value
     lines.append(f"{'total':<16} {'':<18} {totals[0]:>5} {totals[1]:>10} "
                  f"{totals[2]:>9} {totals[3]:>8.1f}")
+    tables = [results[deck.key].table for plan in plans for corner in corners
+              for _, _, deck in plan.decks[corner.name]
+              if isinstance(deck, constraints.SearchTable)]
+    if tables:
+        lines += [""] + constraint_lines(tables)
     return "\n".join(lines) + "\n"
+
+
+def constraint_lines(tables: list) -> list[str]:
+    """Transients of each search table, and the level boundary beside the
+    push-out constraint and the clear-edge delay at one point a table."""
+    row, column = constraints.LEVEL_POINT
+    lines = [f"constraint searches: transients of each table (clear-edge, searches, level "
+             f"boundary), the searches' mean a point, and at row {row}, column {column} "
+             f"(row {row} of a pulse-width table) the level boundary, the constraint and "
+             f"the clear-edge delay, in ns",
+             "",
+             f"{'cell':<16} {'corner':<18} {'table':<18} {'transients':>10} {'mean':>5} "
+             f"{'level':>9} {'constraint':>10} {'clear edge':>10}"]
+    searched = points = 0
+    for table in tables:
+        point = table.level_point()
+        reference = table.references.get(table.reference_key(point))
+        clear = f"{reference:>10.4f}" if reference is not None else f"{'-':>10}"
+        mean = table.search_transients() / len(table.points)
+        searched += table.search_transients()
+        points += len(table.points)
+        lines.append(f"{table.cell:<16} {table.corner.name:<18} {table.kind:<18} "
+                     f"{table.transients:>10} {mean:>5.2f} {point.level.value:>9.4f} "
+                     f"{point.search.value:>10.4f} {clear}")
+    lines.append(f"{'mean':<16} {'':<18} {'':<18} {'':>10} {searched / points:>5.2f}")
+    limited = [(table, entry) for table in tables for entry in table.limited()]
+    lines.append("")
+    if limited:
+        lines.append("pulse widths limited by the ramp (a pulse as wide as its ramp passes):")
+        for table, (row, _, value) in limited:
+            lines.append(f"  {table.cell} {table.corner.name} {table.kind} row {row}: "
+                         f"{value:.4f} ns")
+    else:
+        lines.append("pulse widths limited by the ramp: none")
+    return lines
 
 
 # ---------------------------------------------------------------------------

@@ -92,9 +92,10 @@ class Deck:
     key:        str
     cell:       str
     corner:     str
-    kind:       str             # timing, capacitance or leakage
+    kind:       str             # timing, capacitance, leakage or search
     text:       str = ""
     expected:   list = field(default_factory=list)
+    optional:   list = field(default_factory=list)     # printed, value may be absent
     transients: int = 0
     dc_points:  int = 0
 

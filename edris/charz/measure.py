@@ -25,13 +25,25 @@ class MeasureError(ValueError):
 # Parsing
 # ---------------------------------------------------------------------------
 
-def parse(output: str, expected: list[str], where: str) -> dict[str, float]:
-    """Every expected name's value, each exactly once and a finite number."""
-    values = {}
+def parse(output: str, expected: list[str], where: str,
+          optional: list[str] = ()) -> dict[str, float]:
+    """Every expected name's value, each exactly once and a finite number.
+
+    An optional name must be printed too, but a measure that found nothing
+    (a crossing that never came) may leave it without a value, and it is
+    then absent from the result.
+    """
+    values, printed = {}, set()
+    optional = set(optional)
     for number, line in enumerate(output.splitlines(), 1):
         if not line.startswith(PREFIX + " ") and line.strip() != PREFIX:
             continue
         words = line.split()
+        if len(words) == 2 and words[1] in optional:
+            if words[1] in printed:
+                raise MeasureError(f"{where}: measure {words[1]} printed twice")
+            printed.add(words[1])
+            continue
         if len(words) == 2:
             raise MeasureError(f"{where}: measure {words[1]} has no value "
                                f"(ngspice's measure failed), output line {number}")
@@ -44,11 +56,12 @@ def parse(output: str, expected: list[str], where: str) -> dict[str, float]:
             raise MeasureError(f"{where}: measure {name} is not a number: '{text}'") from None
         if not math.isfinite(value):
             raise MeasureError(f"{where}: measure {name} is {text}")
-        if name in values:
+        if name in values or name in printed:
             raise MeasureError(f"{where}: measure {name} printed twice")
         values[name] = value
+        printed.add(name)
 
-    missing = [name for name in expected if name not in values]
+    missing = [name for name in list(expected) + sorted(optional) if name not in printed]
     if missing:
         shown = ", ".join(missing[:4]) + (f" and {len(missing) - 4} more" if len(missing) > 4 else "")
         raise MeasureError(f"{where}: no value for {shown}")

@@ -79,7 +79,8 @@ def run_search(table) -> Result:
         deck, probes = table.deck()
         result = run_deck(deck)
         cpu += result.cpu_s
-        table.record(measure.parse(result.output, deck.expected, deck.key), probes)
+        table.record(measure.parse(result.output, deck.expected, deck.key, deck.optional),
+                     probes)
     return Result(table.key, "", cpu, table)
 
 

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# sequential.py -- flip-flop decks, constraint searches and tables
+# sequential.py -- flip-flop schedules, edge tables and leakage
 # ---------------------------------------------------------------------------
 """Decks of a rising-edge flip-flop with an active-low clear.
 
@@ -9,15 +9,14 @@ parameters. One deck holds every point of a table: the edge times of each
 point are set with alterparam before its transient.
 
 Clock-to-output and clear-to-output tables come from one deck per output
-and side state. Setup, hold, recovery, removal and pulse width come from
-bisections (edris.charz.search) that advance together, one deck per round
-holding every unresolved point of a table.
+and side state. The probes of setup, hold, recovery, removal and pulse
+width are scheduled here and searched by edris.charz.constraints.
 """
 
 from __future__ import annotations
 
 import itertools
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from edris import expression
@@ -27,7 +26,6 @@ from edris.charz.decks import (
     OPTIONS, PREFIX, Deck, DeckError, Point, Window, _echo, _number, _power_source, preamble,
 )
 from edris.charz.function import Arc
-from edris.charz.search import Bisection
 from edris.expression import ExpressionError
 
 # ---------------------------------------------------------------------------
@@ -42,14 +40,6 @@ RESET_RELEASE_NS    = 0.5       # start of the clear's release
 FIRST_EDGE_NS       = 2.0       # start of the clock edge that sets the prior state
 HALF_PERIOD_NS      = 2.5       # clock high, then low, before the edge under test
 SEARCH_SETTLE_NS    = 3.0       # after the last edge, before the state is read
-SEARCH_BRACKET_NS   = (2.5, -2.0)
-PULSE_BRACKET_NS    = (2.5, 0.0)
-
-# A search reads only the final state, so its transients take a coarser
-# step limit and the default relative tolerance; the delay tables, whose
-# crossings need both, keep the fine ones. This halves a search's time.
-SEARCH_MAX_STEP_NS  = 0.05
-SEARCH_OPTIONS      = ".option method=gear reltol=1e-3 abstol=1e-15 chgtol=1e-17"
 CAPTURED            = 0.10      # state read as a rail within this share of vdd
 
 
@@ -121,22 +111,23 @@ class Wave:
         return self
 
     def pulse(self, centre_ns: float, width_ns: float, ramp: float, level: float) -> "Wave":
-        """A pulse whose crossings of the middle level lie width_ns apart.
+        """A full-swing pulse whose crossings of the middle level lie width_ns apart.
 
-        A pulse narrower than its ramp is a triangle whose peak still lies
-        past the middle level, so that its crossings keep their spacing.
+        It reaches the level, holds it for width_ns - ramp and returns, so
+        no pulse is narrower than its ramp.
         """
-        if width_ns < 0:
-            raise DeckError(f"{self.pin}: pulse width {width_ns} ns is negative")
+        if ramp <= 0:
+            raise DeckError(f"{self.pin}: pulse ramp {ramp} ns is not positive")
+        if width_ns < ramp * (1 - 1e-9):
+            raise DeckError(f"{self.pin}: pulse width {width_ns:.6g} ns is narrower than "
+                            f"its ramp {ramp:.6g} ns")
         base = self.level
-        if self.points and centre_ns - ramp / 2 <= self.points[-1][0]:
-            raise DeckError(f"{self.pin}: pulse at {centre_ns:.4f} ns overlaps the edge before")
-        rise = min(ramp, width_ns) / 2
-        peak = base + (level - base) * min(1.0, (width_ns + ramp) / (2 * ramp))
-        top = max(width_ns - ramp, 0.0) + 1e-6
         start = centre_ns - ramp / 2
-        self.points += [(start, base), (centre_ns + rise, peak), (centre_ns + rise + top, peak),
-                        (centre_ns + width_ns + ramp / 2 + 1e-6, base)]
+        if self.points and start <= self.points[-1][0]:
+            raise DeckError(f"{self.pin}: pulse at {centre_ns:.4f} ns overlaps the edge before")
+        top = max(width_ns - ramp, 0.0) + 1e-6
+        self.points += [(start, base), (start + ramp, level), (start + ramp + top, level),
+                        (start + 2 * ramp + top, base)]
         return self
 
 
@@ -164,11 +155,13 @@ def _source_lines(waves: list[Wave]) -> tuple[list[str], list[tuple[str, float]]
 
 @dataclass
 class Schedule:
-    """One transient: the inputs, where the edge under test lies, its end."""
-    waves:    list
-    edge_ns:  float                 # middle crossing of the clock edge under test
-    end_ns:   float
-    expect:   int = 0               # state at the end, for a search
+    """One transient: the inputs, the edge that Q answers, what Q must do."""
+    waves:      list
+    edge_ns:    float               # middle crossing of the edge that Q answers
+    end_ns:     float
+    expect:     int = 0             # state of Q at the end
+    switch:     str | None = None   # Q's edge (rise, fall), or None where Q stands
+    watch_ns:   float = 0.0         # from here on Q's crossing or peak is read
 
 
 def _base(pins: FlopPins, vdd: float, clock_ramp: float, prior: int) -> tuple:
@@ -187,7 +180,10 @@ SEARCH_KINDS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall",
 
 def search_schedule(pins: FlopPins, vdd: float, kind: str, related_slew: float,
                     constrained_slew: float, offset: float) -> Schedule:
-    """The transient of one search step; offset is the constraint under test, ns."""
+    """The transient of one probe; offset is the constraint under test, ns.
+
+    A pulse width's related slew is its own, and its offset its width.
+    """
     if kind not in SEARCH_KINDS:
         raise SequentialError(f"unknown search kind {kind}")
     clock_ramp = ramp_ns(related_slew)
@@ -208,7 +204,8 @@ def search_schedule(pins: FlopPins, vdd: float, kind: str, related_slew: float,
         middle = edge - offset if kind.startswith("setup") else edge + offset
         data.edge(middle - pin_ramp / 2, pin_ramp, vdd * (1 - before))
         end = max(edge, middle) + pin_ramp + SEARCH_SETTLE_NS
-        return Schedule([clock, data, reset], edge, end, captured)
+        switch = "rise" if captured else "fall"
+        return Schedule([clock, data, reset], edge, end, captured, switch, start)
 
     if kind in ("recovery", "removal"):
         reset = Wave(pins.reset, 0.0)
@@ -220,7 +217,10 @@ def search_schedule(pins: FlopPins, vdd: float, kind: str, related_slew: float,
         middle = edge - offset if kind == "recovery" else edge + offset
         reset.edge(middle - pin_ramp / 2, pin_ramp, vdd)
         end = max(edge, middle) + pin_ramp + SEARCH_SETTLE_NS
-        return Schedule([clock, data, reset], edge, end, 1 if kind == "recovery" else 0)
+        if kind == "recovery":
+            return Schedule([clock, data, reset], edge, end, 1, "rise", start)
+        watch = min(start, middle - pin_ramp / 2)
+        return Schedule([clock, data, reset], edge, end, 0, None, watch)
 
     if kind == "width_clock_high":
         reset = Wave(pins.reset, 0.0).edge(RESET_RELEASE_NS, side, vdd)
@@ -229,7 +229,7 @@ def search_schedule(pins: FlopPins, vdd: float, kind: str, related_slew: float,
         centre = FIRST_EDGE_NS + 2 * HALF_PERIOD_NS
         clock.pulse(centre, offset, pin_ramp, vdd)
         end = centre + offset + pin_ramp + SEARCH_SETTLE_NS
-        return Schedule([clock, data, reset], centre, end, 1)
+        return Schedule([clock, data, reset], centre, end, 1, "rise", centre - pin_ramp / 2)
 
     if kind == "width_clock_low":
         reset, data, clock, _ = _base(pins, vdd, side, 0)
@@ -237,7 +237,8 @@ def search_schedule(pins: FlopPins, vdd: float, kind: str, related_slew: float,
         centre = FIRST_EDGE_NS + side + HALF_PERIOD_NS
         clock.pulse(centre, offset, pin_ramp, 0.0)
         end = centre + offset + pin_ramp + SEARCH_SETTLE_NS
-        return Schedule([clock, data, reset], centre + offset, end, 1)
+        edge = centre + offset
+        return Schedule([clock, data, reset], edge, end, 1, "rise", edge - pin_ramp / 2)
 
     if kind == "width_reset_low":
         reset, data, clock, fall = _base(pins, vdd, side, 1)
@@ -245,110 +246,9 @@ def search_schedule(pins: FlopPins, vdd: float, kind: str, related_slew: float,
         centre = fall + side + HALF_PERIOD_NS
         reset.pulse(centre, offset, pin_ramp, 0.0)
         end = centre + offset + pin_ramp + SEARCH_SETTLE_NS
-        return Schedule([clock, data, reset], centre, end, 0)
+        return Schedule([clock, data, reset], centre, end, 0, "fall", centre - pin_ramp / 2)
 
     raise SequentialError(f"search kind {kind} has no schedule")
-
-
-# ---------------------------------------------------------------------------
-# Search decks
-# ---------------------------------------------------------------------------
-
-@dataclass
-class SearchPoint:
-    row:      int                   # constrained pin's slew index
-    column:   int                   # related pin's slew index
-    search:   Bisection
-
-
-@dataclass
-class SearchTable:
-    """One constraint table, resolved by its bisections together."""
-    key:       str
-    cell:      str
-    corner:    setup.Corner
-    netlist:   Path
-    pins:      FlopPins
-    rails:     dict
-    kind:      str
-    points:    list = field(default_factory=list)
-    rounds:    int = 0
-    dc_points: int = 0
-
-    @property
-    def transients(self) -> int:
-        return sum(point.search.runs for point in self.points)
-
-    @property
-    def done(self) -> bool:
-        return all(point.search.done for point in self.points)
-
-    def deck(self) -> tuple[Deck, list]:
-        """The next round: one transient for each unresolved point."""
-        vdd = self.corner.vdd
-        deck = Deck(f"{self.key}.round{self.rounds}", self.cell, self.corner.name, "search")
-        lines = preamble(f"{self.cell} {self.kind} search round {self.rounds} at "
-                         f"{self.corner.name}", self.cell, self.corner, self.netlist, self.rails)
-        for output in (self.pins.q, self.pins.q_n):
-            lines.append(f"c{output.lower()} {output.lower()} 0 {_number(CONSTRAINT_LOAD_PF * 1e-12)}")
-
-        pending = [point for point in self.points if not point.search.done]
-        body, first, probes = [], True, []
-        for k, point in enumerate(pending):
-            offset = point.search.probe()
-            related = CONSTRAINT_SLEWS_NS[point.column]
-            constrained = CONSTRAINT_SLEWS_NS[point.row]
-            if self.kind.startswith("width"):
-                related = constrained
-            schedule = search_schedule(self.pins, vdd, self.kind, related, constrained, offset)
-            probes.append((point, offset, schedule.expect))
-            sources, params = _source_lines(schedule.waves)
-            if first:
-                lines += [f".param {name}={_number(value)}" for name, value in params]
-                lines += sources
-                first = False
-            body += [f"alterparam {name} = {_number(value)}" for name, value in params]
-            step = _number(SEARCH_MAX_STEP_NS * 1e-9)
-            body += ["reset",
-                     f"tran {step} {_number((schedule.end_ns + 0.05) * 1e-9)} 0 {step}",
-                     f"meas tran state_{k} find v({self.pins.q.lower()}) "
-                     f"at={_number(schedule.end_ns * 1e-9)}",
-                     _echo(f"state_{k}")]
-            deck.expected.append(f"state_{k}")
-            deck.transients += 1
-        lines.append(SEARCH_OPTIONS)
-        lines += [".control", *body, "quit", ".endc", ".end"]
-        deck.text = "\n".join(lines) + "\n"
-        return deck, probes
-
-    def record(self, values: dict, probes: list) -> None:
-        """Each probe passes when the state ends at the expected rail."""
-        vdd = self.corner.vdd
-        for k, (point, offset, expect) in enumerate(probes):
-            passed = abs(values[f"state_{k}"] - vdd * expect) <= CAPTURED * vdd
-            point.search.record(offset, passed)
-        self.rounds += 1
-
-    def table(self) -> list:
-        rows = max(point.row for point in self.points) + 1
-        columns = max(point.column for point in self.points) + 1
-        values = [[None] * columns for _ in range(rows)]
-        for point in self.points:
-            values[point.row][point.column] = point.search.value
-        return values
-
-
-def search_table(cell: str, corner: setup.Corner, netlist: Path, pins: FlopPins,
-                 rails: dict, kind: str) -> SearchTable:
-    key = f"{cell}.{corner.name}.search.{kind}"
-    table = SearchTable(key, cell, corner, netlist, pins, rails, kind)
-    bracket = PULSE_BRACKET_NS if kind.startswith("width") else SEARCH_BRACKET_NS
-    count = len(CONSTRAINT_SLEWS_NS)
-    columns = 1 if kind.startswith("width") else count
-    for row, column in itertools.product(range(count), range(columns)):
-        where = f"{cell} {corner.name} {kind} row {row} column {column}"
-        table.points.append(SearchPoint(row, column, Bisection(*bracket, where=where)))
-    return table
 
 
 # ---------------------------------------------------------------------------
