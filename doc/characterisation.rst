@@ -163,11 +163,11 @@ The decks are listed in the following table.
    * - ``setup_rising`` and ``hold_rising`` on D, ``recovery_rising`` and
        ``removal_rising`` on RESET_B
      - A 4 by 4 table over the constrained pin's slew (rows) and the CLK
-       slew (columns), found by bisection.
+       slew (columns), found by a root finder at the push-out bound.
    * - ``min_pulse_width`` on CLK (high and low) and RESET_B (low)
-     - A table of four over the pulsed pin's slew, found by bisection. A
-       pulse narrower than its ramp is drawn as a triangle whose crossings
-       of 50 % still lie the width apart.
+     - A table of four over the pulsed pin's slew, found by the same root
+       finder. Every pulse reaches its rail, so none is narrower than its
+       ramp.
    * - ``leakage_power``
      - Every level of CLK and D with each stored state and RESET_B high,
        and every level of CLK and D with RESET_B low (twelve states, with
@@ -178,42 +178,232 @@ leaves Q unchanged is not written, so a block's clock power read from this
 Liberty is low by that amount.
 
 A constraint is the least offset, between the 50 % crossings of the
-constrained pin and of CLK (or of the pulse's two edges), at which the
-flip-flop still works. It works when Q ends within 10 % of VDD of the
-level expected, 3 ns after the last edge. The levels expected are given in
-the following table.
+constrained pin and of CLK (or of a pulse's two edges), at which the
+flip-flop works and Q is not pushed out. It works when Q ends within 10 %
+of VDD of the level expected, 3 ns after the last edge. Where Q switches,
+its delay from the edge it answers must also be at most 10 % above the
+clear-edge delay, which is the same delay with the constrained pin 2 ns
+clear of the CLK ramp (for a pulse, a pulse 2 ns wider than its ramp).
+The criteria are given in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
+   :widths: 22 40 38
 
    * - Constraint
      - Works when
+     - Bound
    * - setup (D rising, falling)
      - D reaches its new level before the edge, and Q takes it
+     - CLK to Q at most 1.1 times the clear-edge value
    * - hold (D rising, falling)
      - D leaves the level after the edge, and Q keeps the level D had at
        the edge
+     - CLK to Q at most 1.1 times the clear-edge value
    * - recovery
      - RESET_B rises before the edge, and Q takes D (high)
+     - CLK to Q at most 1.1 times the clear-edge value
    * - removal
      - RESET_B rises after the edge, and Q stays low
-   * - CLK high and low pulse, RESET_B low pulse
-     - a high pulse loads a 1, a low pulse lets the master take a 1 that D
-       presented while CLK was high, and a RESET_B pulse clears a stored 1
+     - Q stays below 10 % of VDD and Q_N above 90 % of VDD, from the
+       first of the two edges to the end
+   * - CLK high pulse
+     - the pulse loads a 1
+     - delay from the pulse's rising crossing to Q at most 1.1 times the
+       clear-edge value
+   * - CLK low pulse
+     - the master takes a 1 that D presented while CLK was high, and the
+       pulse's closing edge loads it
+     - delay from the closing (rising) crossing to Q at most 1.1 times
+       the clear-edge value
+   * - RESET_B low pulse
+     - the pulse clears a stored 1
+     - RESET_B to Q at most 1.1 times the clear-edge value
 
-Each bisection (``edris/charz/search.py``) starts with a bracket of
--2.0 ns to 2.5 ns (0 to 2.5 ns for pulse widths). It first simulates both
-ends and stops with an error if the passing end fails or the failing end
-passes, because such a bracket holds no boundary and would otherwise be
-reported as one of its ends. It then halves the bracket until it is
-narrower than 10 % of the passing end or 0.1 ps, whichever is larger, and
-reports the passing end. A search that has not resolved after 30 halvings
-stops the run with an error. The bisections of a table advance together.
-Each round is one deck with a transient for every point that is still
-open, so the models load once per round. The search transients use the
-default relative tolerance (1e-3) and a 0.05 ns step limit, because they
-read only the final state. This halves their time.
+The delay runs to Q's last 50 % crossing in its direction after the
+related edge starts, so a Q that glitches and then settles counts with
+its settling time. A probe in which Q does not cross in its direction, or
+crosses and ends at the wrong level, counts as a fail with no delay and
+never stops the run. The clear-edge delay is simulated in the table's
+first deck, once per CLK slew (once per pulse slew for a width), at the
+fastest constrained slew. It is simulated rather than read from the CLK
+to Q table, at the same CLK slew and loads as the probes. A slow
+constrained ramp 2 ns clear of the edge would reach back to the edge that
+loads the prior state, so the fastest one is used.
+
+A pulse rises along its ramp to the rail, holds it, and returns along the
+same ramp, and its width is measured between the 50 % crossings. No pulse
+is therefore narrower than its ramp, and the search's failing limit is
+the ramp. Where a pulse as wide as the ramp passes, the table gives the
+ramp, the run report lists the entry, and doc/datasheet.rst marks it as
+limited by the ramp.
+
+Each point is found by a bracketing root finder
+(``edris/charz/search.py``) on the probe's excess, which is the push-out
+less 10 % (for removal, the larger peak less 10 % of VDD). A probe passes
+where the excess is zero or below. The first point of a table starts from
+the limits, -2.0 ns and 2.5 ns (for a pulse, its ramp and the ramp plus
+2.5 ns). It simulates both and stops with an error if the passing limit
+fails or the failing limit passes, because such limits hold no boundary.
+A pulse whose ramp passes is the exception and gives the ramp. Every other
+point is seeded by linear extrapolation from its two solved neighbours
+along its row (along the first column for a row's first point), or from
+one neighbour where only one is solved. Its first bracket lies 20 % of the
+seed, and at least the floor, on either side. A bracket that does not
+straddle the boundary is widened by doublings, at most eight and never
+past the limits, and a bracket that never straddles stops the run with an
+error.
+
+Inside a bracket the root finder interpolates (Illinois) between two
+probes that both switched, and halves the bracket otherwise. Each
+interpolated probe is placed 40 % of the tolerance past the estimated
+root toward the far end, so that it lands on the other side and the
+bracket closes in two probes. The search stops when the bracket is
+narrower than 10 % of its passing end or 4 ps, whichever is larger, and
+the table takes the passing end. A search that has not resolved after 30
+probes inside its bracket stops the run with an error. The 4 ps floor is
+a tenth of 44 ps, the least shift toward failure at which signoff's arcs
+check expects a disturbance at typ_3p30V_25C (68.6 ps at
+slow_3p00V_125C). Both figures were read from the arcs items in the log of
+``signoff run signoff/ed_hv.toml`` of 2026-12-20, before and after the
+root finder (a hold of -57.6 ps and of 23.1 ps each tested 44 ps short).
+
+The points of a table advance together. Each round is one deck with a
+transient for every open probe, and a point joins once the neighbours
+that seed it are solved. The search transients use the default relative
+tolerance (1e-3) and a 0.05 ns step limit, as do the clear-edge
+transients, so an error shared by a probe and its reference cancels in
+their ratio. The clear-edge delays of setup_rise at typ_3p30V_25C lie
+within 0.3 % of the CLK to Q table, which is simulated with the fine
+settings of section 2.
+
+At row 1, column 1 of each table (row 1 of a pulse-width table) a second
+search finds the level boundary, the least offset at which Q takes its
+level however late. It is seeded at the constraint and resolved to 2 % or
+the floor. The run report gives it beside the constraint and the
+clear-edge delay, so the margin that the push-out bound adds can be seen.
+The values of the run in section 7 are given in the following table, in
+ns, with each table's transients (clear-edge runs, searches and the level
+boundary). Removal has no clear-edge delay.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 14 14 14 12
+
+   * - Table
+     - Corner
+     - Level boundary
+     - Constraint
+     - Clear-edge delay
+     - Transients
+   * - setup, D rising
+     - typ_3p30V_25C
+     - 0.1261
+     - 0.1627
+     - 0.4538
+     - 101
+   * - setup, D falling
+     - typ_3p30V_25C
+     - 0.1732
+     - 0.2886
+     - 0.3182
+     - 82
+   * - hold, D rising
+     - typ_3p30V_25C
+     - -0.0731
+     - -0.0281
+     - 0.3182
+     - 114
+   * - hold, D falling
+     - typ_3p30V_25C
+     - -0.1572
+     - -0.1497
+     - 0.4538
+     - 94
+   * - recovery
+     - typ_3p30V_25C
+     - -0.1700
+     - -0.1031
+     - 0.4538
+     - 106
+   * - removal
+     - typ_3p30V_25C
+     - 0.1713
+     - 0.1734
+     - none
+     - 100
+   * - CLK high pulse
+     - typ_3p30V_25C
+     - 0.2833
+     - 0.2833
+     - 0.4538
+     - 17
+   * - CLK low pulse
+     - typ_3p30V_25C
+     - 0.3794
+     - 0.4275
+     - 0.4538
+     - 24
+   * - RESET_B low pulse
+     - typ_3p30V_25C
+     - 0.3023
+     - 0.3023
+     - 0.3165
+     - 21
+   * - setup, D rising
+     - slow_3p00V_125C
+     - 0.2134
+     - 0.2893
+     - 0.6878
+     - 83
+   * - setup, D falling
+     - slow_3p00V_125C
+     - 0.2447
+     - 0.4661
+     - 0.4719
+     - 89
+   * - hold, D rising
+     - slow_3p00V_125C
+     - -0.1379
+     - -0.0746
+     - 0.4720
+     - 106
+   * - hold, D falling
+     - slow_3p00V_125C
+     - -0.2148
+     - -0.2046
+     - 0.6876
+     - 91
+   * - recovery
+     - slow_3p00V_125C
+     - -0.2699
+     - -0.1587
+     - 0.6876
+     - 94
+   * - removal
+     - slow_3p00V_125C
+     - 0.2705
+     - 0.2705
+     - none
+     - 98
+   * - CLK high pulse
+     - slow_3p00V_125C
+     - 0.2880
+     - 0.3019
+     - 0.6876
+     - 23
+   * - CLK low pulse
+     - slow_3p00V_125C
+     - 0.5702
+     - 0.6165
+     - 0.6875
+     - 24
+   * - RESET_B low pulse
+     - slow_3p00V_125C
+     - 0.4314
+     - 0.4664
+     - 0.4853
+     - 23
 
 Leakage is read from a transient, not from a DC operating point. With CLK
 high, a DC operating point of the extracted netlist does not reliably land
@@ -289,8 +479,9 @@ the characteriser refuses it and no Liberty file carries it.
 
 signoff's logic, liberty and arcs checks judge the Liberty and Verilog at
 both corners. The arcs check simulates a delay and a slew at one grid
-point, the pin capacitance, three leakage states and the sum of
-rise_power and fall_power. The figures that it does not simulate on their
+point, each constraint and pulse width at one grid point (the cell must
+work at it and be disturbed 30 % short of it), the pin capacitance, three
+leakage states and the sum of rise_power and fall_power. The figures that it does not simulate on their
 own are compared by ``tests/figures`` (``make figures``) with a second
 simulation or a hand calculation, as in the following table.
 
@@ -321,6 +512,16 @@ simulation or a hand calculation, as in the following table.
        0.02 ns and 0.06 pF on Q, with its own edge times and energy
        windows.
      - within 3 %, while rise and fall differ by more than 6 %
+   * - ed_hv_dfrbp_1 setup_rising and hold_rising
+     - A deck written apart from the characteriser
+       (``tests/cases/charz/dfrbp_1_constraint_point.sp``) with a 2 ps
+       step, at one setup point (D falling, D slew 0.5 ns, CLK slew
+       0.17 ns) and one hold point (D falling, D slew 0.17 ns, CLK slew
+       0.5 ns), each with its own clear-edge run
+     - at the Liberty value Q takes its level with CLK to Q within 11 % of
+       the clear-edge value (10 % and 1 % for the search's coarser step),
+       and 30 % of the value further toward failure Q is wrong or more than
+       10 % late
    * - cell_leakage_power
      - the mean of the leakage_power states, by hand
      - within 0.1 %
@@ -352,9 +553,11 @@ two figures differ by less than 0.1 % and a swap of them is not caught.
 
 The characteriser writes ``build/charz/report.txt`` with the decks,
 transients, DC points and CPU seconds of every cell and corner, and CI
-prints it in the charz stage. In the run that made this page
-(``make charz`` on 8 cores, 2026-12-19, 6 min 47 s of wall time), the
-cells took the transients and CPU time given in the following table.
+prints it in the charz stage. Below them it lists each constraint table's
+transients and level boundary (section 4) and the pulse widths limited by
+the ramp. In the run that made this page (``make charz`` on 8 cores,
+2026-12-20, 2 min 44 s of wall time), the cells took the transients and
+CPU time given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -369,50 +572,46 @@ cells took the transients and CPU time given in the following table.
      - typ_3p30V_25C
      - 26
      - 2
-     - 4.6
+     - 3.7
    * - ed_hv_inv_1
      - slow_3p00V_125C
      - 26
      - 2
-     - 4.2
+     - 2.0
    * - ed_hv_mux2_1
      - typ_3p30V_25C
      - 153
      - 8
-     - 153.8
+     - 96.8
    * - ed_hv_mux2_1
      - slow_3p00V_125C
      - 153
      - 8
-     - 148.1
+     - 98.4
    * - ed_hv_dfrbp_1
      - typ_3p30V_25C
-     - 1,328
+     - 824
      - 0
-     - 1,467.1
+     - 550.6
    * - ed_hv_dfrbp_1
      - slow_3p00V_125C
-     - 1,264
+     - 796
      - 0
-     - 1,272.7
+     - 490.3
    * - ed_hv_hdrsw_8
      - typ_3p30V_25C
      - 3
      - 2
-     - 1.2
+     - 1.3
    * - ed_hv_hdrsw_8
      - slow_3p00V_125C
      - 3
      - 2
-     - 1.2
+     - 1.3
 
-The ed_hv_hdrsw_8 rows come from the ``make charz`` run of 2026-12-20 on
-8 cores, which added the header. In that run the other cells took the
-same transient counts, and between 67 % and 107 % of the CPU seconds given
-above.
-
-The flip-flop's bisections start cold, from the whole bracket, and took 7
-to 16 transients each at the typical corner, two of them for the bracket's
-ends. They and the 25-point edge decks make up almost all of its time. On
-two cores (``.ci/run`` under ``taskset -c 0,1`` on a clean clone of commit
-2cd440c), the charz stage took 1,108 s of a 21-minute run.
+The flip-flop's searches took 5.21 transients a point over both corners,
+not counting the clear-edge runs and the level boundaries. With the
+bisections that started cold from the whole bracket, the same machine took
+1,328 and 1,264 transients and 821.1 and 739.6 CPU seconds at the two
+corners (``make charz`` of 2026-12-20 on the tree before the root finder).
+The 25-point edge decks now take about half of the flip-flop's time.

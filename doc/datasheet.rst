@@ -166,3 +166,71 @@ Leakage is the power of every source at 1.32 V on VIN, with VVDD at 0
 
 The cell is 7.50 by 5.46 um, which is 40.95 um2. The kit has no header
 cell to compare with.
+
+2. ed_hv_dfrbp_1 flip-flop
+==========================
+
+ed_hv_dfrbp_1 is a rising-edge D flip-flop with an active-low clear
+(RESET_B) and both outputs (Q and Q_N). Its constraints are taken at the
+push-out bound of doc/characterisation.rst (section 4). Each value is the
+least offset at which Q takes its level with a delay at most 10 % above
+the delay with the constrained pin clear of the edge, so a path that just
+meets it arrives no later than the CLK to Q table says.
+
+2.1 Minimum pulse widths
+------------------------
+
+Every pulse reaches its rail before it returns, so no pulse is narrower
+than its ramp (the slew divided by 0.6). An entry marked "ramp" is the
+ramp itself: a pulse as wide as its ramp already meets the bound, and the
+flip-flop needs no wider one at that slew. The widths in ns are given in
+the following table, from ``make charz`` of 2026-12-20 on the tree that
+added this section. Its report (``build/charz/report.txt``) lists the
+entries limited by the ramp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 14 14 14 16
+
+   * - Pulse
+     - Corner
+     - 0.02 ns
+     - 0.17 ns
+     - 0.5 ns
+     - 1.5 ns
+   * - CLK high
+     - typ_3p30V_25C
+     - 0.190
+     - 0.283 (ramp)
+     - 0.833 (ramp)
+     - 2.500 (ramp)
+   * - CLK high
+     - slow_3p00V_125C
+     - 0.298
+     - 0.302
+     - 0.833 (ramp)
+     - 2.500 (ramp)
+   * - CLK low
+     - typ_3p30V_25C
+     - 0.385
+     - 0.427
+     - 0.833 (ramp)
+     - 2.500 (ramp)
+   * - CLK low
+     - slow_3p00V_125C
+     - 0.616
+     - 0.616
+     - 0.833 (ramp)
+     - 2.500 (ramp)
+   * - RESET_B low
+     - typ_3p30V_25C
+     - 0.268
+     - 0.302
+     - 0.833 (ramp)
+     - 2.500 (ramp)
+   * - RESET_B low
+     - slow_3p00V_125C
+     - 0.424
+     - 0.466
+     - 0.833 (ramp)
+     - 2.500 (ramp)

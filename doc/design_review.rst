@@ -14,12 +14,13 @@ stage. No other part exists yet.
 1. Findings
 ===========
 
-Rows 1 to 13 and 16 to 18 are findings of the design review, row P1 is
-the fault found during planning, row S1 is the case from the second
+Rows 1 to 13, 16 to 20 and 22 are findings of the design review, row P1
+is the fault found during planning, row S1 is the case from the second
 reading, and rows R1 and R2 are the two cell faults that an ORFS probe of
-ed_hv_inv_1 rows found. Findings 14 and 15 are entered with the parts that
-carry their tests. Section numbers in the fix column refer to the Edris
-architecture. The twenty rows are given in the following table.
+ed_hv_inv_1 rows found. Findings 14, 15, 21 and 23 are entered with the
+parts that carry their tests. Section numbers in the fix column refer to
+the Edris architecture. The twenty-three rows are given in the following
+table.
 
 .. list-table::
    :header-rows: 1
@@ -215,6 +216,56 @@ architecture. The twenty rows are given in the following table.
        drc, lvs, pex and lef items pass, abutment and routed leave it out,
        and ``tests/test_lef.py`` checks that its LEF is CLASS BLOCK with no
        site.
+   * - 19
+     - CLK to Q exists only where Q switches. At the cold bracket's failing
+       end of a setup search D rises 2 ns after the edge, Q never crosses
+       50 % and a delay measure would stop the run. Removal and the RESET_B
+       pulse have no CLK to Q at all.
+     - high
+     - A probe in which Q does not cross in its direction, or ends at the
+       wrong level, is a fail with no delay, and the root finder
+       interpolates only between two probes that switched. Removal is
+       bounded by the peaks of Q and Q_N within 10 % of their rails, and
+       the RESET_B pulse by RESET_B to Q push-out (section 6).
+     - ``tests/test_search.py`` drives the root finder with a synthetic
+       cell whose CLK to Q grows toward the failure edge and has no
+       crossing beyond it. The value found is the 10 % push-out point, not
+       the failure edge, with the passing side above and below, and a
+       push-out of exactly 10 % is taken while 10.5 % is not.
+       ``tests/test_constraints.py`` feeds probe output with no crossing
+       through the deck parser and the table, where it reads as a fail, and
+       checks the removal bound with either peak the larger.
+   * - 20
+     - A 20 % bracket around the neighbour's value holds the answer at only
+       about half of the committed points, and a search that stops on a
+       bracket with no boundary fails. A replay took 6.1 transients a
+       point, and 13 near zero because of the 0.1 ps floor.
+     - high
+     - Each point is seeded by extrapolation from two solved neighbours and
+       widened by counted doublings, and the search stops at 10 % of the
+       value or a 4 ps floor, a tenth of the least shift that signoff's
+       arcs check tests (section 6).
+     - ``tests/test_constraints.py`` replays the search on the committed
+       constraint and pulse-width tables of both corners, each entry
+       standing in for a push-out point, and holds the mean to 6 transients
+       a point. It takes 5.59 transients a point at typ_3p30V_25C and 5.31
+       at slow_3p00V_125C. The flip-flop's own searches took 5.21 in the
+       ``make charz`` run of doc/characterisation.rst (section 7).
+   * - 22
+     - A full-swing pulse is at least as wide as its ramp, and 13 of the 24
+       committed pulse-width entries were narrower. There every pulse that
+       can be drawn passes, and the cold bracket's failing end (0 ns) cannot
+       be drawn.
+     - medium
+     - A pulse reaches its rail and holds it before it returns. The
+       search's failing limit is the ramp, and where a pulse as wide as the
+       ramp passes, the table gives the ramp and doc/datasheet.rst marks it
+       as limited by the ramp (section 6).
+     - ``tests/test_constraints.py`` runs each pulse-width table against a
+       cell model that passes at any width, and every entry is the ramp and
+       is marked. ``tests/test_sequential.py`` checks that the pulse at the
+       top slew reaches both rails and that a pulse just narrower than its
+       ramp is refused.
    * - P1
      - A thick-oxide PMOS header passes only 2.8 nA per 10 um at a 10 mV
        drop from a 0.4 V supply, far below the lv array's leakage. It cannot

@@ -46,8 +46,9 @@ netlists that `signoff extract` writes, at typ_3p30V_25C and
 slow_3p00V_125C. The Verilog models are generated from the typical Liberty
 by `edris/verilog.py`, with each specify delay and timing check taken from
 the middle entry of its tables. ed_hv_dfrbp_1 carries setup, hold,
-recovery and removal as 4 by 4 tables and minimum pulse widths, all found by
-bisection. Both are committed with their generators and say so in their
+recovery and removal as 4 by 4 tables and minimum pulse widths, each found by
+a root finder as the least offset at which CLK to Q is at most 10 % above
+its value with the pin clear of the edge. Both are committed with their generators and say so in their
 banners. ed_hv_tap is in the Liberty with its area only, because it has no
 signal pin and therefore no arc, capacitance or input state.
 `doc/characterisation.rst` gives the method, the conditions and the checks.
