@@ -115,6 +115,15 @@ def test_clear_edge_delay_per_column_and_the_level_boundary(netlist):
     assert point.level.value <= point.search.value
 
 
+def test_level_point_solved_last_still_gets_its_level_boundary(netlist, monkeypatch):
+    # in a 2 by 2 table the level point (1, 1) is the last to be solved
+    monkeypatch.setattr(constraints, "CONSTRAINT_SLEWS_NS", (0.02, 0.17))
+    table = search_table(FLOP.name, TYPICAL, netlist, PINS, FLOP.rails, "setup_rise")
+    drive(table, grid(table, lambda point: 0.15))
+    point = table.level_point()
+    assert (point.row, point.column) == (1, 1) and point.level.done
+
+
 def test_reference_offset_clears_both_ramps():
     for key, slew in enumerate(setup.CONSTRAINT_SLEWS_NS):
         table = search_table(FLOP.name, TYPICAL, Path("x.spice"), PINS, FLOP.rails, "setup_rise")
@@ -206,7 +215,7 @@ def committed_tables(corner):
 @pytest.mark.parametrize("corner", ["typ_3p30V_25C", "slow_3p00V_125C"])
 def test_replay_on_the_committed_tables(netlist, corner):
     """Each committed entry stands in for a push-out point. The searches take
-    5.59 transients a point at typ_3p30V_25C and 5.31 at slow_3p00V_125C on
+    5.38 transients a point at typ_3p30V_25C and 5.20 at slow_3p00V_125C on
     the tables committed with them, against a budget of 6, and every table
     value lies within its final bracket of the entry."""
     tables = committed_tables(corner)

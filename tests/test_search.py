@@ -130,8 +130,12 @@ def test_extrapolation_from_two_one_or_no_neighbours():
 def test_seed_bracket_is_twenty_percent_either_side():
     search = RootSearch(LIMITS, FLOOR, seed=0.5)
     assert search.next_probes() == pytest.approx([0.6, 0.4])
+    # three quarters of the floor near zero, so that one halving closes it
     near_zero = RootSearch(LIMITS, FLOOR, seed=0.001)
-    assert near_zero.next_probes() == pytest.approx([0.005, -0.003])
+    assert near_zero.next_probes() == pytest.approx([0.004, -0.002])
+    outcome, _ = push_out_cell(0.0005)
+    run(near_zero, outcome)
+    assert near_zero.runs == 3
 
 
 def test_doublings_are_counted_and_capped():
@@ -141,7 +145,17 @@ def test_doublings_are_counted_and_capped():
     assert search.doublings >= 3
     capped = RootSearch(LIMITS, FLOOR, seed=0.01, max_doublings=2)
     with pytest.raises(SearchError, match="never straddled"):
-        run(capped, outcome)
+        run(capped, lambda offset: (False, None))
+    assert capped.doublings == 2
+
+
+def test_last_doubling_reaches_the_limit():
+    # a jump of 2 ns between neighbours: eight doublings of the seed's
+    # reach end near 2.04 ns, so the last one goes to the limit itself
+    search = RootSearch(LIMITS, FLOOR, seed=0.0)
+    value = run(search, lambda offset: (offset >= 2.2, -0.1 if offset >= 2.2 else None))
+    assert 2.2 <= value < 2.2 + 0.1 * value
+    assert search.doublings == MAX_DOUBLINGS
 
 
 def test_a_bracket_that_never_straddles_is_an_error_not_a_value():
@@ -164,6 +178,15 @@ def test_width_that_passes_at_any_width_is_the_ramp(seed):
     value = run(search, lambda offset: (True, -0.05))
     assert value == ramp
     assert search.limited
+
+
+def test_ramp_that_passes_after_a_wider_pulse_failed_is_an_error():
+    search = RootSearch((5.0, 2.5), FLOOR, seed=2.6, limited_ok=True)
+    wide, ramp = search.next_probes()
+    search.record(wide, False, None)
+    with pytest.raises(SearchError, match="passes after 3.12 ns failed"):
+        search.record(ramp, True, -0.05)
+    assert not search.done
 
 
 def test_width_above_the_ramp_is_not_marked():
@@ -237,6 +260,18 @@ def test_known_passing_offset_at_the_ramp_is_limited():
 def test_known_passing_offset_with_a_seed_or_out_of_the_limits(seed, known):
     with pytest.raises(SearchError):
         RootSearch(LIMITS, FLOOR, seed, known_pass=known)
+
+
+@pytest.mark.parametrize("root", [0.3, -0.011, 1.7])
+def test_excess_that_jumps_closes_within_twice_the_halvings(root):
+    def jump(offset):
+        over = -0.03 if offset >= root else 0.9
+        return over <= 0, over
+    search = RootSearch(LIMITS, FLOOR)
+    value = run(search, jump)
+    assert resolved_within(search, value, root)
+    halvings = math.ceil(math.log2(4.5 / max(0.1 * abs(root), FLOOR)))
+    assert search.steps <= 2 * halvings + 2
 
 
 def test_step_cap_is_an_error_not_a_value():

@@ -61,7 +61,8 @@ WIDTH_KINDS = ("width_clock_high", "width_clock_low", "width_reset_low")
 
 
 def excess(kind: str, level_ok: bool, delay: float | None, reference: float | None,
-           q_peak: float | None, q_n_low: float | None, vdd: float) -> tuple[bool, float | None]:
+           q_peak: float | None, q_n_low: float | None, vdd: float,
+           where: str = "probe") -> tuple[bool, float | None]:
     """(passed, excess) of one probe; a probe where Q did not switch has none.
 
     The excess is the push-out over 10 % (a ratio), or for removal the peak
@@ -69,7 +70,7 @@ def excess(kind: str, level_ok: bool, delay: float | None, reference: float | No
     """
     if kind == "removal":
         if q_peak is None or q_n_low is None:
-            raise MeasureError("removal probe without the peaks of Q and Q_N")
+            raise MeasureError(f"{where}: removal probe without the peaks of Q and Q_N")
         over = max(q_peak / vdd, 1 - q_n_low / vdd) - GLITCH
         if abs(over) < 1e-12:
             over = 0.0
@@ -77,7 +78,7 @@ def excess(kind: str, level_ok: bool, delay: float | None, reference: float | No
     if not level_ok or delay is None:
         return False, None
     if reference is None or not reference > 0:
-        raise MeasureError(f"{kind}: clear-edge delay {reference!r} is not positive")
+        raise MeasureError(f"{where}: {kind} clear-edge delay {reference!r} is not positive")
     over = delay / reference - (1 + PUSH_OUT)
     if abs(over) < 1e-9:
         over = 0.0
@@ -169,8 +170,10 @@ class SearchTable:
 
     @property
     def done(self) -> bool:
-        return all(point.solved and (point.level is None or point.level.done)
-                   for point in self.points)
+        """Every point solved, and the level boundary at its point too."""
+        return all(point.solved for point in self.points) and all(
+            point.level is not None and point.level.done
+            for point in self.points if self._is_level_point(point))
 
     def _start_ready(self) -> None:
         solved = {(point.row, point.column): point for point in self.points if point.solved}
@@ -183,7 +186,8 @@ class SearchTable:
                 point.search = RootSearch(self.limits(point), FLOOR_NS, seed, where,
                                           limited_ok=self.width)
             if point.solved and point.level is None and self._is_level_point(point):
-                where = f"{self.cell} {self.corner.name} {self.kind} level boundary"
+                where = f"{self.cell} {self.corner.name} {self.kind} level boundary, row " \
+                        f"{point.row} column {point.column}"
                 point.level = RootSearch(self.limits(point), FLOOR_NS, None, where,
                                          limited_ok=self.width, share=LEVEL_SHARE,
                                          known_pass=point.search.value)
@@ -273,7 +277,8 @@ class SearchTable:
             delay = self._delay(values, k, schedule)
             passed, over = excess(self.kind, level_ok, delay,
                                   self.references.get(self.reference_key(point)),
-                                  values.get(f"peak_{k}"), values.get(f"low_{k}"), vdd)
+                                  values.get(f"peak_{k}"), values.get(f"low_{k}"), vdd,
+                                  f"{self.key} row {point.row} column {point.column}")
             search.record(offset, passed, over)
         self.transients += len(probes)
         self.rounds += 1
@@ -313,7 +318,10 @@ class SearchTable:
         return sum(point.search.runs for point in self.points)
 
     def level_point(self) -> SearchPoint:
-        return next(point for point in self.points if point.level is not None)
+        found = [point for point in self.points if point.level is not None]
+        if len(found) != 1:
+            raise SequentialError(f"{self.key}: {len(found)} level boundaries, not one")
+        return found[0]
 
 
 def search_table(cell: str, corner: setup.Corner, netlist: Path, pins: FlopPins,

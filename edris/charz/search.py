@@ -11,9 +11,9 @@ output did not switch fails with no excess.
 A search starts from a seed (extrapolated from solved neighbours) with a
 bracket of 20 % either side, or from the cold limits where it has none. A
 seed bracket that does not straddle the boundary is widened by doublings,
-each counted, and never past the limits. Inside a bracket the search
-interpolates (Illinois) only between two probes that both carry an excess,
-and halves otherwise. It stops once the bracket is narrower than 10 % of
+each counted, the last of them to the limit itself. Inside a bracket the
+search interpolates (Illinois) only between two probes that both carry an
+excess, and halves otherwise and after an end has been kept twice running. It stops once the bracket is narrower than 10 % of
 the passing end (or a finer share) or the floor, and reports the passing
 end. A bracket that
 never straddles and a search that is not resolved within its step cap are
@@ -26,8 +26,11 @@ import math
 
 RESOLUTION_SHARE = 0.10
 SEED_SHARE       = 0.20
+SEED_FLOOR_SHARE = 0.75     # least seed half-width, of the floor
 NUDGE_SHARE      = 0.40     # of the tolerance, past an interpolated root
+CLOSE_SHARE      = 0.90     # of the tolerance, from the near end
 MAX_DOUBLINGS    = 8
+HALVE_AFTER      = 99        # an end kept this often running: halve
 MAX_STEPS        = 30       # probes inside a bracket
 
 
@@ -85,6 +88,8 @@ class RootSearch:
         self._open         = []         # offsets handed out, not yet recorded
         self._kept         = None       # end kept by the last step inside
         self._weights      = {}         # Illinois weights of the two ends
+        self._halve        = False      # halve next: the bracket closes too slowly
+        self._widths       = []         # bracket width after each probe inside
 
         if known_pass is not None:
             known = _finite(known_pass, "known passing offset", where)
@@ -92,7 +97,7 @@ class RootSearch:
                 raise SearchError(f"{where}: a known passing offset {known:.6g} ns takes no "
                                   f"seed and lies within the limits")
             self._cold = False
-            self._reach = max(SEED_SHARE * abs(known), floor)
+            self._reach = max(SEED_SHARE * abs(known), SEED_FLOOR_SHARE * floor)
             self.passing = (known, None)
             if known == failing:
                 if not limited_ok:
@@ -108,7 +113,7 @@ class RootSearch:
         else:
             seed = _finite(seed, "seed", where)
             self._cold = False
-            self._reach = max(SEED_SHARE * abs(seed), floor)
+            self._reach = max(SEED_SHARE * abs(seed), SEED_FLOOR_SHARE * floor)
             self._open = [self._clamp(seed + self.sign * self._reach),
                           self._clamp(seed - self.sign * self._reach)]
             if self._open[0] == self._open[1]:
@@ -181,6 +186,8 @@ class RootSearch:
         if known == limit:
             raise SearchError(f"{self.where}: the bracket never straddled the boundary "
                               f"(the limit {limit:.6g} ns is reached)")
+        if self.doublings == self.max_doublings:
+            return limit
         return self._clamp(known + toward * self._reach)
 
     def _inside(self) -> float:
@@ -188,15 +195,20 @@ class RootSearch:
         p, f = self.passing[0], self.failing[0]
         weight_p = self._weights.get("passing")
         weight_f = self._weights.get("failing")
-        if weight_p is None or weight_f is None or weight_f <= weight_p:
+        if weight_p is None or weight_f is None or weight_f <= weight_p or self._halve:
             return (p + f) / 2
         root = p - weight_p * (f - p) / (weight_f - weight_p)
 
         # step a little past the root toward the far end, so that the next
         # probe lands on the other side and the bracket closes in two
-        nudge = NUDGE_SHARE * self.tolerance
-        far = f if abs(f - root) > abs(p - root) else p
-        root += math.copysign(nudge, far - root)
+        tolerance = self.tolerance
+        far, near = (f, p) if abs(f - root) > abs(p - root) else (p, f)
+        if abs(root - near) < CLOSE_SHARE * tolerance:
+            # a probe just inside the tolerance from the near end closes
+            # the bracket at once if the root lies where it is estimated
+            root = near + math.copysign(CLOSE_SHARE * tolerance, far - near)
+        else:
+            root += math.copysign(NUDGE_SHARE * tolerance, far - root)
         margin = 0.05 * abs(f - p)
         low, high = sorted((p, f))
         return min(max(root, low + margin), high - margin)
@@ -229,6 +241,9 @@ class RootSearch:
             if not self.limited_ok:
                 raise SearchError(f"{self.where}: the failing limit {offset:.6g} ns passes, "
                                   f"so the limits hold no boundary")
+            if self.failing is not None:
+                raise SearchError(f"{self.where}: the failing limit {offset:.6g} ns passes "
+                                  f"after {self.failing[0]:.6g} ns failed")
             self.passing, self.limited, self._open = (offset, excess), True, []
             return
 
@@ -246,11 +261,16 @@ class RootSearch:
             if self._kept == kept and self._weights.get(kept) is not None:
                 self._weights[kept] /= 2
             self._kept = kept
+            # the bracket must halve at least every second probe, or the
+            # next one halves it: a guard against an excess that jumps
+            self._widths.append(self.width)
+            self._halve = len(self._widths) >= 3 and self._widths[-1] > 0.5 * self._widths[-3]
             return
         if self.passing is not None and self.failing is not None:
             if self.sign * (self.passing[0] - self.failing[0]) <= 0:
                 raise SearchError(f"{self.where}: the passing end {self.passing[0]:.6g} ns "
                                   f"lies past the failing end {self.failing[0]:.6g} ns")
+            self._widths = [self.width]
 
 
 # ---------------------------------------------------------------------------

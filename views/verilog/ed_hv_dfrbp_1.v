@@ -31,9 +31,9 @@ module ed_hv_dfrbp_1 (Q, Q_N, CLK, D, RESET_B);
     (negedge RESET_B => (Q_N : 1'b1)) = (0.4861);
     // limits at the middle entry of each table; a negative limit is clamped to 0,
     // which widens the check window and needs no delayed signals
-    $setuphold(posedge CLK, posedge D, 0.1108, 0.0284, notifier);
-    $setuphold(posedge CLK, negedge D, 0.3744, 0.0000, notifier);  // hold -0.255546 ns in the Liberty
-    $recrem(posedge RESET_B, posedge CLK, 0.0000, 0.1567, notifier);  // recovery -0.0619609 ns in the Liberty
+    $setuphold(posedge CLK, posedge D, 0.1100, 0.0275, notifier);
+    $setuphold(posedge CLK, negedge D, 0.3660, 0.0000, notifier);  // hold -0.25506 ns in the Liberty
+    $recrem(posedge RESET_B, posedge CLK, 0.0000, 0.1555, notifier);  // recovery -0.0607999 ns in the Liberty
     $width(posedge CLK, 0.8333, 0, notifier);
     $width(negedge CLK, 0.8333, 0, notifier);
     $width(negedge RESET_B, 0.8333, 0, notifier);
