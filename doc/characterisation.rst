@@ -249,16 +249,22 @@ A pulse whose ramp passes is the exception and gives the ramp. Every other
 point is seeded by linear extrapolation from its two solved neighbours
 along its row (along the first column for a row's first point), or from
 one neighbour where only one is solved. Its first bracket lies 20 % of the
-seed, and at least the floor, on either side. A bracket that does not
-straddle the boundary is widened by doublings, at most eight and never
-past the limits, and a bracket that never straddles stops the run with an
-error.
+seed on either side, and at least three quarters of the floor, so that one
+halving closes it near zero. A bracket that does not straddle the boundary
+is widened by doublings, at most eight, the last of which goes to the
+limit itself. A pulse whose ramp passes after a wider pulse failed, and a
+bracket that never straddles, stop the run with an error.
 
 Inside a bracket the root finder interpolates (Illinois) between two
 probes that both switched, and halves the bracket otherwise. Each
 interpolated probe is placed 40 % of the tolerance past the estimated
 root toward the far end, so that it lands on the other side and the
-bracket closes in two probes. The search stops when the bracket is
+bracket closes in two probes. Where the estimate lies within 90 % of the
+tolerance of the near end, the probe goes to that distance from the near
+end instead, so that the bracket closes at once. A bracket that has not
+halved over two probes is halved by the next, which bounds the count for
+an excess that jumps (removal's saturates at 0.9 on the failing side).
+The search stops when the bracket is
 narrower than 10 % of its passing end or 4 ps, whichever is larger, and
 the table takes the passing end. A search that has not resolved after 30
 probes inside its bracket stops the run with an error. The 4 ps floor is
@@ -298,40 +304,40 @@ boundary). Removal has no clear-edge delay.
      - Transients
    * - setup, D rising
      - typ_3p30V_25C
-     - 0.1261
-     - 0.1627
+     - 0.1274
+     - 0.1593
      - 0.4538
-     - 101
+     - 93
    * - setup, D falling
      - typ_3p30V_25C
-     - 0.1732
-     - 0.2886
+     - 0.1719
+     - 0.2926
      - 0.3182
-     - 82
+     - 84
    * - hold, D rising
      - typ_3p30V_25C
-     - -0.0731
-     - -0.0281
+     - -0.0737
+     - -0.0263
      - 0.3182
-     - 114
+     - 113
    * - hold, D falling
      - typ_3p30V_25C
-     - -0.1572
-     - -0.1497
+     - -0.1569
+     - -0.1494
      - 0.4538
-     - 94
+     - 93
    * - recovery
      - typ_3p30V_25C
      - -0.1700
      - -0.1031
      - 0.4538
-     - 106
+     - 104
    * - removal
      - typ_3p30V_25C
-     - 0.1713
-     - 0.1734
+     - 0.1714
+     - 0.1853
      - none
-     - 100
+     - 95
    * - CLK high pulse
      - typ_3p30V_25C
      - 0.2833
@@ -340,8 +346,8 @@ boundary). Removal has no clear-edge delay.
      - 17
    * - CLK low pulse
      - typ_3p30V_25C
-     - 0.3794
-     - 0.4275
+     - 0.3785
+     - 0.4265
      - 0.4538
      - 24
    * - RESET_B low pulse
@@ -352,20 +358,20 @@ boundary). Removal has no clear-edge delay.
      - 21
    * - setup, D rising
      - slow_3p00V_125C
-     - 0.2134
-     - 0.2893
+     - 0.2155
+     - 0.2781
      - 0.6878
-     - 83
+     - 84
    * - setup, D falling
      - slow_3p00V_125C
-     - 0.2447
-     - 0.4661
+     - 0.2422
+     - 0.4783
      - 0.4719
-     - 89
+     - 86
    * - hold, D rising
      - slow_3p00V_125C
-     - -0.1379
-     - -0.0746
+     - -0.1375
+     - -0.0724
      - 0.4720
      - 106
    * - hold, D falling
@@ -373,31 +379,31 @@ boundary). Removal has no clear-edge delay.
      - -0.2148
      - -0.2046
      - 0.6876
-     - 91
+     - 90
    * - recovery
      - slow_3p00V_125C
-     - -0.2699
-     - -0.1587
+     - -0.2671
+     - -0.1549
      - 0.6876
-     - 94
+     - 93
    * - removal
      - slow_3p00V_125C
-     - 0.2705
-     - 0.2705
+     - 0.2709
+     - 0.2778
      - none
-     - 98
+     - 86
    * - CLK high pulse
      - slow_3p00V_125C
-     - 0.2880
-     - 0.3019
+     - 0.2871
+     - 0.3135
      - 0.6876
-     - 23
+     - 22
    * - CLK low pulse
      - slow_3p00V_125C
-     - 0.5702
-     - 0.6165
+     - 0.5678
+     - 0.6583
      - 0.6875
-     - 24
+     - 23
    * - RESET_B low pulse
      - slow_3p00V_125C
      - 0.4314
@@ -556,7 +562,7 @@ transients, DC points and CPU seconds of every cell and corner, and CI
 prints it in the charz stage. Below them it lists each constraint table's
 transients and level boundary (section 4) and the pulse widths limited by
 the ramp. In the run that made this page (``make charz`` on 8 cores,
-2026-12-20, 2 min 44 s of wall time), the cells took the transients and
+2026-12-20, 2 min 59 s of wall time), the cells took the transients and
 CPU time given in the following table.
 
 .. list-table::
@@ -572,32 +578,32 @@ CPU time given in the following table.
      - typ_3p30V_25C
      - 26
      - 2
-     - 3.7
+     - 3.0
    * - ed_hv_inv_1
      - slow_3p00V_125C
      - 26
      - 2
-     - 2.0
+     - 3.2
    * - ed_hv_mux2_1
      - typ_3p30V_25C
      - 153
      - 8
-     - 96.8
+     - 98.8
    * - ed_hv_mux2_1
      - slow_3p00V_125C
      - 153
      - 8
-     - 98.4
+     - 101.9
    * - ed_hv_dfrbp_1
      - typ_3p30V_25C
-     - 824
+     - 809
      - 0
-     - 550.6
+     - 600.5
    * - ed_hv_dfrbp_1
      - slow_3p00V_125C
-     - 796
+     - 778
      - 0
-     - 490.3
+     - 531.5
    * - ed_hv_hdrsw_8
      - typ_3p30V_25C
      - 3
@@ -607,9 +613,9 @@ CPU time given in the following table.
      - slow_3p00V_125C
      - 3
      - 2
-     - 1.3
+     - 1.4
 
-The flip-flop's searches took 5.21 transients a point over both corners,
+The flip-flop's searches took 5.06 transients a point over both corners,
 not counting the clear-edge runs and the level boundaries. With the
 bisections that started cold from the whole bracket, the same machine took
 1,328 and 1,264 transients and 821.1 and 739.6 CPU seconds at the two

@@ -206,20 +206,20 @@ entries limited by the ramp.
      - 2.500 (ramp)
    * - CLK high
      - slow_3p00V_125C
-     - 0.298
-     - 0.302
+     - 0.286
+     - 0.313
      - 0.833 (ramp)
      - 2.500 (ramp)
    * - CLK low
      - typ_3p30V_25C
      - 0.385
-     - 0.427
+     - 0.426
      - 0.833 (ramp)
      - 2.500 (ramp)
    * - CLK low
      - slow_3p00V_125C
-     - 0.616
-     - 0.616
+     - 0.658
+     - 0.658
      - 0.833 (ramp)
      - 2.500 (ramp)
    * - RESET_B low

@@ -248,8 +248,8 @@ table.
      - ``tests/test_constraints.py`` replays the search on the committed
        constraint and pulse-width tables of both corners, each entry
        standing in for a push-out point, and holds the mean to 6 transients
-       a point. It takes 5.59 transients a point at typ_3p30V_25C and 5.31
-       at slow_3p00V_125C. The flip-flop's own searches took 5.21 in the
+       a point. It takes 5.38 transients a point at typ_3p30V_25C and 5.20
+       at slow_3p00V_125C. The flip-flop's own searches took 5.06 in the
        ``make charz`` run of doc/characterisation.rst (section 7).
    * - 22
      - A full-swing pulse is at least as wide as its ramp, and 13 of the 24
