@@ -528,6 +528,14 @@ simulation or a hand calculation, as in the following table.
        the clear-edge value (10 % and 1 % for the search's coarser step),
        and 30 % of the value further toward failure Q is wrong or more than
        10 % late
+   * - run report: clear-edge delay (setup, hold, recovery)
+     - the Liberty's CLK to Q table of the edge that Q takes, at the same
+       CLK slew (0.17 ns) and 0.001 pF, simulated with the fine settings
+     - within 1 %, while the other edge's entry lies outside 3 %
+   * - run report: level boundary of setup, D rising
+     - the deck of the setup and hold row at D and CLK slews of 0.17 ns
+     - Q takes its level 5 ps inside the boundary and does not 5 ps beyond
+       the level search's final bracket
    * - cell_leakage_power
      - the mean of the leakage_power states, by hand
      - within 0.1 %

@@ -192,6 +192,81 @@ def test_misses_bound_short_of_value(values, outcomes, name):
 
 
 # ---------------------------------------------------------------------------
+# Run report: clear-edge delay and level boundary
+# ---------------------------------------------------------------------------
+
+REPORT       = ROOT / "build" / "charz" / "report.txt"
+LEVEL_SLEW   = 0.17         # ns, both slews of the report's point (row 1, column 1)
+LEVEL_MARGIN = 0.005        # ns beyond the level search's final bracket
+LEVEL_SHARE  = 0.02
+FLOOR        = 0.004
+DELAY_LIMIT  = 0.01         # clear-edge delay against the CLK to Q table
+
+# the clear-edge run of each table against the CLK to Q edge it answers
+CLEAR_EDGES = {"setup_rise": "cell_rise", "setup_fall": "cell_fall",
+               "hold_rise": "cell_fall", "hold_fall": "cell_rise", "recovery": "cell_rise"}
+
+
+def report_rows(text: str) -> dict:
+    """table: (level, constraint, clear edge) of the flip-flop at typ_3p30V_25C."""
+    rows = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 8 and words[0] == CELL and words[1] == CORNER:
+            try:
+                level, constraint = float(words[5]), float(words[6])
+                clear = None if words[7] == "-" else float(words[7])
+            except ValueError:
+                raise ValueError(f"garbled report line: '{line.strip()}'") from None
+            rows[words[2]] = (level, constraint, clear)
+    if not rows:
+        raise ValueError(f"no constraint rows of {CELL} at {CORNER} in the report")
+    return rows
+
+
+@pytest.fixture(scope="module")
+def report():
+    return report_rows(built(REPORT).read_text())
+
+
+@pytest.mark.parametrize("table", CLEAR_EDGES)
+def test_clear_edge_delay_against_the_clock_to_q_table(report, table):
+    library = liberty.read(built(TYPICAL))
+    pin = liberty.find_pin(liberty.find_cell(library, CELL), "Q")
+    group = next(group for group in liberty.timings(pin) if group.get("related_pin") == "CLK")
+    edge = CLEAR_EDGES[table]
+    other = "cell_fall" if edge == "cell_rise" else "cell_rise"
+    values = {}
+    for name in (edge, other):
+        found = liberty.table(group.group(name), library)
+        assert (found.index_1[2], found.index_2[0]) == (LEVEL_SLEW, 0.001)
+        values[name] = found.values[2][0]
+    clear = report[table][2]
+    assert clear == pytest.approx(values[edge], rel=DELAY_LIMIT)
+    assert clear != pytest.approx(values[other], rel=3 * DELAY_LIMIT), "rise and fall too close"
+
+
+def test_level_boundary_of_setup_rise_against_second_deck(report, tmp_path):
+    level, constraint, _ = report["setup_rise"]
+    assert level < constraint, "the level boundary lies beyond the constraint"
+    point = Point("setup_rising", "rise_constraint", 1, 1, LEVEL_SLEW, LEVEL_SLEW)
+    tolerance = max(LEVEL_SHARE * abs(level), FLOOR)
+    decks = [deck("level_takes", point, level + LEVEL_MARGIN),
+             deck("level_fails", point, level - tolerance - LEVEL_MARGIN)]
+    results = run.run_all(decks, tmp_path)
+    takes = read(results["level_takes"].output, "level_takes")
+    fails = read(results["level_fails"].output, "level_fails")
+    assert takes.took(point), f"Q ended at {takes.final:.3f} V {LEVEL_MARGIN} ns inside"
+    assert not fails.took(point), f"Q took its level {LEVEL_MARGIN} ns beyond the bracket"
+
+
+@pytest.mark.parametrize("text", ["", "ed_hv_dfrbp_1 typ_3p30V_25C setup_rise 93 5.19 x 0.1 0.4"])
+def test_missing_or_garbled_report_fails(text):
+    with pytest.raises(ValueError):
+        report_rows(text)
+
+
+# ---------------------------------------------------------------------------
 # Parser
 # ---------------------------------------------------------------------------
 
