@@ -264,9 +264,8 @@ tolerance of the near end, the probe goes to that distance from the near
 end instead, so that the bracket closes at once. A bracket that has not
 halved over two probes is halved by the next, which bounds the count for
 an excess that jumps (removal's saturates at 0.9 on the failing side).
-The search stops when the bracket is
-narrower than 10 % of its passing end or 4 ps, whichever is larger, and
-the table takes the passing end. A search that has not resolved after 30
+The search stops when the bracket is narrower than 10 % of its passing
+end or 4 ps, whichever is larger, and the table takes the passing end. A search that has not resolved after 30
 probes inside its bracket stops the run with an error. The 4 ps floor is
 a tenth of 44 ps, the least shift toward failure at which signoff's arcs
 check expects a disturbance at typ_3p30V_25C (68.6 ps at
@@ -281,12 +280,13 @@ tolerance (1e-3) and a 0.05 ns step limit, as do the clear-edge
 transients, so an error shared by a probe and its reference cancels in
 their ratio. The clear-edge delays of setup_rise at typ_3p30V_25C lie
 within 0.3 % of the CLK to Q table, which is simulated with the fine
-settings of section 2.
+settings of section 2, and section 6 holds those of the run report to
+that table within 1 %.
 
 At row 1, column 1 of each table (row 1 of a pulse-width table) a second
 search finds the level boundary, the least offset at which Q takes its
-level however late. It is seeded at the constraint and resolved to 2 % or
-the floor. The run report gives it beside the constraint and the
+level however late. It starts from the constraint, which is known to
+pass, and is resolved to 2 % of its value or the floor. The run report gives it beside the constraint and the
 clear-edge delay, so the margin that the push-out bound adds can be seen.
 The values of the run in section 7 are given in the following table, in
 ns, with each table's transients (clear-edge runs, searches and the level
