@@ -570,8 +570,8 @@ transients, DC points and CPU seconds of every cell and corner, and CI
 prints it in the charz stage. Below them it lists each constraint table's
 transients and level boundary (section 4) and the pulse widths limited by
 the ramp. In the run that made this page (``make charz`` on 8 cores,
-2026-12-20, 2 min 59 s of wall time), the cells took the transients and
-CPU time given in the following table.
+2026-12-20, commit 4523368, 2 min 59 s of wall time), the cells took the
+transients and CPU time given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -627,5 +627,6 @@ The flip-flop's searches took 5.06 transients a point over both corners,
 not counting the clear-edge runs and the level boundaries. With the
 bisections that started cold from the whole bracket, the same machine took
 1,328 and 1,264 transients and 821.1 and 739.6 CPU seconds at the two
-corners (``make charz`` of 2026-12-20 on the tree before the root finder).
+corners (``make charz`` of 2026-12-20 on commit cf21d3e, before the root
+finder).
 The 25-point edge decks now take about half of the flip-flop's time.
