@@ -264,6 +264,10 @@ def buffer(name: str, nmos_w: float, pmos_w: float) -> Grid:
 
 STACK_OUTPUT_STRAP = 0.16
 
+# the nor's output strap starts this far below the NMOS row's top, which
+# keeps M1.b from the single contact of the VSS column between its outputs
+NOR_STRAP_DROP     = 0.04
+
 
 def stack_gate(name: str, kind: str, nmos_w: float, pmos_w: float) -> Grid:
     """nand2 (NMOS in series) or nor2 (PMOS in series), two fingers each."""
@@ -273,7 +277,7 @@ def stack_gate(name: str, kind: str, nmos_w: float, pmos_w: float) -> Grid:
     canvas = grid.canvas
     pin_y0, pin_y1 = BAND_PIN
 
-    # A's gates reach below the NMOS row, B's stop at the end cap
+    # B's gates, end cap to end cap; A's are drawn with their joint
     for k in (1, 2):
         grid.full_gate(k)
 
@@ -301,7 +305,7 @@ def stack_gate(name: str, kind: str, nmos_w: float, pmos_w: float) -> Grid:
         b_y0, b_y1 = pin_y0, pin_y1
     else:
         # parallel NMOS outputs at 1 and 3 join in a strap at the band's bottom
-        strap_y0 = round(grid.nmos[1] - 0.04, 3)
+        strap_y0 = round(grid.nmos[1] - NOR_STRAP_DROP, 3)
         strap_y1 = round(strap_y0 + STACK_OUTPUT_STRAP, 3)
         _, high = _pmos_drain(grid, 2)
         canvas.box(METAL1, grid.columns[2], strap_y0, grid.right(2), high + M1_ENDCAP)
