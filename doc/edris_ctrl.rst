@@ -2,12 +2,15 @@
 edris_ctrl control block
 ========================
 
-edris_ctrl is the always-on control of the Edris die. A five-bit scan chain
+edris_ctrl is the always-on control of the Edris die. A six-bit scan chain
 of ed_hv_dfrbp_1, clocked by SCAN_CLK, feeds an update register through
 ed_hv_mux2_1 hold multiplexers, so the enables of the test structures
-change only on a LOAD cycle. Three of the enables close ed_hv_hdrsw_8
-headers inside the block, whose VIN and VVDD are block pins, and two leave
-the block as logic enables. The RTL is ``rtl/edris_ctrl.v``. The block is
+change only on a LOAD cycle. Each structure enable is its own update bit
+ANDed with a master enable bit. Three of the enables close ed_hv_hdrsw_8
+headers inside the block through an ed_hv_nand2_1 and an ed_hv_inv_4
+driver, whose VIN and VVDD are block pins, and two leave the block as logic
+enables from an ed_hv_nor2_1 each. SCAN_CLK reaches the flip-flops through a
+clock tree of ed_hv_buf_2. The RTL is ``rtl/edris_ctrl.v``. The block is
 placed and routed on ed_hv rows by ``make block`` and is the routed block of
 ``signoff/ed_hv.toml``.
 
@@ -30,8 +33,8 @@ power grid's pins on Metal4 and are not in the RTL.
        its rising edge.
    * - RESET_B
      - input
-     - asynchronous reset, active low. Clears the chain, the update register
-       and SCAN_OUT, so every enable is off.
+     - asynchronous reset, active low. Clears the update register and
+       SCAN_OUT, so every enable is off. The chain has no reset.
    * - SCAN_IN
      - input
      - serial data into bit 0 of the chain
@@ -41,13 +44,13 @@ power grid's pins on Metal4 and are not in the RTL.
        the chain's contents
    * - SCAN_OUT
      - output
-     - bit 4 of the chain, retimed on the falling edge of SCAN_CLK
+     - bit 5 of the chain, retimed on the falling edge of SCAN_CLK
    * - EN_RING_HV
      - output
-     - logic enable of ring_hv (bit 3)
+     - logic enable of ring_hv (bits 3 and 5)
    * - EN_SHIFT_64
      - output
-     - logic enable of shift_64 (bit 4)
+     - logic enable of shift_64 (bits 4 and 5)
    * - VIN_RING_LV, VVDD_RING_LV
      - inout
      - swept supply and gated supply of ring_lv, through u_hdr_ring_lv
@@ -64,10 +67,12 @@ power grid's pins on Metal4 and are not in the RTL.
 2. Register map
 ===============
 
-The update register holds one enable per structure, as given in the
-following table. Every bit resets to 0 (off). A header bit drives the EN pin
-of its ed_hv_hdrsw_8 directly, so a 1 closes the header and connects VIN to
-VVDD.
+The update register holds one enable per structure and the master enable,
+as given in the following table. Every bit resets to 0 (off). A structure
+is enabled while its own bit and bit 5 are both 1. A header's enable drives
+the EN pin of its ed_hv_hdrsw_8 through ed_hv_inv_4, so it closes the
+header and connects VIN to VVDD. The logic enables are the NOR of the two
+bits' inverted outputs (Q_N), so they need no inverter.
 
 .. list-table::
    :header-rows: 1
@@ -97,21 +102,30 @@ VVDD.
      - shift_64
      - EN_SHIFT_64
      - 64-stage shift register on VSR, enabled by logic
+   * - 5
+     - master
+     - every enable above
+     - none
 
 3. Operation
 ============
 
-The tester holds LOAD low and shifts five bits in on SCAN_IN, bit 4 first,
+The tester holds LOAD low and shifts six bits in on SCAN_IN, bit 5 first,
 one bit on each rising edge of SCAN_CLK. The enables do not move while the
 chain shifts. It then holds LOAD high for one rising edge, at which the
 update register takes the chain's contents and every enable changes
-together. The chain shifts at that edge as well.
+together. The chain shifts at that edge as well. A pattern that differs
+from the loaded one only in bit 5 switches every structure off, or back on,
+while the structure bits keep their values.
 
-SCAN_OUT carries bit 4 of the chain from the falling edge of SCAN_CLK, so a
+SCAN_OUT carries bit 5 of the chain from the falling edge of SCAN_CLK, so a
 tester that samples on the rising edge sees half a period of hold. Sampled
-at the LOAD edge and at the four rising edges after it, SCAN_OUT gives the
-loaded bits 4 down to 0, which reads the pattern back. RESET_B low clears
-everything at once, with or without the clock.
+at the LOAD edge and at the five rising edges after it, SCAN_OUT gives the
+loaded bits 5 down to 0, which reads the pattern back. RESET_B low clears
+the update register and SCAN_OUT at once, with or without the clock. The
+chain holds data only until the next LOAD, so it has no reset and keeps
+shifting while RESET_B is low. Its contents after power-up are unknown until
+six bits have been shifted in.
 
 4. Verification of the RTL
 ==========================
@@ -120,15 +134,22 @@ everything at once, with or without the clock.
 the block and checks every enable off, shifts a pattern in, checks that no
 enable moves before LOAD, loads it and checks each enable by name, and
 reads the pattern back on SCAN_OUT. A header counts as closed when VVDD
-follows VIN at both levels, and as open when VVDD floats. The patterns are
-10110 and 01001 without a reset between them, then a walking one and a
-walking zero with resets in between, so that any two crossed bits differ
-in some pattern. The bench ends with one line, ``edris_ctrl_tb: PASS`` or
+follows VIN at both levels, and as open when VVDD floats. The bench keeps a
+model of the chain, which shifts during reset as the block's does, and
+checks SCAN_OUT against it at every rising edge. A bit that the model does
+not know (the chain before six bits have gone in) must be unknown in the
+block as well. The patterns are 110110 and 101001 without a reset between
+them, 010110 and 011111 with the master enable clear, a walking one under
+the master enable followed by the master enable alone, and a walking zero
+under it, with resets in between, so that any two crossed bits differ in
+some pattern. The bench ends with one line, ``edris_ctrl_tb: PASS`` or
 ``edris_ctrl_tb: FAIL (N errors)``.
 
-``tests/test_ctrl_rtl.py`` runs the bench on the RTL, where it must pass,
-and on a copy of ``rtl/`` with ``tests/faults/ctrl_enable_swap.patch``
-applied, which crosses EN_RING_HV and EN_SHIFT_64, where it must fail.
+``tests/test_ctrl_rtl.py`` runs the bench with the Verilog models of the
+instantiated cells (views/verilog), on the RTL, where it must pass, and on
+a copy of ``rtl/`` with ``tests/faults/ctrl_enable_swap.patch`` applied,
+which crosses the update bits behind EN_RING_HV and EN_SHIFT_64, where it
+must fail.
 
 5. Implementation
 =================
@@ -137,12 +158,14 @@ applied, which crosses EN_RING_HV and EN_SHIFT_64, where it must fail.
 -------------
 
 Yosys maps the RTL with the ed_hv typical Liberty (``flow/edris_ctrl/synth.ys``).
-The flip-flops are mapped by dfflibmap, and the hold multiplexers and the
-inverter of the falling-edge clock by a one-to-one map
-(``flow/ed_hv/gates_map.v``). ABC is not used, because it refuses a library
-of two combinational cells, and ORFS's own synthesis step needs tie cells,
-which ed_hv does not have yet. The netlist must hold no constant, which
-``scripts/block.sh`` checks.
+The decode gates and the header drivers are instantiated in the RTL, as the
+headers are, so that their cells are the ones chosen. The flip-flops are
+mapped by dfflibmap, which takes the inverted update bits of the logic
+enables from Q_N, and the hold multiplexers and the inverter of the
+falling-edge clock by a one-to-one map (``flow/ed_hv/gates_map.v``). ABC is
+not needed. The chain's flip-flops have RESET_B tied high, and hilomap
+gives every constant pin its own ed_hv_tie. The netlist must hold no
+constant after that, which ``scripts/block.sh`` checks.
 
 5.2 Platform
 ------------
@@ -170,38 +193,52 @@ The platform's figures are given in the following table.
      - Metal2 to Metal5
    * - Power grid
      - Metal1 follow-pins 1.22 um wide over the cells' rails, and Metal4
-       straps 1.60 um wide, 20 um apart for each net, VSS at x = 10, 30 and
-       50 um and VDD at 20, 40 and 60 um, connected straight down to Metal1
+       straps 1.60 um wide, 20 um apart for each net, VSS at x = 10, 30, 50
+       and 70 um and VDD at 20, 40 and 60 um, connected straight down to Metal1
        and carried to the die edge as the block's supply pins
    * - Taps
      - ed_hv_tap by tapcell with ``-distance 10``, which puts a tap every
        20 um in each row and shifts alternate rows by 10 um
+   * - Row ends
+     - ed_hv_fill at both ends of every row (tapcell's end cap), because
+       the P+ active of ed_hv_dfrbp_1 and ed_hv_mux2_1 lies 0.105 um inside
+       their side and relies on the neighbour's pSD for the 0.18 um of
+       pSD.c
+   * - Buffers and ties
+     - ed_hv_buf_2 for port buffers, repair and the clock tree
+       (MIN_BUF_CELL_AND_PORTS, CTS_BUF_LIST), ed_hv_tie L_HI and L_LO for
+       TIEHI_CELL_AND_PORT and TIELO_CELL_AND_PORT
    * - Filler
      - ed_hv_fill in every site that no other cell takes
    * - Floorplan
-     - die 70.00 by 70.98 um, core 60.00 by 60.06 um from (5.00, 5.46),
-       11 rows of 120 sites, placement density 0.55, OR_SEED 7
+     - die 80.00 by 81.90 um, core 70.00 by 70.98 um from (5.00, 5.46),
+       13 rows of 140 sites, placement density 0.55, OR_SEED 7
 
-5.3 Steps left out
-------------------
+5.3 Flow steps
+--------------
 
-ed_hv has no buffer cell yet, so every step that inserts or resizes
-buffers is left out. The platform sets REMOVE_ABC_BUFFERS,
-GPL_TIMING_DRIVEN = 0, DONT_BUFFER_PORTS, SKIP_INCREMENTAL_REPAIR and
-SKIP_CTS_REPAIR_TIMING, and SKIP_REPAIR_TIE_FANOUT and the antenna-repair
-skips because it has no tie cell and no antenna diode either.
-``repair_design`` and ``clock_tree_synthesis`` stop without a buffer, and
-ORFS has no switch for them, so ``scripts/block.sh`` copies the global
-placement in as the resized one and the detailed placement in as the CTS
-result. SCAN_CLK is therefore routed as a plain net from its port to every
-flip-flop, with no clock tree. Both omissions stand in signoff/pending
-until ed_hv_buf_2 exists.
+``make block`` runs every ORFS step from the synthesised netlist. The
+floorplan gives each tie its own instance beside its load
+(repair_tie_fanout), global placement is timing-driven and buffers the
+logic ports, repair_design fixes slew and capacitance, clock_tree_synthesis
+builds the SCAN_CLK tree of ed_hv_buf_2, and repair_timing runs after CTS
+and after global routing. Only antenna repair is left out
+(SKIP_ANTENNA_REPAIR, SKIP_ANTENNA_REPAIR_POST_DRT), because ed_hv has no
+antenna diode. The six VIN and VVDD nets are marked dont_touch before the
+floorplan (``flow/edris_ctrl/dont_touch.tcl``). Each joins an inout port to
+an inout header pin, for which repair_design stops after global routing
+(RSZ-0074, no tree can be built from the routes), and they carry supplies
+that must not be buffered in any case.
 
 5.4 Contents
 ------------
 
-The placed block holds the cells in the following table, counted in the
-final database of ``make block`` on the tree that added this page.
+The figures in this section and the next come from one run of
+``scripts/block.sh`` (the recipe of ``make block``, run on its own so that
+the cell GDS in build/gds was not rebuilt) on 2026-12-20, on the working
+tree over commit b83c496, with the preliminary Liberty of the five new
+cells. The routed block holds the cells in the following table, counted in
+its final database.
 
 .. list-table::
    :header-rows: 1
@@ -211,26 +248,44 @@ final database of ``make block`` on the tree that added this page.
      - Count
      - Use
    * - ed_hv_dfrbp_1
-     - 11
-     - five chain bits, five update bits, SCAN_OUT
+     - 13
+     - six chain bits, six update bits, SCAN_OUT
    * - ed_hv_mux2_1
-     - 5
+     - 6
      - hold multiplexers of the update register
+   * - ed_hv_nand2_1
+     - 3
+     - header enables, each bit with the master enable
+   * - ed_hv_inv_4
+     - 3
+     - header gate drivers
+   * - ed_hv_nor2_1
+     - 2
+     - logic enables, from the Q_N of each bit and of the master enable
+   * - ed_hv_buf_2
+     - 11
+     - clock tree (3), port buffers of LOAD, RESET_B, SCAN_IN and the
+       three outputs (6), and two that repair_design put on the fanout of
+       RESET_B and LOAD
    * - ed_hv_inv_1
-     - 1
-     - clock of the falling-edge SCAN_OUT flip-flop
+     - 2
+     - clock of the falling-edge SCAN_OUT flip-flop, and a dummy load that
+       CTS placed on the other branch of the tree to balance it
+   * - ed_hv_tie
+     - 6
+     - RESET_B of the chain's flip-flops (L_HI), one tie each
    * - ed_hv_hdrsw_8
      - 3
      - headers of ring_lv, xor3_lv and xor3_hv
    * - ed_hv_tap
-     - 32
+     - 45
      - well taps
    * - ed_hv_fill
-     - 796
-     - filler
+     - 1032
+     - filler, 26 of them at the row ends
 
-The cells other than taps and fillers cover 1,431 um2, 40 % of the core
-(the flow's 6_report.log). ``flow/check_rows.tcl`` fails the stage when
+The cells other than fillers cover 2,151 um2, 43 % of the core (the flow's
+6_report.log). ``flow/check_rows.tcl`` fails the stage when
 check_placement finds a fault or any site of a row is left empty.
 
 6. Timing
@@ -242,62 +297,81 @@ OpenSTA times the routed netlist with the parasitics that the flow extracts
 outputs have 20 ns of external delay each, the inputs are driven by
 ed_hv_inv_1 and the outputs carry 5 fF. The six VIN and VVDD pins carry
 supplies and are not timed. The clock reaches the flip-flops through its
-routed net and is taken as propagated.
+tree and is taken as propagated.
 
-The worst slacks are given in the following table, from
+The worst slacks and the clock tree are given in the following table, from
 ``flow/edris_ctrl/timing.txt``, which ``make block`` writes and compares
-with the committed copy on every run.
+with the committed copy on every run. The latency of a sink is the arrival
+of the rising edge at its CLK pin less the time of the SCAN_CLK edge that
+sends it. The skew is the spread of latency over all 13 sinks, and the
+slew is the greatest rising or falling slew at any of them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 12 14 52
+   :widths: 28 36 36
 
-   * - Corner
-     - Check
-     - Slack (ns)
-     - Endpoint
-   * - typ_3p30V_25C
-     - setup
-     - 29.159
-     - SCAN_OUT, launched on the falling edge
-   * - typ_3p30V_25C
-     - hold
-     - 0.536
-     - D of the third chain bit
-   * - slow_3p00V_125C
-     - setup
-     - 28.735
-     - SCAN_OUT
-   * - slow_3p00V_125C
-     - hold
-     - 0.834
-     - D of the third chain bit
+   * - Figure
+     - typ_3p30V_25C
+     - slow_3p00V_125C
+   * - Setup slack (ns)
+     - 28.957 at SCAN_OUT
+     - 28.398 at SCAN_OUT
+   * - Hold slack (ns)
+     - 0.497 at D of chain bit 4
+     - 0.763 at D of chain bit 4
+   * - Clock skew (ns)
+     - 0.062
+     - 0.086
+   * - Clock slew at the sinks (ns)
+     - 0.140
+     - 0.219
+   * - Latency of the rising-edge sinks (ns)
+     - 0.355 to 0.357
+     - 0.542 to 0.543
 
 Setup has a wide margin because the paths are one flip-flop long at a
-period set by the tester. The hold margin of the chain is the flip-flop's
-clock-to-Q less its hold time, since the two flip-flops of the worst hold
-path take SCAN_CLK 1 ps apart. The input ports SCAN_CLK (0.07 pF) and RESET_B
-(0.08 pF) load their modelled ed_hv_inv_1 driver beyond its 0.06 pF
-max_capacitance, because they fan out to all 11 flip-flops with no buffer.
-That stands in signoff/pending as edris:block:edris_ctrl:port_load.
+period set by the tester. The tree is two levels of ed_hv_buf_2, a root
+buffer and one buffer for each half of the flip-flops, so the 12
+rising-edge sinks lie within 2 ps of each other. The skew is that of the
+SCAN_OUT flip-flop, whose clock passes the inverter of the falling edge as
+well and arrives 62 ps (typical) and 86 ps (slow) after the earliest of the
+others. Its paths start or end half a period away from the chain's edges,
+so that skew reaches no hold check. The hold margin of the chain is the
+flip-flop's clock-to-Q less its hold time, as the two flip-flops of the
+worst hold path sit on the two halves of the tree and take SCAN_CLK within
+1 ps of each other.
+
+The design rules are met at both corners. The largest capacitance against
+its limit is 0.043 pF on a clock buffer's output (0.060 pF limit), and the
+largest slew 0.935 ns, on the master enable's net into the three nand2
+(1.5 ns limit). SCAN_CLK now drives the root buffer (0.009 pF) and RESET_B
+its port buffer (0.007 pF), well within the 0.06 pF max_capacitance of
+their modelled ed_hv_inv_1 driver, where they loaded it with 0.07 and
+0.08 pF before the tree and port buffers.
 
 ``tests/test_ctrl_timing.py`` takes the clock-to-Q delay of the worst setup
-and hold paths and the hold time of the hold path again from the Liberty
-tables, by bilinear interpolation at the slews and loads that the report
-prints, and holds each to within 2 % or 2 ps of the report. It also checks
-that the other edge's table, and the constraint table read with its axes
-swapped, would not agree, and adds the hold slack up from its parts.
+and hold paths, the hold time of the hold path and the delay of the hold
+path's first clock buffer again from the Liberty tables, by bilinear
+interpolation at the slews and loads that the report prints, and holds each
+to within 2 % or 2 ps of the report. It also checks that the other edge's
+table, and the constraint table read with its axes swapped, would not
+agree, and adds the hold slack up from its parts. It adds the skew and the
+worst slew up again from the table of sinks, holds the capturing clock pin
+of each hold path, as report_checks prints it, to that sink's row, and
+requires every design rule to be met. ``tests/test_flow_checks.py`` runs
+``flow/sta.tcl`` on small netlists: two sinks with the late one named first
+and last, a sink on the falling edge, a sink reached by both clock edges
+(which must fail), and RESET_B loaded 0.5 fF within and past its driver's
+limit.
 
 7. Sign-off
 ===========
 
-``signoff run signoff/ed_hv.toml`` judges the block in its routed check:
-the block uses every row cell as now drawn, the kit's DRC deck finds no
-violation in its GDS, and Magic and netgen match all 395 devices with every
-pin on its net. The run on the tree that added this page ended SIGNOFF
-PASS. The routed check does not judge the block's timing, antennas or
-density. A run of the kit's run_drc.py with its default main rules on the
-block's GDS reported markers for the density rules alone (AFil.g, GFil.g,
-M1.j to M5.j, TM1.c and TM2.c), because the block holds no fill. Density is
-left to the die. The block's own configuration (signoff/edris_ctrl.toml, kind block)
-is not written yet and stands in signoff/pending.
+``signoff run signoff/ed_hv.toml --only routed`` judges the block: it uses
+every row cell as now drawn, the kit's DRC deck finds no violation in its
+GDS, and Magic and netgen match all 561 devices with every pin on its net.
+The run on the block of section 5.4, on 2026-12-20, passed (SIGNOFF PARTIAL,
+because only routed was run). The routed check does not judge the block's
+timing, antennas or density. Density is left to the die. The block's own
+configuration (signoff/edris_ctrl.toml, kind block) is not written yet and
+stands in signoff/pending.

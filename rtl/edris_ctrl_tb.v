@@ -48,9 +48,16 @@ module edris_ctrl_tb;
   // Register map as the tester sees it
   // -------------------------------------------------------------------------
 
-  wire [2:0] vvdd   = {VVDD_XOR3_HV, VVDD_XOR3_LV, VVDD_RING_LV};
-  integer    errors = 0;
-  reg  [4:0] loaded = 5'b00000;
+  localparam WIDTH  = 6;
+  localparam ENABLE = 5;
+
+  wire [2:0]       vvdd   = {VVDD_XOR3_HV, VVDD_XOR3_LV, VVDD_RING_LV};
+  integer          errors = 0;
+  reg  [WIDTH-1:0] loaded = {WIDTH{1'b0}};
+
+  // the chain as shifted and the level SCAN_OUT must show at the next edge
+  reg  [WIDTH-1:0] chain    = {WIDTH{1'bx}};
+  reg              scan_out = 1'bx;
 
   function automatic string enable_name(input integer i);
     case (i)
@@ -60,6 +67,11 @@ module edris_ctrl_tb;
       3:       enable_name = "EN_RING_HV";
       default: enable_name = "EN_SHIFT_64";
     endcase
+  endfunction
+
+  // a structure is on while its own bit and the master enable are both set
+  function automatic [4:0] enables(input [WIDTH-1:0] pattern);
+    enables = pattern[ENABLE] ? pattern[4:0] : 5'b00000;
   endfunction
 
   task automatic error(input string message);
@@ -118,26 +130,34 @@ module edris_ctrl_tb;
   // -------------------------------------------------------------------------
 
   // Inputs change a quarter period before the rising edge and SCAN_OUT is
-  // sampled on it; every cycle ends at the next such setup point.
+  // sampled on it; every cycle ends at the next such setup point. Each
+  // sample is held to the model of the chain, which shifts in reset too.
   task automatic cycle(input scan_in, input load, output sampled);
     begin
       SCAN_IN = scan_in;
       LOAD    = load;
       @(posedge SCAN_CLK) sampled = SCAN_OUT;
+      if (sampled !== scan_out)
+        error($sformatf("SCAN_OUT is %b at a rising edge, expected %b", sampled, scan_out));
+      chain = {chain[WIDTH-2:0], scan_in};
+
       @(negedge SCAN_CLK) #(PERIOD / 4);
+      scan_out = RESET_B ? chain[WIDTH-1] : 1'b0;
     end
   endtask
 
   task automatic apply_reset;
     reg sampled;
     begin
-      RESET_B = 1'b0;
+      RESET_B  = 1'b0;
+      scan_out = 1'b0;
       #1 check_enables(5'b00000, "as reset falls");
       if (SCAN_OUT !== 1'b0)
         error($sformatf("SCAN_OUT is %b as reset falls, expected 0", SCAN_OUT));
 
       cycle(1'b1, 1'b1, sampled);
       check_enables(5'b00000, "after LOAD during reset");
+      loaded = {WIDTH{1'b0}};
 
       RESET_B = 1'b1;
       check_enables(5'b00000, "after reset");
@@ -146,40 +166,33 @@ module edris_ctrl_tb;
 
   // The LOAD edge shifts too, so the pattern's first bit is on SCAN_OUT at
   // that edge and the bit shifted in with LOAD follows the pattern out.
-  // Reading back fills the chain with ones, which only a reset clears.
-  task automatic run_pattern(input [4:0] pattern, input reset_first);
-    reg [4:0] held, left, flushed;
-    reg [5:0] readback;
-    reg       sampled, marker;
-    integer   i;
+  task automatic run_pattern(input [WIDTH-1:0] pattern, input reset_first);
+    reg [WIDTH:0] readback;
+    reg           sampled, marker;
+    integer       i;
     begin
       if (reset_first)
         apply_reset;
-      held   = reset_first ? 5'b00000 : loaded;
-      left   = reset_first ? 5'b00000 : 5'b11111;
       marker = ~pattern[0];
 
       // shift in, most significant bit first
-      for (i = 4; i >= 0; i = i - 1) begin
+      for (i = WIDTH - 1; i >= 0; i = i - 1) begin
         cycle(pattern[i], 1'b0, sampled);
-        flushed[i] = sampled;
-        check_enables(held, $sformatf("before LOAD of %b", pattern));
+        check_enables(enables(loaded), $sformatf("before LOAD of %b", pattern));
       end
-      if (flushed !== left)
-        error($sformatf("SCAN_OUT gave %b while %b went in, expected %b", flushed, pattern, left));
 
       // load
       cycle(marker, 1'b1, sampled);
-      readback[5] = sampled;
-      check_enables(pattern, $sformatf("after LOAD of %b", pattern));
+      readback[WIDTH] = sampled;
+      check_enables(enables(pattern), $sformatf("after LOAD of %b", pattern));
       loaded = pattern;
 
       // read back
-      for (i = 4; i >= 0; i = i - 1) begin
+      for (i = WIDTH - 1; i >= 0; i = i - 1) begin
         cycle(1'b1, 1'b0, sampled);
         readback[i] = sampled;
       end
-      check_enables(pattern, $sformatf("after reading back %b", pattern));
+      check_enables(enables(pattern), $sformatf("after reading back %b", pattern));
       if (readback !== {pattern, marker})
         error($sformatf("SCAN_OUT read back %b after loading %b, expected %b",
                         readback, pattern, {pattern, marker}));
@@ -194,22 +207,27 @@ module edris_ctrl_tb;
     $timeformat(-9, 0, " ns", 0);
     #(PERIOD / 4);
 
-    run_pattern(5'b10110, RESET_FIRST);
-    run_pattern(5'b01001, KEEP);
+    run_pattern(6'b110110, RESET_FIRST);
+    run_pattern(6'b101001, KEEP);
 
-    // walking one
-    run_pattern(5'b00001, RESET_FIRST);
-    run_pattern(5'b00010, KEEP);
-    run_pattern(5'b00100, KEEP);
-    run_pattern(5'b01000, KEEP);
-    run_pattern(5'b10000, KEEP);
+    // structure bits without the master enable
+    run_pattern(6'b010110, KEEP);
+    run_pattern(6'b011111, KEEP);
 
-    // walking zero
-    run_pattern(5'b11110, RESET_FIRST);
-    run_pattern(5'b11101, KEEP);
-    run_pattern(5'b11011, KEEP);
-    run_pattern(5'b10111, KEEP);
-    run_pattern(5'b01111, KEEP);
+    // walking one under the master enable, then the master enable alone
+    run_pattern(6'b100001, RESET_FIRST);
+    run_pattern(6'b100010, KEEP);
+    run_pattern(6'b100100, KEEP);
+    run_pattern(6'b101000, KEEP);
+    run_pattern(6'b110000, KEEP);
+    run_pattern(6'b100000, KEEP);
+
+    // walking zero under the master enable
+    run_pattern(6'b111110, RESET_FIRST);
+    run_pattern(6'b111101, KEEP);
+    run_pattern(6'b111011, KEEP);
+    run_pattern(6'b110111, KEEP);
+    run_pattern(6'b101111, KEEP);
 
     apply_reset;
 

@@ -33,7 +33,8 @@ tech_lef=$kit/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 klayout_tech=$kit/libs.tech/klayout/tech
 orfs_platform=$FLOW_HOME/platforms/ihp-sg13g2
 
-row_cells="ed_hv_dfrbp_1 ed_hv_fill ed_hv_hdrsw_8 ed_hv_inv_1 ed_hv_mux2_1 ed_hv_tap"
+row_cells="ed_hv_buf_2 ed_hv_dfrbp_1 ed_hv_fill ed_hv_hdrsw_8 ed_hv_inv_1 ed_hv_inv_4
+           ed_hv_mux2_1 ed_hv_nand2_1 ed_hv_nor2_1 ed_hv_tap ed_hv_tie"
 typical_lib=ed_hv_typ_3p30V_25C.lib
 slow_lib=ed_hv_slow_3p00V_125C.lib
 
@@ -49,6 +50,7 @@ start=$SECONDS
 # ---------------------------------------------------------------------------
 
 need rtl/$design.v flow/$design/config.mk flow/$design/constraint.sdc flow/$design/synth.ys \
+     flow/$design/dont_touch.tcl \
      flow/sta.tcl flow/check_rows.tcl flow/ed_hv/gates_map.v flow/ed_hv/config.mk flow/ed_hv/make_tracks.tcl flow/ed_hv/pdn.tcl \
      flow/ed_hv/tapcell.tcl views/lef/ed_hv_site.lef \
      views/liberty/$typical_lib views/liberty/$slow_lib \
@@ -98,18 +100,18 @@ grep -q "<map-file>$map</map-file>" "$platform/sg13g2.lyt" \
 # Synthesis
 # ---------------------------------------------------------------------------
 
-# ABC can't map onto a library of two gates and ORFS's script needs tie
-# cells, so yosys maps the RTL here with the typical Liberty: the flops by
-# dfflibmap, the multiplexers and inverters left over one to one.
+# yosys maps the RTL here with the typical Liberty: the flops by dfflibmap,
+# the multiplexers and inverters left over one to one, the constants onto
+# ed_hv_tie; the decode and header drivers are instantiated in the RTL.
 rm -rf "$work"
 mkdir -p "$work/synth"
 
 TMPDIR=/tmp yosys -q -l "$work/synth/yosys.log" flow/$design/synth.ys \
     || fail "synthesis failed, see $work/synth/yosys.log"
 
-# a constant would need a tie cell
-if grep -q "1'b[01]" "$work/synth/$design.v"; then
-    fail "the netlist ties a pin to a constant, and ed_hv has no tie cell"
+# every constant must come from a tie cell
+if grep -q "1'b[01x]" "$work/synth/$design.v"; then
+    fail "the netlist ties a pin to a constant that hilomap left, see $work/synth/$design.v"
 fi
 
 # ---------------------------------------------------------------------------
@@ -123,25 +125,7 @@ flow() {
         NUM_CORES="$cores" "$@"
 }
 
-# ORFS's do- targets run a step without checking dependencies, so that the
-# steps ed_hv can't run are left out in between
-flow synth
-flow do-floorplan
-flow do-3_1_place_gp_skip_io do-3_2_place_iop do-3_3_place_gp
-
-# No buffer cell in ed_hv yet: repair_design stops with RSZ-0022 and
-# clock_tree_synthesis with RSZ-0110. The global placement stands in for
-# the resized one, the detailed placement for the CTS result, and SCAN_CLK
-# is routed as a signal net.
-cp "$results/3_3_place_gp.odb" "$results/3_4_place_resized.odb"
-flow do-3_5_place_dp do-3_place do-3_place.sdc
-
-cp "$results/3_place.odb" "$results/4_1_cts.odb"
-cp "$results/3_place.sdc" "$results/4_cts.sdc"
-flow do-4_cts
-
-flow do-route
-flow do-finish do-gds
+flow finish
 
 need "$results/6_final.odb" "$results/6_final.gds" "$results/6_final.spef" \
      "$results/6_final.v"

@@ -10,7 +10,7 @@ import pytest
 
 ROOT  = Path(__file__).resolve().parent.parent
 RTL   = ROOT / "rtl"
-MODEL = ROOT / "views" / "verilog" / "ed_hv_hdrsw_8.v"
+MODELS = [ROOT / "views" / "verilog" / f"ed_hv_{cell}.v" for cell in ("hdrsw_8", "inv_4", "nand2_1", "nor2_1")]
 PATCH = ROOT / "tests" / "faults" / "ctrl_enable_swap.patch"
 
 VERDICT = re.compile(r"^edris_ctrl_tb: (PASS|FAIL \((\d+) errors\))$")
@@ -28,13 +28,22 @@ def tool(name):
     return path
 
 
-def simulate(rtl_dir, model, build_dir):
+def cell_models(models=MODELS):
+    """The cell models that the RTL instantiates; a missing one fails the test."""
+    for model in models:
+        if not model.is_file():
+            pytest.fail(f"no cell model {model}; the edris_ctrl bench cannot run without it")
+    return models
+
+
+def simulate(rtl_dir, models, build_dir):
     """Compile and run the bench; return its verdict, stdout and exit status."""
     iverilog, vvp = tool("iverilog"), tool("vvp")
     compiled = build_dir / "edris_ctrl_tb.vvp"
 
     built = subprocess.run([iverilog, "-g2012", "-o", str(compiled),
-                            str(rtl_dir / "edris_ctrl_tb.v"), str(rtl_dir / "edris_ctrl.v"), str(model)],
+                            str(rtl_dir / "edris_ctrl_tb.v"), str(rtl_dir / "edris_ctrl.v"),
+                            *map(str, models)],
                            capture_output=True, text=True, timeout=60)
     assert built.returncode == 0, built.stderr
 
@@ -50,7 +59,7 @@ def simulate(rtl_dir, model, build_dir):
 # ---------------------------------------------------------------------------
 
 def test_clean_rtl_passes(tmp_path):
-    verdict, stdout, status = simulate(RTL, MODEL, tmp_path)
+    verdict, stdout, status = simulate(RTL, cell_models(), tmp_path)
 
     assert verdict == "edris_ctrl_tb: PASS", stdout
     assert stdout.splitlines()[-1] == verdict
@@ -61,18 +70,23 @@ def test_swapped_enables_fail(tmp_path):
     patch = tool("patch")
     shutil.copytree(RTL, tmp_path / "rtl")
     (tmp_path / "views" / "verilog").mkdir(parents=True)
-    model = Path(shutil.copy(MODEL, tmp_path / "views" / "verilog"))
+    models = [Path(shutil.copy(model, tmp_path / "views" / "verilog")) for model in cell_models()]
 
     applied = subprocess.run([patch, "-p1", "-i", str(PATCH)], cwd=tmp_path,
                              capture_output=True, text=True, timeout=60)
     assert applied.returncode == 0, applied.stdout + applied.stderr
 
-    verdict, stdout, status = simulate(tmp_path / "rtl", model, tmp_path)
+    verdict, stdout, status = simulate(tmp_path / "rtl", models, tmp_path)
 
     assert verdict.startswith("edris_ctrl_tb: FAIL"), stdout
     assert int(VERDICT.match(verdict).group(2)) > 0
     assert "EN_RING_HV is on" in stdout and "EN_SHIFT_64 is on" in stdout
     assert status != 0
+
+
+def test_missing_cell_model_fails(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="no cell model"):
+        cell_models([*MODELS, tmp_path / "ed_hv_missing.v"])
 
 
 def test_missing_simulator_fails(tmp_path, monkeypatch):

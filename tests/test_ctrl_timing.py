@@ -1,9 +1,11 @@
 # ---------------------------------------------------------------------------
 # test_ctrl_timing.py -- edris_ctrl timing report against the Liberty tables
 # ---------------------------------------------------------------------------
-# The committed report's clock-to-Q delays and hold time are taken again by
-# hand from the Liberty tables, at the slews and loads that the report
-# gives, so that a wrong table, edge or corner shows.
+# The committed report's clock-to-Q delays, hold time and clock buffer delay
+# are taken again by hand from the Liberty tables, at the slews and loads
+# that the report gives, so that a wrong table, edge or corner shows. The
+# clock tree summary is added up again from the table of sinks, and the
+# table is held to the clock pins of the worst paths.
 
 import re
 from bisect import bisect_right
@@ -25,6 +27,18 @@ ABSOLUTE = 0.002
 ROW = re.compile(r"^\s*(?:(?P<cap>-?\d+\.\d+)\s+)?(?P<slew>-?\d+\.\d+)\s+(?P<delay>-?\d+\.\d+)"
                  r"\s+(?P<time>-?\d+\.\d+)\s+(?P<edge>[\^v])\s+(?P<pin>\S+)")
 HOLD = re.compile(r"^\s*(?P<value>-?\d+\.\d+)\s+-?\d+\.\d+\s+library hold time$")
+
+TREE_HEADER  = re.compile(r"^corner\s+sinks\s+skew \(ns\)\s+slew \(ns\)\s+worst slew at$")
+TREE_ROW     = re.compile(r"^(?P<corner>\S+)\s+(?P<sinks>\d+)\s+(?P<skew>-?\d+\.\d{3})"
+                          r"\s+(?P<slew>\d+\.\d{3})\s+(?P<sink>\S+)$")
+SINK_HEADER  = re.compile(r"^corner\s+sink\s+latency \(ns\)\s+rise \(ns\)\s+fall \(ns\)$")
+SINK_ROW     = re.compile(r"^(?P<corner>\S+)\s+(?P<sink>\S+)\s+(?P<latency>-?\d+\.\d{3})"
+                          r"\s+(?P<rise>\d+\.\d{3})\s+(?P<fall>\d+\.\d{3})$")
+RULE_HEADER  = re.compile(r"^rule\s+slack\s+unit$")
+RULE_ROW     = re.compile(r"^(?P<rule>max slew|max capacitance)\s+(?P<slack>-?\d+\.\d{4})\s+(?P<unit>ns|pF)$")
+
+# three figures each rounded to 1 ps: the skew and the two latencies
+ROUNDING = 0.0015
 
 
 # ---------------------------------------------------------------------------
@@ -71,6 +85,78 @@ def pin_row(rows, suffix, nth=0):
     return found[nth]
 
 
+def table_rows(text, header, row, what):
+    """The rows under a table's header line, up to the first blank line.
+
+    A missing header, a row that can't be read and an empty table fail.
+    """
+    lines = text.splitlines()
+    starts = [i for i, line in enumerate(lines) if header.match(line)]
+    if len(starts) != 1:
+        raise ValueError(f"the report has {len(starts)} {what} tables, not one")
+    rows = []
+    for line in lines[starts[0] + 1:]:
+        if not line.strip():
+            break
+        match = row.match(line)
+        if match is None:
+            raise ValueError(f"a {what} row can't be read: '{line}'")
+        rows.append(match.groupdict())
+    if not rows:
+        raise ValueError(f"the {what} table is empty")
+    return rows
+
+
+def clock_tree(text):
+    """corner -> summary row, and corner -> {sink: (latency, rise, fall)}."""
+    summary = {}
+    for row in table_rows(text, TREE_HEADER, TREE_ROW, "clock tree"):
+        if row["corner"] in summary:
+            raise ValueError(f"{row['corner']} is twice in the clock tree summary")
+        summary[row["corner"]] = {"sinks": int(row["sinks"]), "skew": float(row["skew"]),
+                                  "slew": float(row["slew"]), "sink": row["sink"]}
+    sinks = {}
+    for row in table_rows(text, SINK_HEADER, SINK_ROW, "clock sink"):
+        corner = sinks.setdefault(row["corner"], {})
+        if row["sink"] in corner:
+            raise ValueError(f"{row['sink']} is twice at {row['corner']}")
+        corner[row["sink"]] = tuple(float(row[key]) for key in ("latency", "rise", "fall"))
+    return summary, sinks
+
+
+def spread(sinks):
+    latencies = [latency for latency, _, _ in sinks.values()]
+    return max(latencies) - min(latencies)
+
+
+def worst_slew(sinks):
+    """The greatest slew of either edge and its sink; the first sink in name
+    order on a tie, as flow/sta.tcl picks it."""
+    worst = None
+    for sink in sorted(sinks):
+        slew = max(sinks[sink][1:])
+        if worst is None or slew > worst[0]:
+            worst = (slew, sink)
+    if worst is None:
+        raise ValueError("no clock sink")
+    return worst
+
+
+def agrees(value, expected):
+    return abs(value - expected) <= ROUNDING + 1e-9
+
+
+def rule_slacks(text):
+    slacks = {}
+    for row in table_rows(text, RULE_HEADER, RULE_ROW, "design rule"):
+        if row["rule"] in slacks:
+            raise ValueError(f"{row['rule']} is twice in the design rules")
+        slacks[row["rule"]] = float(row["slack"])
+    if set(slacks) != {"max slew", "max capacitance"}:
+        raise ValueError(f"the design rules give {sorted(slacks)}")
+    return slacks
+
+
 # ---------------------------------------------------------------------------
 # Liberty by hand
 # ---------------------------------------------------------------------------
@@ -91,9 +177,10 @@ def interpolate(table, first, second):
 
 
 def arc_table(library, cell, pin, related, timing_type, kind):
+    """timing_type None is a combinational arc, which Liberty may leave unnamed."""
     for timing in liberty.timings(liberty.find_pin(liberty.find_cell(library, cell), pin)):
         if timing.get("related_pin", "").strip('"') == related \
-                and timing.get("timing_type") == timing_type:
+                and timing.get("timing_type", "combinational") == (timing_type or "combinational"):
             group = timing.group(kind)
             if group is None:
                 break
@@ -181,6 +268,66 @@ def test_hold_path(report, corner):
     assert abs(float(summary.group(1)) - slack) <= 2 * ABSOLUTE
 
 
+@pytest.mark.parametrize("corner", CORNERS)
+def test_clock_tree_summary_adds_up(report, corner):
+    summary, sinks = clock_tree(report)
+    assert set(summary) == set(sinks) == set(CORNERS)
+    row = summary[corner]
+
+    assert row["sinks"] == len(sinks[corner])
+    assert agrees(row["skew"], spread(sinks[corner])), \
+        f"skew {row['skew']}, sinks spread {spread(sinks[corner]):.3f}"
+    assert (row["slew"], row["sink"]) == worst_slew(sinks[corner])
+
+    # every corner has the same sinks
+    assert set(sinks[corner]) == set(sinks[CORNERS[0]])
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_clock_sinks_match_the_hold_path(report, corner):
+    """The hold path's capturing clock pin, as report_checks prints it, is a
+    second source for that sink's latency and rising slew."""
+    _, sinks = clock_tree(report)
+    rows, _ = path(report, "hold", corner)
+    capture = pin_row(rows, "/CLK", 1)
+    latency, rise, _ = sinks[corner][capture["pin"]]
+
+    assert capture["edge"] == "^"
+    assert abs(capture["time"] - latency) <= 0.001
+    assert abs(capture["slew"] - rise) <= 0.001
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_clock_buffer_delay(report, corner):
+    """The first clock buffer of the hold path against the ed_hv_buf_2 table."""
+    library = liberty.read(str(LIBRARY).format(corner=corner))
+    rows, _ = path(report, "hold", corner)
+    buffers = [i for i, row in enumerate(rows) if row["pin"].endswith("/X") and i > 0]
+    assert buffers, "the hold path's clock passes no ed_hv_buf_2"
+    before, output = rows[buffers[0] - 1], rows[buffers[0]]
+    assert before["pin"].endswith("/A") and before["pin"][:-2] == output["pin"][:-2]
+
+    kind = "cell_rise" if output["edge"] == "^" else "cell_fall"
+    point = {"input_net_transition": before["slew"], "total_output_net_capacitance": output["cap"]}
+    group, table = arc_table(library, "ed_hv_buf_2", "X", "A", None, kind)
+    expected = by_axes(library, group, table, point)
+    other = "cell_fall" if kind == "cell_rise" else "cell_rise"
+    group, table = arc_table(library, "ed_hv_buf_2", "X", "A", None, other)
+
+    assert close(output["delay"], expected), f"{kind}: report {output['delay']}, Liberty {expected:.4f}"
+    assert not close(output["delay"], by_axes(library, group, table, point)), \
+        "the other edge's table gives the same delay"
+
+
+def test_design_rules_met(report):
+    """SCAN_CLK and RESET_B drive the clock tree and a port buffer, so no pin
+    is loaded past its limit or slewed past its limit."""
+    slacks = rule_slacks(report)
+    assert slacks["max capacitance"] >= 0, "a pin is loaded past its max_capacitance"
+    assert slacks["max slew"] >= 0, "a pin is slewed past its max_transition"
+    assert "(VIOLATED)" not in report
+
+
 # ---------------------------------------------------------------------------
 # The helpers themselves
 # ---------------------------------------------------------------------------
@@ -215,3 +362,82 @@ def test_garbled_path_fails():
     text = "Worst hold path of SCAN_CLK at typ_3p30V_25C\n\n   0.44x   0.391 ^ pin\n"
     with pytest.raises(ValueError, match="no pin row"):
         path(text, "hold", "typ_3p30V_25C")
+
+
+TREE = """\
+corner           sinks  skew (ns)  slew (ns)  worst slew at
+typ_3p30V_25C        2      0.020      0.150  b/CLK
+
+corner           sink       latency (ns)  rise (ns)  fall (ns)
+typ_3p30V_25C    a/CLK             0.300      0.100      0.090
+typ_3p30V_25C    b/CLK             0.320      0.150      0.120
+"""
+
+
+def test_clock_tree_reads():
+    summary, sinks = clock_tree(TREE)
+    assert summary == {"typ_3p30V_25C": {"sinks": 2, "skew": 0.020, "slew": 0.150, "sink": "b/CLK"}}
+    assert sinks["typ_3p30V_25C"]["b/CLK"] == (0.320, 0.150, 0.120)
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda text: text.replace("0.150  b/CLK", "0.15O  b/CLK"), "clock tree row can't be read"),
+    (lambda text: text.replace("0.320      0.150", "0.320      -"), "clock sink row can't be read"),
+    (lambda text: text.replace("corner           sink ", "corner           pin "), "0 clock sink tables"),
+    (lambda text: text.split("\n\n")[0] + "\n", "0 clock sink tables"),
+    (lambda text: text.replace("typ_3p30V_25C        2      0.020      0.150  b/CLK\n", ""),
+     "clock tree table is empty"),
+])
+def test_garbled_clock_tree_fails(garble, message):
+    with pytest.raises(ValueError, match=message):
+        clock_tree(garble(TREE))
+
+
+def test_repeated_sink_fails():
+    text = TREE.replace("typ_3p30V_25C    b/CLK ", "typ_3p30V_25C    a/CLK ")
+    with pytest.raises(ValueError, match="a/CLK is twice"):
+        clock_tree(text)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_slew_in_both_orders(order):
+    values = {"a": (0.3, 0.100, 0.090), "b": (0.3, 0.080, 0.150)}
+    sinks = {name: values[name] for name in order}
+    assert worst_slew(sinks) == (0.150, "b")
+    assert spread({name: (latency, 0, 0) for name, latency in zip(order, (0.2, 0.5))}) == pytest.approx(0.3)
+
+
+def test_worst_slew_tie_takes_the_first_name():
+    assert worst_slew({"b": (0.3, 0.1, 0.1), "a": (0.3, 0.1, 0.1)}) == (0.1, "a")
+
+
+def test_worst_slew_of_nothing_fails():
+    with pytest.raises(ValueError, match="no clock sink"):
+        worst_slew({})
+
+
+def test_agreement_bound():
+    assert agrees(0.3014, 0.300) and agrees(0.2986, 0.300)
+    assert not agrees(0.3016, 0.300) and not agrees(0.2984, 0.300)
+
+
+RULES = """\
+rule                  slack  unit
+max slew             0.7553  ns
+max capacitance     -0.0001  pF
+"""
+
+
+def test_rule_slacks_read():
+    assert rule_slacks(RULES) == {"max slew": 0.7553, "max capacitance": -0.0001}
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda text: text.replace("-0.0001", "-0.000l"), "design rule row can't be read"),
+    (lambda text: text.replace("max slew             0.7553  ns\n", ""), r"give \['max capacitance'\]"),
+    (lambda text: text + "max slew             0.7553  ns\n", "max slew is twice"),
+    (lambda text: text.replace("rule ", "check "), "0 design rule tables"),
+])
+def test_garbled_rules_fail(garble, message):
+    with pytest.raises(ValueError, match=message):
+        rule_slacks(garble(RULES))

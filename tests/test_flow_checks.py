@@ -9,15 +9,21 @@ from pathlib import Path
 
 import pytest
 
+from edris import liberty
+
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests" / "cases" / "flow"
 ROWS    = ROOT / "flow" / "check_rows.tcl"
 STA     = ROOT / "flow" / "sta.tcl"
+LIBRARY = ROOT / "views" / "liberty" / "ed_hv_{corner}.lib"
 
 CELL_LEFS = [ROOT / "views" / "lef" / f"ed_hv_{name}.lef" for name in ("site", "inv_1", "fill", "tap")]
 
 CORNERS = ("typ_3p30V_25C", "slow_3p00V_125C")
 SUMMARY = re.compile(r"^(\S+)\s+(setup|hold)\s+(-?\d+\.\d{3})\s+(\S+)$")
+TREE    = re.compile(r"^(\S+)\s+(\d+)\s+(-?\d+\.\d{3})\s+(\d+\.\d{3})\s+(\S+)$")
+SINK    = re.compile(r"^(\S+)\s+(\S+/CLK)\s+(-?\d+\.\d{3})\s+(\d+\.\d{3})\s+(\d+\.\d{3})$")
+RULES   = re.compile(r"^max (slew|capacitance)\s+(-?\d+\.\d{4})\s+(ns|pF)$")
 
 # ports of edris_ctrl, so that constraint.sdc finds every one of them
 PORTS = {
@@ -37,7 +43,7 @@ PORTS = {
 }
 
 SPEF_DIRECTIONS = {"input": "I", "output": "O", "inout": "B"}
-OUTPUTS         = {"ed_hv_inv_1": {"Y"}, "ed_hv_dfrbp_1": {"Q", "Q_N"}}
+OUTPUTS         = {"ed_hv_inv_1": {"Y"}, "ed_hv_mux2_1": {"X"}, "ed_hv_dfrbp_1": {"Q", "Q_N"}}
 
 
 # ---------------------------------------------------------------------------
@@ -109,6 +115,31 @@ def summary(run):
         if match and match.group(1) in CORNERS:
             rows[match.group(1), match.group(2)] = (float(match.group(3)), match.group(4))
     return rows
+
+
+def clock_tree(run):
+    """corner -> (sinks, skew, slew, worst sink), and (corner, sink) -> (latency, rise, fall)."""
+    tree, sinks = {}, {}
+    for line in run.stdout.splitlines():
+        match = TREE.match(line)
+        if match and match.group(1) in CORNERS:
+            tree[match.group(1)] = (int(match.group(2)), float(match.group(3)),
+                                    float(match.group(4)), match.group(5))
+        match = SINK.match(line)
+        if match and match.group(1) in CORNERS:
+            sinks[match.group(1), match.group(2)] = tuple(float(match.group(i)) for i in (3, 4, 5))
+    return tree, sinks
+
+
+def rule_slacks(run):
+    """Worst slack of each design rule, from the summary."""
+    slacks = {}
+    for match in map(RULES.match, run.stdout.splitlines()):
+        if match:
+            assert match.group(1) not in slacks, f"max {match.group(1)} twice:\n{run.stdout}"
+            slacks[match.group(1)] = float(match.group(2))
+    assert set(slacks) == {"slew", "capacitance"}, f"no design-rule summary:\n{run.stdout}"
+    return slacks
 
 
 def write_block(folder, cells, caps=None):
@@ -321,3 +352,118 @@ def test_worst_setup_of_both_groups(tmp_path, load, endpoint):
     # each corner reads its own library
     assert rows["typ_3p30V_25C", "setup"][0] != rows["slow_3p00V_125C", "setup"][0]
     assert rows["typ_3p30V_25C", "hold"][0]  != rows["slow_3p00V_125C", "hold"][0]
+
+
+# ---------------------------------------------------------------------------
+# Clock tree
+# ---------------------------------------------------------------------------
+
+def two_flops(folder, late):
+    """Two flip-flops on SCAN_CLK, the one named late behind two inverters
+    whose second drives a heavy net, so that it has the later latency and
+    the slower slew."""
+    early = "flop_b" if late == "flop_a" else "flop_a"
+    return write_block(folder, {
+        early:     ("ed_hv_dfrbp_1", {"CLK": "SCAN_CLK", "D": "SCAN_IN", "RESET_B": "RESET_B",
+                                      "Q": "SCAN_OUT", "Q_N": "early_n"}),
+        "delay_1": ("ed_hv_inv_1",   {"A": "SCAN_CLK", "Y": "clock_n"}),
+        "delay_2": ("ed_hv_inv_1",   {"A": "clock_n", "Y": "clock_late"}),
+        late:      ("ed_hv_dfrbp_1", {"CLK": "clock_late", "D": "SCAN_OUT", "RESET_B": "RESET_B",
+                                      "Q": "EN_RING_HV", "Q_N": "late_n"}),
+    }, caps={"clock_late": 0.04})
+
+
+# the late sink sorted first and last, so that neither order picks it
+@pytest.mark.parametrize("late", ["flop_a", "flop_b"])
+def test_skew_and_worst_slew_of_two_sinks(tmp_path, late):
+    run = timing(two_flops(tmp_path / "results", late))
+
+    assert run.returncode == 0, run.stdout + run.stderr
+    tree, sinks = clock_tree(run)
+    early = "flop_b" if late == "flop_a" else "flop_a"
+    for corner in CORNERS:
+        count, skew, slew, worst = tree[corner]
+        late_row, early_row = sinks[corner, f"{late}/CLK"], sinks[corner, f"{early}/CLK"]
+
+        assert count == 2
+        assert late_row[0] > early_row[0] > 0
+        assert skew == pytest.approx(late_row[0] - early_row[0], abs=0.0015)
+        assert worst == f"{late}/CLK"
+        assert slew == max(late_row[1:]) > max(early_row[1:])
+
+
+def test_falling_edge_sink_latency(tmp_path):
+    """A sink behind one inverter takes the falling edge, half a period later;
+    its latency counts from that edge, so it stays near the inverter's delay."""
+    results = write_block(tmp_path / "results", {
+        "rising":  ("ed_hv_dfrbp_1", {"CLK": "SCAN_CLK", "D": "SCAN_IN", "RESET_B": "RESET_B",
+                                      "Q": "SCAN_OUT", "Q_N": "rising_n"}),
+        "invert":  ("ed_hv_inv_1",   {"A": "SCAN_CLK", "Y": "clock_n"}),
+        "falling": ("ed_hv_dfrbp_1", {"CLK": "clock_n", "D": "SCAN_OUT", "RESET_B": "RESET_B",
+                                      "Q": "EN_RING_HV", "Q_N": "falling_n"}),
+    })
+    run = timing(results)
+
+    assert run.returncode == 0, run.stdout + run.stderr
+    tree, sinks = clock_tree(run)
+    for corner in CORNERS:
+        falling, rising = sinks[corner, "falling/CLK"][0], sinks[corner, "rising/CLK"][0]
+        assert 0 < falling - rising < 1.0
+        assert tree[corner][1] == pytest.approx(falling - rising, abs=0.0015)
+
+
+def test_sink_of_both_clock_edges_fails(tmp_path):
+    """A clock pin that SCAN_CLK reaches rising through one mux input and
+    inverted through the other has no single latency."""
+    results = write_block(tmp_path / "results", {
+        "invert": ("ed_hv_inv_1",   {"A": "SCAN_CLK", "Y": "clock_n"}),
+        "choose": ("ed_hv_mux2_1",  {"A0": "SCAN_CLK", "A1": "clock_n", "S": "LOAD", "X": "clock_any"}),
+        "flop":   ("ed_hv_dfrbp_1", {"CLK": "clock_any", "D": "SCAN_IN", "RESET_B": "RESET_B",
+                                     "Q": "SCAN_OUT", "Q_N": "flop_n"}),
+    })
+    run = timing(results)
+
+    assert run.returncode != 0
+    assert verdict(run, "timing:") == ["timing: failed: flop/CLK has 2 rising clock arrivals at typ_3p30V_25C"]
+
+
+# ---------------------------------------------------------------------------
+# Design rules
+# ---------------------------------------------------------------------------
+
+def reset_pin_caps():
+    caps = []
+    for corner in CORNERS:
+        pin = liberty.find_pin(liberty.find_cell(liberty.read(str(LIBRARY).format(corner=corner)),
+                                                 "ed_hv_dfrbp_1"), "RESET_B")
+        caps += [float(pin.get(kind)) for kind in ("capacitance", "rise_capacitance", "fall_capacitance")]
+    return caps
+
+
+def driver_limit():
+    limits = set()
+    for corner in CORNERS:
+        pin = liberty.find_pin(liberty.find_cell(liberty.read(str(LIBRARY).format(corner=corner)),
+                                                 "ed_hv_inv_1"), "Y")
+        limits.add(float(pin.get("max_capacitance")))
+    assert len(limits) == 1, f"ed_hv_inv_1 has max_capacitance {limits} at the corners"
+    return limits.pop()
+
+
+# RESET_B's net half a femtofarad within and past the modelled driver's limit,
+# with the flip-flop's pin capacitance taken at its largest and least
+@pytest.mark.parametrize("side", ["within", "past"])
+def test_port_load_at_the_limit(tmp_path, side):
+    limit, caps = driver_limit(), reset_pin_caps()
+    wire = limit - max(caps) - 0.0005 if side == "within" else limit - min(caps) + 0.0005
+    run = timing(one_flop(tmp_path / "results", wire))
+
+    assert run.returncode == 0, run.stdout + run.stderr
+    slack = rule_slacks(run)["capacitance"]
+    rules = run.stdout.split("=== design rules")[1]
+    if side == "within":
+        assert 0 < slack <= 0.0006
+        assert not re.search(r"^RESET_B .*\(VIOLATED\)$", rules, re.M)
+    else:
+        assert -0.0007 <= slack < 0
+        assert re.search(r"^RESET_B .*\(VIOLATED\)$", rules, re.M)

@@ -28,20 +28,18 @@ export TAPCELL_TCL                  = $(PLATFORM_DIR)/tapcell.tcl
 export PDN_TCL                      = $(PLATFORM_DIR)/pdn.tcl
 
 # ---------------------------------------------------------------------------
-# Missing cells
+# Buffers and ties
 # ---------------------------------------------------------------------------
 
-# No buffer cell in ed_hv yet, so every resizer step that needs one is left
-# out: the floorplan removes buffers instead of repairing setup, placement
-# is neither timing-driven nor port-buffered, global routing repairs nothing.
-export REMOVE_ABC_BUFFERS           = 1
-export GPL_TIMING_DRIVEN            = 0
-export DONT_BUFFER_PORTS            = 1
-export SKIP_INCREMENTAL_REPAIR      = 1
-export SKIP_CTS_REPAIR_TIMING       = 1
+export MIN_BUF_CELL_AND_PORTS       = ed_hv_buf_2 A X
+export TIEHI_CELL_AND_PORT          = ed_hv_tie L_HI
+export TIELO_CELL_AND_PORT          = ed_hv_tie L_LO
 
-# no tie cell in ed_hv yet, so no tie fanout to repair
-export SKIP_REPAIR_TIE_FANOUT       = 1
+export CTS_BUF_LIST                 = ed_hv_buf_2
+
+# ---------------------------------------------------------------------------
+# Antennas
+# ---------------------------------------------------------------------------
 
 # no antenna diode in ed_hv yet; check_antennas still reports after routing
 export SKIP_ANTENNA_REPAIR          = 1

@@ -11,8 +11,9 @@ export PLATFORM_DIR         = $(EDRIS_ROOT)/build/platform/ed_hv
 export VERILOG_FILES        = $(EDRIS_ROOT)/rtl/edris_ctrl.v
 export SDC_FILE             = $(EDRIS_ROOT)/flow/edris_ctrl/constraint.sdc
 
-# ABC can't map onto ed_hv's two gates, so scripts/block.sh synthesises
-# the RTL and ORFS starts from its netlist
+# scripts/block.sh synthesises the RTL with flow/edris_ctrl/synth.ys, which
+# keeps the instantiated decode and header drivers as written, and ORFS
+# starts from its netlist
 export SYNTH_NETLIST_FILES  = $(EDRIS_ROOT)/build/edris_ctrl/synth/edris_ctrl.v
 
 # ---------------------------------------------------------------------------
@@ -21,11 +22,17 @@ export SYNTH_NETLIST_FILES  = $(EDRIS_ROOT)/build/edris_ctrl/synth/edris_ctrl.v
 
 # The floorplan snaps the core to whole sites and rows, so the origin sits
 # one row up (5.46 um, also 13 Metal1 tracks) and on the 0.50 um site grid,
-# where the cells' rails and Metal2 tracks meet the block's; 11 rows
-export DIE_AREA             = 0.00 0.00 70.00 70.98
-export CORE_AREA            = 5.00 5.46 65.00 65.52
+# where the cells' rails and Metal2 tracks meet the block's; 13 rows
+export DIE_AREA             = 0.00 0.00 80.00 81.90
+export CORE_AREA            = 5.00 5.46 75.00 76.44
 
 export PLACE_DENSITY        = 0.55
+
+# ---------------------------------------------------------------------------
+# Resizer
+# ---------------------------------------------------------------------------
+
+export PRE_FLOORPLAN_TCL    = $(EDRIS_ROOT)/flow/edris_ctrl/dont_touch.tcl
 
 # ---------------------------------------------------------------------------
 # Repeatability

@@ -16,6 +16,11 @@ model (`views/verilog`).
 | cell | function | size (um) | drawn with | notes |
 |---|---|---|---|---|
 | ed_hv_inv_1 | Y = !A | 1.50 x 5.46 | klayout.db (`edris/hv_cells.py`) | NMOS 1.0/0.45 um, PMOS 1.9/0.45 um |
+| ed_hv_inv_4 | Y = !A | 4.00 x 5.46 | klayout.db (`edris/gate_cells.py`) | four fingers of ed_hv_inv_1's devices |
+| ed_hv_buf_2 | X = A | 3.50 x 5.46 | klayout.db (`edris/gate_cells.py`) | an ed_hv_inv_1 stage, then two fingers of its devices |
+| ed_hv_nand2_1 | Y = !(A & B) | 4.00 x 5.46 | klayout.db (`edris/gate_cells.py`) | two NMOS stacks of 1.0 um devices in parallel; PMOS 2 x 0.95 um per input |
+| ed_hv_nor2_1 | Y = !(A \| B) | 4.00 x 5.46 | klayout.db (`edris/gate_cells.py`) | two PMOS stacks of 1.9 um devices in parallel; NMOS 2 x 0.5 um per input |
+| ed_hv_tie | L_HI = 1, L_LO = 0 | 1.50 x 5.46 | klayout.db (`edris/gate_cells.py`) | each output is a drain whose transistor the other output holds on; no gate on a rail |
 | ed_hv_mux2_1 | X = S ? A1 : A0 | 6.00 x 5.46 | c4m-flexcell mux2, unchanged (`edris/c4m_cells.py`) | inverted inputs, transmission gates, output inverter; 12 devices |
 | ed_hv_dfrbp_1 | Q, Q_N on rising CLK, RESET_B low clears | 16.00 x 5.46 | c4m-flexcell reset flip-flop, extended (`edris/c4m_cells.py`) | an added inverter column drives Q_N from Q; 30 devices |
 | ed_hv_hdrsw_8 | VVDD = VIN while EN is high | 7.50 x 5.46 | klayout.db (`edris/switch_cells.py`) | header switch, sg13_hv_nmos 8 x 1.0/0.45 um; VIN and VVDD are INOUT signal pins |
@@ -68,21 +73,33 @@ signoff's drc and lvs run on the arrangement that tapcell's staggered taps
 make. It is listed with `row = false` and has a CLASS BLOCK LEF and no
 Liberty or Verilog model. `doc/template.rst` gives the physical cells.
 
+The gates of `edris/gate_cells.py` are drawn on contact columns at the
+contacted gate pitch (0.83 um), centred in the cell, with the NMOS row
+below the well edge and the PMOS row above it. Drive 1 means the devices
+of ed_hv_inv_1 scaled for a series stack, so that the worst pull-up and
+pull-down match it. The NMOS row holds at most 1.38 um (pSD.j1 from the
+tie band) and the PMOS row at most 2.225 um (Act.b to the flipped row
+above), so the stacks of ed_hv_nand2_1 and ed_hv_nor2_1 are two fingers
+each. `doc/datasheet.rst` states where a cell misses its width target.
+
 The plan's other cells, structures and the die are not built yet. Each
 stands as a row in `signoff/pending`.
 
 ## 2. Control block
 
 edris_ctrl (`rtl/edris_ctrl.v`) is the always-on control of the die: a
-five-bit scan chain clocked by SCAN_CLK, an update register loaded through
-hold multiplexers on LOAD, three ed_hv_hdrsw_8 headers with their VIN and
-VVDD on block pins, and two logic enables. `make block` maps it with Yosys
-onto the typical Liberty, places and routes it with OpenROAD-flow-scripts
-on ed_hv rows from the platform sources in `flow/ed_hv`, checks that every
-row is filled, and times it with OpenSTA at both corners. It is the routed
-block of `signoff/ed_hv.toml`. Resizing and CTS are left out until ed_hv
-has a buffer cell. `doc/edris_ctrl.rst` gives the pins, the register map,
-the flow and the timing.
+six-bit scan chain clocked by SCAN_CLK, an update register loaded through
+hold multiplexers on LOAD, a master enable bit ANDed into every structure
+enable (ed_hv_nand2_1 and ed_hv_nor2_1), three ed_hv_hdrsw_8 headers driven
+through ed_hv_inv_4 with their VIN and VVDD on block pins, and two logic
+enables. The chain's flip-flops have no reset, so their RESET_B is tied
+high through ed_hv_tie. `make block` maps it with Yosys onto the typical
+Liberty, places and routes it with OpenROAD-flow-scripts on ed_hv rows from
+the platform sources in `flow/ed_hv`, with resizing and a clock tree of
+ed_hv_buf_2 from CTS, checks that every row is filled, and times it with
+OpenSTA at both corners. It is the routed block of `signoff/ed_hv.toml`.
+`doc/edris_ctrl.rst` gives the pins, the register map, the flow and the
+timing.
 
 ## 3. Dependencies
 
