@@ -19,7 +19,7 @@ LEF_STAMP       = build/lef/.stamp
 EXTRACT_STAMP   = build/extracted/.stamp
 CHARZ_REPORT    = build/charz/report.txt
 
-.PHONY: all .venv tools gds lef trial build extract charz figures views block \
+.PHONY: all .venv tools gds lef trial build extract charz charz-budget figures views block \
         signoff-ed_hv signoff-all unit test clean
 
 all: tools gds lef charz block signoff-ed_hv
@@ -84,6 +84,21 @@ $(CHARZ_REPORT): $(EXTRACT_STAMP) $(CHARZ_SOURCES) edris/cells.py $(LIMITS)
 	    --out build/liberty --work build/charz/work --report $@.partial
 	$(PY) -m edris.verilog --liberty $(TYPICAL_LIB) --out build/verilog
 	mv $@.partial $@
+
+# Benchmark, by hand and not in make test: every cell at both corners into
+# build/charz_budget, the report's CPU total held to the ed_hv budget, and
+# the Liberty compared with the committed views table by table
+BUDGET_DIR     = build/charz_budget
+BUDGET_WORKERS = 4
+VIEW_LIBS      = $(sort $(wildcard views/liberty/*.lib))
+
+charz-budget: $(EXTRACT_STAMP)
+	$(PY) -m edris.charz --limits $(LIMITS) --netlists build/extracted \
+	    --out $(BUDGET_DIR)/liberty --work $(BUDGET_DIR)/work \
+	    --report $(BUDGET_DIR)/report.txt --workers $(BUDGET_WORKERS)
+	@grep '^budget:' $(BUDGET_DIR)/report.txt
+	@grep -q '^budget:.*within the budget' $(BUDGET_DIR)/report.txt
+	$(PY) -m edris.charz.compare $(foreach lib,$(VIEW_LIBS),$(lib) $(BUDGET_DIR)/liberty/$(notdir $(lib)))
 
 # second simulations and hand figures against the built Liberty
 figures: $(VENV_STAMP)

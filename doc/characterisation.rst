@@ -20,12 +20,40 @@ which also sets ``num_threads=1``. The decks are run under a process pool
 with one worker per core that ``nproc`` reports, and each worker keeps its
 own run folder in ``build/charz/work``.
 
-One deck covers one arc of one cell at one corner. It holds a transient for
-each of the 25 grid points, and each transient carries a rising and then a
-falling input edge, so the rise and fall tables of a point come from one
-run and the models load once per arc. Pin capacitance takes one transient
-per input, and leakage one DC operating point per input state. Section 4
-gives the flip-flop's decks, which differ.
+The tables of one related pin to one output at one corner are built in
+rounds by ``edris/charz/timing.py``, each round one deck in one worker.
+Each transient carries a rising and then a falling input edge, so the rise
+and fall tables of a point come from one run. Between transients the
+input waveforms, side levels and load are set with ``alter`` on the
+sources, so the deck and the models are parsed once per round (a reset
+after ``alterparam`` cost about 0.1 s a transient). The rounds are listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Round
+     - Transients
+   * - pilots
+     - Every side state at the fastest slew and at the lightest and the
+       heaviest load, with the whole settling time of 10 ns after each
+       ramp. Their supply charge and output are read at a ladder of cuts
+       after the ramp, which sizes the settling of every other point
+       (section 2).
+   * - probes
+     - Where an arc switches in more than one side state: every state at
+       the other corners of the grid (slowest slew) and at its middle.
+   * - grid
+     - The rest of the 25 points, for the side state that is the slowest
+       at every probe in both directions, or that ties with the slowest
+       there (delay and slew within 0.5 % or 0.25 ps, energy within
+       0.5 %). Where no one state does, every state is simulated over the
+       whole grid.
+
+Pin capacitance takes one transient per input, and leakage one DC
+operating point per input state. Section 4 gives the flip-flop's decks,
+which differ.
 
 The corners are read from ``signoff/ed_hv.limits.toml`` and are listed in
 the following table.
@@ -71,8 +99,7 @@ are defined in ``edris/charz/setup.py``.
    * - Input slew index
      - 0.02, 0.06, 0.17, 0.5, 1.5 ns
      - The top value lies above the slowest output slew of ed_hv_inv_1 at
-       the top load in the slow corner (0.77 ns in the ``make charz`` run
-       named in section 7).
+       the top load in the slow corner (0.77 ns in the run of section 7).
    * - Load index
      - 0.001, 0.003, 0.008, 0.022, 0.06 pF
      - The top value is the gate of one ed_hv_hdrsw_8 plus about 40 fF of
@@ -83,9 +110,23 @@ are defined in ``edris/charz/setup.py``.
      - 1.5 ns, 0.06 pF
      - the top index values
    * - Settling time
-     - 10 ns after each ramp
-     - Each crossing must lie inside its own edge's window, and the output
-       must end within 1 % of its rail, or the run stops with an error.
+     - sized for each point and edge, from 0.5 ns to 10 ns after the ramp
+     - 1.5 times the pilots' need at the point's load, interpolated
+       linearly between the lightest and the heaviest load. A pilot's need
+       is the shortest cut of a ladder (10 ns times 2\ :sup:`-k/2`, k from
+       1 to 12) from which the edge's energy stays within 0.1 % of its
+       10 ns value (or 0.01 fJ) and the output within 1 % of its rail. The
+       need falls as the slew grows at every point of eight decks of
+       ed_hv_inv_1, ed_hv_mux2_1 and ed_hv_dfrbp_1 read from the run of
+       commit 4523368, so the fastest slew bounds each load column. A
+       window that still falls short stops the run (next row). The run
+       report lists the needs of every table.
+   * - Settled window
+     - every window
+     - Each crossing must lie inside its own edge's window, the output must
+       end within 1 % of its rail, and the edge's energy may move by no
+       more than 0.2 % (or 0.01 fJ) over the last quarter of the settling,
+       or the run stops with an error that names the window as too short.
    * - Pin capacitance
      - 0.17 ns slew, 0.001 pF on each output
      - the middle slew and the lightest load
@@ -110,22 +151,40 @@ The figures written to Liberty are defined as in the following table.
      - Time between the output's 20 % and 80 % crossings.
    * - rise_power, fall_power
      - Energy drawn from VDD over the output edge's window, less the leakage
-       at the window's end over the window's length, and less the load's
-       C VDD\ :sup:`2` on the rising output, where the supply charges the
-       load. Values are in pJ. A falling output can give a negative value,
-       because the input's ramp returns charge to VDD through the PMOS gate
-       and the coupling of the input to the rail.
+       of the state the edge ends in over the window's length, and less the
+       load's C VDD\ :sup:`2` on the rising output, where the supply charges
+       the load. Values are in pJ. The leakage is the supply current of the
+       pilot that settles the furthest (the smaller of the two), 10 ns after
+       its ramp. Every point of an edge ends in the same state, and a short
+       window's own end current can still carry the edge's tail. A falling
+       output can give a negative value, because the input's ramp returns
+       charge to VDD through the PMOS gate and the coupling of the input to
+       the rail.
    * - rise_capacitance, fall_capacitance
      - Charge delivered by the input's source over the rising or falling
        window, divided by VDD. ``capacitance`` is their mean.
    * - leakage_power
      - VDD times the supply current at a DC operating point, for every
        state of the inputs. ``cell_leakage_power`` is the mean over the
-       states.
+       states. Every output must sit within 1 % of VDD of the rail that its
+       function gives, or the run stops, because a wrong operating point
+       gives the power of no state of the cell. A power within VDD times
+       1 fA of zero (the current that the operating point resolves) is
+       written as that bound, and the cell carries a comment that says so.
 
 A measure that ngspice does not give, gives twice or gives as something
 other than a finite number stops the run with the deck's name. No table
 entry is ever filled with a zero or a default.
+
+Where an arc switches in more than one side state, the probes decide which
+states are simulated over the grid (section 1). The committed tables of
+ed_hv_mux2_1 show why a tie is allowed: with S held, the level of the
+other data input moves the delay of A0 to X and A1 to X by less than
+0.05 %, so the slowest state is picked by numerical noise. S to X is
+slowest with A0 high for its rising output, but its falling output is
+slowest with A0 low at the slowest slew (0.5 ns and 1.5 ns), so both of
+its states cover the grid. The clear arcs of ed_hv_dfrbp_1 are slowest
+with CLK high at every point, by 1 % to 18 %.
 
 4. Flip-flop
 ============
@@ -147,19 +206,22 @@ The decks are listed in the following table.
    * - Liberty group
      - Deck
    * - CLK to Q and Q_N, ``rising_edge``
-     - One deck per output over the 5 by 5 grid of CLK slew and load. Each
-       transient loads a 1 on a first clock edge and a 0 on a second, and
-       both edges are measured with the method of section 3. The timing
-       sense is ``non_unate``, as in sg13g2_stdcell. Q_N is driven from Q,
-       so a load on Q slows Q_N. The Q_N tables hold with 0.001 pF on Q.
+     - One table per output over the 5 by 5 grid of CLK slew and load, in
+       the rounds of section 1. Each transient loads a 1 on a first clock
+       edge and a 0 on a second, and both edges are measured with the
+       method of section 3. The clock falls where the first edge's window
+       ends, D falls 1 ns after that ramp, and the clock stays low for
+       2.5 ns before the second edge. The timing sense is ``non_unate``, as
+       in sg13g2_stdcell. Q_N is driven from Q, so a load on Q slows Q_N.
+       The Q_N tables hold with 0.001 pF on Q.
    * - RESET_B to Q (``clear``) and to Q_N (``preset``)
-     - One deck per output and CLK level over the 5 by 5 grid of RESET_B
-       slew and load, after a 1 has been loaded and D set high. The clear
-       reaches the outputs through the slave latch while CLK is low, and
-       through the master and the transfer gate while CLK is high, so each
-       point takes the slower of the two CLK levels, with its slew and
-       energy. D is isolated from the clear's path in either phase and is
-       held high.
+     - One table per output over the 5 by 5 grid of RESET_B slew and load,
+       after a 1 has been loaded and D set high, with the CLK level as its
+       side state. The clear reaches the outputs through the slave latch
+       while CLK is low, and through the master and the transfer gate
+       while CLK is high, so each point takes the slower of the two CLK
+       levels, with its slew and energy. D is isolated from the clear's
+       path in either phase and is held high.
    * - ``setup_rising`` and ``hold_rising`` on D, ``recovery_rising`` and
        ``removal_rising`` on RESET_B
      - A 4 by 4 table over the constrained pin's slew (rows) and the CLK
@@ -364,16 +426,16 @@ boundary). Removal has no clear-edge delay.
      - 84
    * - setup, D falling
      - slow_3p00V_125C
-     - 0.2422
+     - 0.2421
      - 0.4783
      - 0.4719
-     - 86
+     - 85
    * - hold, D rising
      - slow_3p00V_125C
-     - -0.1375
+     - -0.1376
      - -0.0724
      - 0.4720
-     - 106
+     - 103
    * - hold, D falling
      - slow_3p00V_125C
      - -0.2148
@@ -382,7 +444,7 @@ boundary). Removal has no clear-edge delay.
      - 90
    * - recovery
      - slow_3p00V_125C
-     - -0.2671
+     - -0.2672
      - -0.1549
      - 0.6876
      - 93
@@ -421,12 +483,12 @@ hold stops the run. signoff's arcs check sets three of the states on its
 own and agrees within 6 % at typ_3p30V_25C. With CLK low the DC operating
 point does land in the stored state, so it serves as a second source
 there. ``benches/probes/dfrbp_leakage_op.sp`` (CLK and D low, Q and Q_N as
-node sets, run at typ_3p30V_25C on the netlist of the ``make charz`` run
-of section 7) gives 2.45 pW and 3.21 pW for a stored 0 and 1, where the
-Liberty gives 2.38 pW and 3.21 pW.
+node sets, run at typ_3p30V_25C on the netlist of the run of section 7)
+gives 2.45 pW and 3.21 pW for a stored 0 and 1, where the Liberty gives
+2.38 pW and 3.21 pW.
 
-5. Cells with no logic output
-==============================
+5. Cells with no logic output or no input
+=========================================
 
 ed_hv_hdrsw_8 has one input (EN) and two bidirectional signal pins (VIN and
 VVDD), and no logic output. Its Liberty entry holds the capacitance of each
@@ -479,6 +541,34 @@ checks note that the cells have no output and no arc, and its liberty
 check compares their pins and area with the other views.
 ed_hv_tap_array is a block of rows drawn for the drawn checks alone, so
 the characteriser refuses it and no Liberty file carries it.
+
+ed_hv_tie has no input and two outputs, L_HI with the function "1" and
+L_LO with "0", named as in sg13g2_tiehi and sg13g2_tielo. Its one state
+has no condition, so its leakage is written as ``cell_leakage_power``
+alone, with no ``leakage_power`` group, as the kit writes its tie cells.
+The entry holds no arc, no pin capacitance and no ``max_capacitance``,
+which the characteriser takes from the last load of an output's delay
+tables. A function of a cell with no input must be a constant, and one
+that names a pin or can't be read stops the run. The leakage deck's DC
+operating point must hold L_HI within 1 % of VDD and L_LO within 1 % of
+0 V. The tie's two devices hold each other on, so a wrong operating point
+is possible, and it stops the run rather than give a figure. The extracted
+tie draws less than the 1 fA that the operating point resolves at both
+corners, so its entry holds VDD times 1 fA (0.0033 pW at typ_3p30V_25C and
+0.003 pW at slow_3p00V_125C) and a comment that says so. The Verilog model
+assigns 1'b1 to L_HI and 1'b0 to L_LO and has no specify block.
+
+``signoff help models`` and ``signoff help drawn`` say nothing of a cell
+with no input. Its check code, as read on this machine, treats one as
+follows, and the tie is not yet in ``signoff/ed_hv.toml``, so none of it
+has been run. The logic check simulates the cell and needs each output at
+one known level that its Verilog and Liberty give (a cell with inputs
+must show two). The liberty check reads the files with OpenSTA and Yosys,
+compares pins, area and directions with the LEF and the Verilog, requires
+capacitance only of inputs, finds no arc missing because no input
+changes, and skips the specify check of a cell without inputs. The arcs
+check lists the cell under "no Liberty arc to simulate", so the tie's
+leakage is compared only by ``tests/figures`` (section 6).
 
 6. Checks
 =========
@@ -556,6 +646,15 @@ simulation or a hand calculation, as in the following table.
    * - specify delays
      - the Liberty table entry that the Verilog banner names
      - equal to the printed precision
+   * - ed_hv_tie functions and levels
+     - A transient from power-up (VDD ramped to 3.3 V in 1 us, outputs
+       read 10 us later) on the extracted netlist
+       (``tests/cases/charz/tie_power_up.sp``)
+     - L_HI and L_LO within 1 % of VDD of their rails
+   * - ed_hv_tie cell_leakage_power
+     - VDD times 1 fA by hand, and the supply power of a second DC
+       operating point at a gmin of 1e-15 in the same deck
+     - equal to 0.1 %, and the second source no larger than the bound
 
 Rise and fall capacitance cannot be told apart by a second source at this
 point. Charge over swing is the change in the input's charge between two
@@ -565,68 +664,259 @@ two figures differ by less than 0.1 % and a swap of them is not caught.
 7. Run report
 =============
 
-The characteriser writes ``build/charz/report.txt`` with the decks,
+The characteriser writes ``build/charz/report.txt`` with the rounds,
 transients, DC points and CPU seconds of every cell and corner, and CI
-prints it in the charz stage. Below them it lists each constraint table's
-transients and level boundary (section 4) and the pulse widths limited by
-the ramp. In the run that made this page (``make charz`` on 8 cores,
-2026-12-20, commit 4523368, 2 min 59 s of wall time), the cells took the
-transients and CPU time given in the following table.
+prints it in the charz stage. Below them it states the budget, 1200 CPU
+seconds of ngspice for every ed_hv cell at both corners, and whether a run
+of every cell kept to it (a run of some cells is not judged). It then
+splits the CPU time by kind of deck, lists each delay table's transients,
+the side states simulated over its grid and its pilots' settling needs,
+and last each constraint table's transients and level boundary (section
+4) and the pulse widths limited by the ramp. ``make charz-budget`` runs
+every cell into ``build/charz_budget`` with 4 workers, fails unless the
+report is within the budget, and compares the Liberty with the committed
+views (section 8). It is not part of ``make test``.
+
+The figures of this page come from the run
+``.venv/bin/python -m edris.charz --limits signoff/ed_hv.limits.toml
+--netlists build/extracted --out build/charz_budget/liberty --work
+build/charz_budget/work --report build/charz_budget/report.txt --workers 4``
+of 2026-12-20, on an uncommitted tree on top of commit a0bc282, with the
+netlists that ``signoff extract`` had written for all eleven cells. It took
+3 min 42 s of wall time on a machine that other jobs shared. Its report
+says "this run 883.3 s, within the budget", and a run of the same tree 20
+minutes earlier took 924.5 s. The column before gives the
+characteriser as committed at a0bc282, whose plans and runs were called on
+the same machine, the same day and with 4 workers for the six cells it
+then had (1,550.8 CPU s in all). The cells took the transients and CPU
+time given in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 22 18 18 20
+   :widths: 20 20 14 12 17 17
 
    * - Cell
      - Corner
      - Transients
      - DC points
+     - CPU before (s)
      - CPU (s)
    * - ed_hv_inv_1
      - typ_3p30V_25C
      - 26
      - 2
-     - 3.0
+     - 4.0
+     - 1.4
    * - ed_hv_inv_1
      - slow_3p00V_125C
      - 26
      - 2
-     - 3.2
-   * - ed_hv_mux2_1
+     - 3.6
+     - 1.6
+   * - ed_hv_inv_4
      - typ_3p30V_25C
-     - 153
-     - 8
-     - 98.8
-   * - ed_hv_mux2_1
-     - slow_3p00V_125C
-     - 153
-     - 8
-     - 101.9
-   * - ed_hv_dfrbp_1
-     - typ_3p30V_25C
-     - 809
-     - 0
-     - 600.5
-   * - ed_hv_dfrbp_1
-     - slow_3p00V_125C
-     - 778
-     - 0
-     - 531.5
-   * - ed_hv_hdrsw_8
-     - typ_3p30V_25C
-     - 3
+     - 26
      - 2
-     - 1.3
-   * - ed_hv_hdrsw_8
+     - none
+     - 3.5
+   * - ed_hv_inv_4
      - slow_3p00V_125C
+     - 26
+     - 2
+     - none
+     - 2.6
+   * - ed_hv_buf_2
+     - typ_3p30V_25C
+     - 26
+     - 2
+     - none
+     - 3.4
+   * - ed_hv_buf_2
+     - slow_3p00V_125C
+     - 26
+     - 2
+     - none
+     - 3.2
+   * - ed_hv_nand2_1
+     - typ_3p30V_25C
+     - 52
+     - 4
+     - none
+     - 7.5
+   * - ed_hv_nand2_1
+     - slow_3p00V_125C
+     - 52
+     - 4
+     - none
+     - 7.9
+   * - ed_hv_nor2_1
+     - typ_3p30V_25C
+     - 52
+     - 4
+     - none
+     - 7.9
+   * - ed_hv_nor2_1
+     - slow_3p00V_125C
+     - 52
+     - 4
+     - none
+     - 8.9
+   * - ed_hv_tie
+     - typ_3p30V_25C
+     - 0
+     - 1
+     - none
+     - 0.1
+   * - ed_hv_tie
+     - slow_3p00V_125C
+     - 0
+     - 1
+     - none
+     - 0.1
+   * - ed_hv_mux2_1
+     - typ_3p30V_25C
+     - 113
+     - 8
+     - 105.6
+     - 29.1
+   * - ed_hv_mux2_1
+     - slow_3p00V_125C
+     - 113
+     - 8
+     - 94.6
+     - 39.2
+   * - ed_hv_dfrbp_1
+     - typ_3p30V_25C
+     - 769
+     - 0
+     - 716.3
+     - 423.6
+   * - ed_hv_dfrbp_1
+     - slow_3p00V_125C
+     - 734
+     - 0
+     - 624.0
+     - 341.2
+   * - ed_hv_hdrsw_8
+     - typ_3p30V_25C
      - 3
      - 2
      - 1.4
+     - 1.1
+   * - ed_hv_hdrsw_8
+     - slow_3p00V_125C
+     - 3
+     - 2
+     - 1.3
+     - 1.0
 
-The flip-flop's searches took 5.06 transients a point over both corners,
-not counting the clear-edge runs and the level boundaries. With the
-bisections that started cold from the whole bracket, the same machine took
-1,328 and 1,264 transients and 821.1 and 739.6 CPU seconds at the two
-corners (``make charz`` of 2026-12-20 on commit cf21d3e, before the root
-finder).
-The 25-point edge decks now take about half of the flip-flop's time.
+The six cells of a0bc282 took 838.2 CPU s, against 1,550.8 s before, and
+the five new cells 45.1 s. Of the 883.3 s, the constraint searches took
+508.1 s, the delay tables 344.7 s, pin capacitance 19.4 s and leakage
+11.2 s. The run of commit 4523368 (``make charz`` on 8 cores) had taken
+1,341.7 s for the six cells, so CPU seconds on this machine vary by about
+15 % with its load. The searches took 5.04 transients a point over both
+corners, not counting the clear-edge runs and the level boundaries.
+
+Each lever was measured on the delay tables of ed_hv_mux2_1 and
+ed_hv_dfrbp_1 with the levers after it switched off (every window
+settling for 10 ns, every side state over the whole grid), on the same
+machine and day. The last row is the run of the whole tree that took
+924.5 s. The CPU seconds at typ_3p30V_25C and slow_3p00V_125C are given in
+the following table. Runs of the same decks on this machine differ by
+about 10 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Lever
+     - ed_hv_mux2_1 (s)
+     - ed_hv_dfrbp_1 (s)
+     - searches (s)
+   * - none (a0bc282)
+     - 103.9, 92.2
+     - 342.7, 323.4
+     - 359.4, 288.1
+   * - sources altered, not reset, between transients, and the
+       flip-flop's clock low for 2.5 ns between its two edges
+     - 92.5, 85.0
+     - 225.3, 242.6
+     - 273.2, 258.0
+   * - settling sized from the pilots
+     - 31.6, 42.8
+     - 164.6, 174.2
+     - unchanged
+   * - side states at the probes, the grid for the slowest
+     - 28.7, 32.3
+     - 107.7, 144.0
+     - unchanged
+
+Two levers were tried and not kept. A search step limit of 0.1 ns or
+0.2 ns in place of 0.05 ns cut the searches' CPU at slow_3p00V_125C by 14 %
+and 23 %, but moved an entry of hold_rising by 1.01 and 1.09 times the
+search's resolution. A step limit of 20 ps in place of 10 ps in the
+delay decks of ed_hv_inv_1 at slow_3p00V_125C moved a slew by 1.24 times
+and a fall_power entry by 3.5 times its rebuilt tolerance.
+
+8. Rebuilt tables
+=================
+
+``python -m edris.charz.compare COMMITTED BUILT ...`` compares a rebuilt
+Liberty with the committed one entry by entry, and exits with 1 past a
+tolerance or with 2 where a file can't be read. Delays and slews may move
+by 1 % or 0.5 ps, energy, leakage and pin capacitance by 1 %, and a
+constraint by the resolution of its search (10 % of the value or 4 ps),
+which bounds its final bracket. A table or figure that one file has and
+the other lacks fails, and a cell that only the rebuilt file holds is
+listed as new. The run of section 7 was compared with the files of commit
+a0bc282 (``git show a0bc282:views/liberty/...``). Every entry of the six
+cells lay within its tolerance. The largest move of each kind over both
+corners is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 66
+
+   * - Kind
+     - Share of tolerance
+     - Entry
+   * - delay
+     - 0.105
+     - ed_hv_mux2_1 A0 to X cell_fall, 0.06 ns and 0.001 pF, typ_3p30V_25C
+       (0.21947 ns against 0.2197 ns), and ed_hv_dfrbp_1 CLK to Q cell_fall,
+       0.02 ns and 0.003 pF, slow_3p00V_125C
+   * - slew
+     - 0.557
+     - ed_hv_mux2_1 A1 to X fall_transition, 0.17 ns and 0.001 pF,
+       typ_3p30V_25C (0.05002 ns against 0.0503 ns)
+   * - energy
+     - 0.229
+     - ed_hv_dfrbp_1 CLK to Q_N rise_power, 1.5 ns and 0.06 pF,
+       slow_3p00V_125C (0.213175 pJ against 0.212689 pJ)
+   * - constraint
+     - 0.581
+     - ed_hv_dfrbp_1 hold_rising rise_constraint, D slew 0.5 ns and CLK
+       slew 1.5 ns, slow_3p00V_125C (0.0499 ns against 0.0472 ns)
+   * - leakage
+     - 0.011
+     - ed_hv_dfrbp_1 CLK&!D&!RESET_B&!Q&Q_N, typ_3p30V_25C
+   * - capacitance
+     - 0.001
+     - pin capacitance of ed_hv_mux2_1 and ed_hv_hdrsw_8
+
+The constraint decks changed only in that their sources are altered, not
+reset, between transients, which moves the numbers slightly, and a probe
+near the boundary can then fall the other way. At typ_3p30V_25C every
+constraint moved by less than 0.01 of its resolution. At slow_3p00V_125C
+hold_rising moved by up to 0.58 of it, and setup_rising and
+recovery_rising by up to 0.10. The hold_rising table at slow_3p00V_125C
+was searched again with the characteriser of a0bc282 to read its final
+brackets. Every new bracket overlaps the committed one, and every entry
+moved by less than the committed bracket's width (at most 3.95 ps against
+7.59 ps). Seven of the 16 entries lie inside the committed bracket, and
+the other nine past its passing end by 0.01 ps to 3.95 ps. The entry of
+the table above ended on 0.0454 ns to 0.0499 ns, where the committed
+search had ended on 0.0429 ns (fails) to 0.0472 ns (passes). The views
+must be rebuilt with ``make views`` before signoff's rebuilt check, which
+holds every figure to 1 % or 0.5 ps.

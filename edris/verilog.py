@@ -10,9 +10,10 @@ Each output gets an assign from its Liberty function and each timing group
 one specify path, with the cell_rise and cell_fall delays at the middle
 entry of their tables. A cell with one ff group (rising clock, optional
 clear on one pin) also gets a state register and the setup, hold,
-recovery, removal and pulse width checks of its inputs. A cell with one
-input, two inout pins and no output is a pass switch between the inout
-pins, closed while the input is high. Every cell is read and checked before
+recovery, removal and pulse width checks of its inputs. A cell with no
+input (a tie cell) gets an assign of a constant to each output and no
+specify block. A cell with one input, two inout pins and no output is a
+pass switch between the inout pins, closed while the input is high. Every cell is read and checked before
 any file is written: one error leaves the output folder as it was.
 """
 

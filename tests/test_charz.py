@@ -9,7 +9,9 @@ import pytest
 
 from edris.cells import CELLS, Cell, Pin, RAILS
 from edris.charz import decks, measure, run, setup, writer
-from edris.charz.__main__ import CharzError, SwitchPlan, characterise, report_text
+from edris.charz.__main__ import (
+    CellPlan, CharzError, SwitchPlan, budget_line, characterise, report_text,
+)
 from edris.charz.decks import Deck, DeckError, Point, Window
 from edris.charz.function import Arc, Function, FunctionError, when
 from edris.charz.measure import MeasureError
@@ -18,7 +20,7 @@ from edris.charz.setup import SetupError
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "charz"
 
-NAMES = {name: f"{name}_r_0" for name in ("in", "out", "lo", "hi", "q", "iend", "vend")}
+NAMES = decks.edge_names("r", 0)
 POINT = Point(0, 0.1e-9, 0.01e-12)
 VDD   = 3.3
 
@@ -112,6 +114,8 @@ def edge_values(**changes):
     values = {"in_r_0": 0.3e-9, "out_r_0": 0.35e-9, "hi_r_0": 0.33e-9, "lo_r_0": 0.38e-9,
               "q_r_0": -2e-15, "iend_r_0": -1e-13, "vend_r_0": 0.0}
     values.update({f"{name}_r_0": value for name, value in changes.items()})
+    values.setdefault("qtail_r_0", values["q_r_0"])
+    values.setdefault("itail_r_0", values["iend_r_0"])
     return values
 
 
@@ -351,7 +355,7 @@ def test_header_capacitance_decks(header_plan, pin):
     deck = deck_of(header_plan, "capacitance", pin)
     assert sources(deck.text) == HELD[pin]
     ramp = next(line for line in deck.text.splitlines() if "pwl(" in line)
-    assert ramp.split()[7:9] == ["'2.000000e-10+ramp'", "3.3"]
+    assert ramp.split()[7:9] == ["4.833333e-10", "3.3"]          # 0.2 ns plus the ramp
     assert f"integ i(v{pin.lower()})" in deck.text
     assert not any(line.startswith("c") for line in deck.text.splitlines())
 
@@ -471,3 +475,167 @@ def test_writer_inout_pin():
 def test_writer_refuses_arcs_on_inout_pin():
     with pytest.raises(ValueError, match="inout pin VIN has a function or arcs"):
         writer.cell_lines(switch_cell(function="EN"))
+
+
+# ---------------------------------------------------------------------------
+# Cells with no input
+# ---------------------------------------------------------------------------
+
+TIE = Cell("ed_hv_tie", 3, "CORE", (Pin("L_HI", "OUTPUT", "SIGNAL", "1"),
+                                    Pin("L_LO", "OUTPUT", "SIGNAL", "0")) + RAILS)
+
+
+def test_tie_function_has_one_state_and_no_arc():
+    function = Function((), {"L_HI": "1", "L_LO": "0"})
+    assert function.states() == [{}]
+    assert function.arcs() == []
+    assert function.value("L_HI", {}) and not function.value("L_LO", {})
+    assert when({}) == ""
+
+
+@pytest.mark.parametrize("text, words", [("A", r"needs a constant, not pin\(s\) A"),
+                                         ("1b1", "can't read"), ("2", "can't read"),
+                                         ("", "empty"), ("1 &", "ends where")])
+def test_garbled_constant_fails(text, words):
+    with pytest.raises(FunctionError, match=words):
+        Function((), {"L_HI": text, "L_LO": "0"})
+
+
+def test_function_needs_an_output():
+    with pytest.raises(FunctionError, match="at least one output"):
+        Function(("A",), {})
+
+
+@pytest.fixture
+def tie_plan(tmp_path, monkeypatch):
+    """The tie's plan on a two-device netlist, with an empty kit folder."""
+    (tmp_path / "ihp-sg13g2").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    netlist = tmp_path / "ed_hv_tie.spice"
+    netlist.write_text((CASES / "tie_netlist.spice").read_text())
+    return CellPlan(TIE, netlist, [TYPICAL])
+
+
+def tie_results(plan, high=VDD, low=0.0, power=1.5e-13):
+    deck = deck_of(plan, "leakage")
+    output = f"EDRIS p_0 {power}\nEDRIS v_0_l_hi {high}\nEDRIS v_0_l_lo {low}\n"
+    return {deck.key: run.Result(deck.key, output, 0.1)}
+
+
+def test_tie_plan_has_only_its_leakage_deck(tie_plan):
+    assert [kind for kind, _, _ in tie_plan.decks[TYPICAL.name]] == ["leakage"]
+    deck = deck_of(tie_plan, "leakage")
+    assert deck.expected == ["p_0", "v_0_l_hi", "v_0_l_lo"]
+    assert deck.dc_points == 1 and deck.transients == 0
+    lines = deck.text.splitlines()
+    assert "let v_0_l_hi = v(l_hi)" in lines and not any(line.startswith("alter") for line in lines)
+
+
+def test_tie_liberty_entry(tie_plan):
+    data = tie_plan.cell_data(TYPICAL, tie_results(tie_plan))
+    assert writer.cell_lines(data) == ["  cell (ed_hv_tie) {",
+                                       "    area : 8.19;",
+                                       "    cell_leakage_power : 0.15;",
+                                       "    pin (L_HI) {",
+                                       "      direction : output;",
+                                       '      function : "1";',
+                                       "    }",
+                                       "    pin (L_LO) {",
+                                       "      direction : output;",
+                                       '      function : "0";',
+                                       "    }",
+                                       "  }"]
+
+
+@pytest.mark.parametrize("high, low, fails", [
+    (VDD * 0.9901, 0.0, False), (VDD * 0.9899, 0.0, "L_HI at 3.267 V"),
+    (VDD, VDD * 0.0099, False), (VDD, VDD * 0.0101, "L_LO at 0.03333 V"),
+])
+def test_tie_output_level_at_its_limit(tie_plan, high, low, fails):
+    results = tie_results(tie_plan, high, low)
+    if fails:
+        with pytest.raises(MeasureError, match=f"{fails} in state with no input, not at"):
+            tie_plan.cell_data(TYPICAL, results)
+    else:
+        tie_plan.cell_data(TYPICAL, results)
+
+
+def test_tie_outputs_swapped_fail(tie_plan):
+    with pytest.raises(MeasureError, match="L_HI at 0 V"):
+        tie_plan.cell_data(TYPICAL, tie_results(tie_plan, 0.0, VDD))
+
+
+def test_leakage_state_without_a_condition_among_others_fails():
+    cell = writer.CellData("ed_hv_x", 8.19, leakage=[("", 1.0), ("A", 2.0)])
+    with pytest.raises(ValueError, match="without a condition"):
+        writer.cell_lines(cell)
+
+
+@pytest.mark.parametrize("netlist, fails", [("tie_netlist.spice", False),
+                                            ("tie_swapped.spice", True)])
+def test_tie_operating_point_in_ngspice(tmp_path, netlist, fails):
+    """The kit's models at the typical corner; the faulty tie's DC operating
+    point holds L_HI low, which is an error, not a leakage figure."""
+    plan = CellPlan(TIE, CASES / netlist, [TYPICAL])
+    results = run.run_all(plan.all_decks(), tmp_path, workers=1)
+    if fails:
+        with pytest.raises(MeasureError, match="L_HI at 0 V"):
+            plan.cell_data(TYPICAL, results)
+    else:
+        data = plan.cell_data(TYPICAL, results)
+        assert len(data.leakage) == 1 and data.leakage[0][0] == ""
+        assert data.leakage[0][1] >= 0
+
+
+def test_inverter_leakage_state_with_a_wrong_output_fails(tmp_path, monkeypatch):
+    (tmp_path / "ihp-sg13g2").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    netlist = tmp_path / "ed_hv_inv_1.spice"
+    netlist.write_text(".subckt ed_hv_inv_1 A Y VDD VSS\n"
+                       "X0 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ends\n")
+    plan = CellPlan(CELLS["ed_hv_inv_1"], netlist, [TYPICAL])
+    deck = deck_of(plan, "leakage")
+    assert deck.expected == ["p_0", "v_0_y", "p_1", "v_1_y"]
+    values = {"p_0": 1e-13, "v_0_y": VDD, "p_1": 1e-13, "v_1_y": VDD}
+    with pytest.raises(MeasureError, match="Y at 3.3 V in state A=1, not at 0 V"):
+        measure.output_levels(values, plan.states, plan.function, VDD, deck.key)
+
+
+# ---------------------------------------------------------------------------
+# Budget
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("total, complete, words", [
+    (1200.0, True, "within the budget"), (1200.1, True, "OVER the budget"),
+    (10.0, False, "left cells out"),
+])
+def test_budget_line(total, complete, words):
+    line = budget_line(total, complete)
+    assert line.startswith("budget: 1200 CPU s for every ed_hv cell at both corners")
+    assert words in line
+
+
+def test_report_sums_cpu_by_kind(header_plan):
+    outputs = {"capacitance": "EDRIS q_r -5.94E-14\nEDRIS q_f 5.94E-14\n",
+               "leakage": leakage_output()}
+    results = {deck.key: run.Result(deck.key, outputs[kind], 0.5 if kind == "leakage" else 1.0)
+               for kind, _, deck in header_plan.decks[TYPICAL.name]}
+    lines = report_text([header_plan], [TYPICAL], results, 3).splitlines()
+    assert "this run 3.5 s, this run left cells out" in lines[6]
+    row = next(line for line in lines if line.startswith("ed_hv_hdrsw_8") and "3.0" in line
+               and "0.5" in line)
+    assert row.split()[2:] == ["0.0", "0.0", "3.0", "0.5"]
+
+
+@pytest.mark.parametrize("power, written", [(2.79e-17, 0.0033), (-3.29e-15, 0.0033),
+                                            (3.4e-15, 0.0034)])
+def test_leakage_below_the_operating_point_resolution(power, written):
+    floor = VDD * decks.ABSTOL * 1e12
+    powers = measure.leakage({"p_0": power}, 1, "deck", floor)
+    assert powers == [pytest.approx(written)]
+    assert measure.unresolved(powers, floor) == (written == pytest.approx(floor))
+
+
+def test_negative_leakage_past_the_resolution_fails():
+    with pytest.raises(MeasureError, match="negative"):
+        measure.leakage({"p_0": -3.4e-15}, 1, "deck", VDD * decks.ABSTOL * 1e12)

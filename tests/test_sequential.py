@@ -282,3 +282,44 @@ def test_width_table_takes_one_row_of_four(tmp_path):
     text = flop_liberty(tmp_path).read_text()
     assert 'index_1 ("0.02, 0.17, 0.5, 1.5");\n          values ( \\\n' \
            '            "0.2, 0.3, 0.4, 0.5" \\' in text
+
+
+# ---------------------------------------------------------------------------
+# Edge tables: schedules and decks
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("settles", [(0.5, 0.5), (10.0, 3.0)])
+def test_clock_stays_low_for_its_own_time(settles):
+    from edris.charz.decks import Point
+    point = Point(0, 0.17e-9, 1e-15, settles)
+    waves, first, second, stop = sq.clock_schedule(PINS, VDD, point)
+    ramp = point.ramp * 1e9
+    assert first.end * 1e9 == pytest.approx(sq.FIRST_EDGE_NS + ramp + settles[0])
+    # the clock falls at the first window's end and rises CLOCK_LOW_NS after that ramp
+    assert second.start * 1e9 - first.end * 1e9 == pytest.approx(ramp + sq.CLOCK_LOW_NS)
+    assert (second.end - second.start) * 1e9 == pytest.approx(ramp + settles[1])
+    data = crossings(wave_of(sq.Schedule(waves, 0, 0), "D"), VDD / 2)
+    assert first.end * 1e9 < data[0] < second.start * 1e9
+
+
+def test_edge_deck_alters_its_sources_and_refuses_two_outputs(tmp_path, monkeypatch):
+    from edris.charz import decks, setup
+    (tmp_path / "ihp-sg13g2").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    netlist = tmp_path / "ed_hv_dfrbp_1.spice"
+    netlist.write_text(".subckt ed_hv_dfrbp_1 CLK D RESET_B Q Q_N VDD VSS\n"
+                       "X0 Q CLK VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ends\n")
+    corner = setup.Corner("typ_3p30V_25C", "tt", VDD, 25.0)
+    plans = sq.edge_plans(PINS)
+    points = decks.grid()[:2]
+    entries = [(plans[0], point, f"t{k}", k == 0) for k, point in enumerate(points)]
+    deck = sq.edge_deck("key", "title", FLOP.name, PINS, FLOP.rails, corner, netlist, entries)
+    lines = deck.text.splitlines()
+    assert not any(line.startswith(("reset", "alterparam")) for line in lines)
+    assert sum(line.startswith("alter @vclk[pwl]") for line in lines) == 2
+    assert "alter cq = 3.000000e-15" in lines
+    assert any(name.startswith("qcut_r_t0_") for name in deck.expected)
+    assert not any(name.startswith("qcut_r_t1_") for name in deck.expected)
+    mixed = entries[:1] + [(plans[1], points[1], "t1", False)]
+    with pytest.raises(DeckError, match="more than one related pin or output"):
+        sq.edge_deck("key", "title", FLOP.name, PINS, FLOP.rails, corner, netlist, mixed)

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from edris.cells import CELLS, Cell
 from edris.files import write_atomic
-from edris.charz import constraints, decks, measure, run, sequential, setup, writer
+from edris.charz import constraints, decks, measure, run, sequential, setup, timing, writer
 from edris.charz.decks import DeckError
 from edris.charz.function import Function, FunctionError, when
 from edris.charz.measure import MeasureError
@@ -60,12 +60,17 @@ class CellPlan:
         self.corners  = corners
         self.decks    = {}
 
+        pairs = {}
+        for arc in self.arcs:
+            pairs.setdefault((arc.related, arc.output), []).append(arc)
         for corner in corners:
             entries = []
-            for arc in self.arcs:
-                entries.append(("timing", arc, decks.timing_deck(
-                    cell.name, arc, self.inputs, self.outputs, cell.rails, corner,
-                    netlist, self.points)))
+            form = timing.Combinational(cell.name, self.inputs, self.outputs, cell.rails,
+                                        corner, netlist)
+            for (related, output), arcs in pairs.items():
+                key = f"{cell.name}.{corner.name}.timing.{related}.{output}"
+                entries.append(("timing", (related, output), timing.TimingTable(
+                    key, cell.name, corner, form, arcs, self.points)))
             middle = decks.Point(0, setup.CAPACITANCE_SLEW_NS * 1e-9,
                                  setup.CAPACITANCE_LOAD_PF * 1e-12)
             for pin in self.inputs:
@@ -94,16 +99,22 @@ class CellPlan:
 
         for kind, subject, deck in self.decks[corner.name]:
             where  = deck.key
-            values = measure.parse(results[deck.key].output, deck.expected, where)
             if kind == "timing":
-                tables = measure.arc_tables(subject, values, self.points, corner.vdd, where)
-                by_output[subject.output].setdefault(subject.related, []).append(tables)
-            elif kind == "capacitance":
+                related, output = subject
+                by_output[output][related] = results[deck.key].table.tables()
+                continue
+            values = measure.parse(results[deck.key].output, deck.expected, where)
+            if kind == "capacitance":
                 capacitances[subject] = measure.capacitance(values, corner.vdd, where)
             else:
-                powers = measure.leakage(values, len(self.states), where)
+                measure.output_levels(values, self.states, self.function, corner.vdd, where)
+                floor = corner.vdd * decks.ABSTOL * 1e12
+                powers = measure.leakage(values, len(self.states), where, floor)
                 data.leakage = [(when(state), power)
                                 for state, power in zip(self.states, powers)]
+                if measure.unresolved(powers, floor):
+                    data.comment = (f"leakage below the resolution of the operating point "
+                                    f"({decks.ABSTOL:g} A at VDD) is written as that bound")
 
         for pin in self.inputs:
             rise, fall = capacitances[pin]
@@ -147,11 +158,16 @@ class FlopPlan:
         middle = decks.Point(0, setup.CAPACITANCE_SLEW_NS * 1e-9, setup.CAPACITANCE_LOAD_PF * 1e-12)
         kinds = [kind for _, _, group in self.CHECKS for kind in group]
         kinds += [kind for _, group in self.WIDTHS for kind in group]
+        pairs = {}
+        for plan in self.plans:
+            pairs.setdefault((plan.related, plan.output), []).append(plan)
         for corner in corners:
             entries = []
-            for plan in self.plans:
-                entries.append(("timing", plan, sequential.edge_deck(
-                    cell.name, plan, pins, cell.rails, corner, netlist, self.points)))
+            form = timing.Flop(cell.name, pins, cell.rails, corner, netlist)
+            for (related, output), plans in pairs.items():
+                key = f"{cell.name}.{corner.name}.timing.{related}.{output}"
+                entries.append(("timing", (related, output), timing.TimingTable(
+                    key, cell.name, corner, form, plans, self.points)))
             for pin in self.inputs:
                 entries.append(("capacitance", pin, decks.capacitance_deck(
                     cell.name, pin, sides[pin], self.inputs, self.outputs, cell.rails,
@@ -176,12 +192,11 @@ class FlopPlan:
             if kind == "search":
                 searches[subject] = results[deck.key].table.table()
                 continue
-            values = measure.parse(results[deck.key].output, deck.expected, deck.key)
             if kind == "timing":
-                tables = sequential.edge_tables(subject, pins, values, self.points,
-                                                corner.vdd, deck.key)
-                arcs.setdefault((subject.related, subject.output), []).append(tables)
-            elif kind == "capacitance":
+                arcs[subject] = results[deck.key].table.tables()
+                continue
+            values = measure.parse(results[deck.key].output, deck.expected, deck.key)
+            if kind == "capacitance":
                 capacitances[subject] = measure.capacitance(values, corner.vdd, deck.key)
             else:
                 data.leakage = sequential.leakage(values, pins, self.states, corner.vdd, deck.key)
@@ -300,7 +315,14 @@ class SwitchPlan:
 # Report
 # ---------------------------------------------------------------------------
 
-def report_text(plans: list, corners: list, results: dict, workers: int) -> str:
+# CPU seconds of ngspice for every ed_hv cell at both corners
+BUDGET_CPU_S = 1200.0
+
+
+def report_text(plans: list, corners: list, results: dict, workers: int,
+                complete: bool = False) -> str:
+    """complete: the run covered every cell of the library, so the total is
+    held to the budget."""
     lines = [f"edris.charz run report ({workers} workers; CPU time of the ngspice runs)",
              "",
              f"{'cell':<16} {'corner':<18} {'decks':>5} {'transients':>10} "
@@ -309,8 +331,8 @@ def report_text(plans: list, corners: list, results: dict, workers: int) -> str:
     for plan in plans:
         for corner in corners:
             entries = [deck for _, _, deck in plan.decks[corner.name]]
-            entries = [results[deck.key].table if isinstance(deck, constraints.SearchTable)
-                       else deck for deck in entries]
+            entries = [deck if isinstance(deck, decks.Deck) else results[deck.key].table
+                       for deck in entries]
             count = sum(getattr(entry, "rounds", 1) for entry in entries)
             transients = sum(deck.transients for deck in entries)
             dc_points = sum(deck.dc_points for deck in entries)
@@ -321,12 +343,67 @@ def report_text(plans: list, corners: list, results: dict, workers: int) -> str:
                 totals[k] += value
     lines.append(f"{'total':<16} {'':<18} {totals[0]:>5} {totals[1]:>10} "
                  f"{totals[2]:>9} {totals[3]:>8.1f}")
+    lines += ["", budget_line(totals[3], complete), ""] + kind_lines(plans, corners, results)
+    timed = [results[deck.key].table for plan in plans for corner in corners
+             for _, _, deck in plan.decks[corner.name]
+             if isinstance(deck, timing.TimingTable)]
+    if timed:
+        lines += [""] + timing_lines(timed, results)
     tables = [results[deck.key].table for plan in plans for corner in corners
               for _, _, deck in plan.decks[corner.name]
               if isinstance(deck, constraints.SearchTable)]
     if tables:
         lines += [""] + constraint_lines(tables)
     return "\n".join(lines) + "\n"
+
+
+def budget_line(total: float, complete: bool) -> str:
+    if not complete:
+        verdict = "this run left cells out, so it is not held to the budget"
+    elif total <= BUDGET_CPU_S:
+        verdict = "within the budget"
+    else:
+        verdict = "OVER the budget"
+    return (f"budget: {BUDGET_CPU_S:.0f} CPU s for every ed_hv cell at both corners; "
+            f"this run {total:.1f} s, {verdict}")
+
+
+KINDS = ("timing", "search", "capacitance", "leakage")
+
+
+def kind_lines(plans: list, corners: list, results: dict) -> list[str]:
+    """CPU seconds of each cell and corner by kind of deck."""
+    lines = ["cpu s by kind of deck (timing: the delay tables' pilots, probes and grid)", "",
+             f"{'cell':<16} {'corner':<18} " + " ".join(f"{kind:>11}" for kind in KINDS)]
+    totals = dict.fromkeys(KINDS, 0.0)
+    for plan in plans:
+        for corner in corners:
+            spent = dict.fromkeys(KINDS, 0.0)
+            for kind, _, deck in plan.decks[corner.name]:
+                spent[kind] += results[deck.key].cpu_s
+                totals[kind] += results[deck.key].cpu_s
+            lines.append(f"{plan.cell.name:<16} {corner.name:<18} "
+                         + " ".join(f"{spent[kind]:>11.1f}" for kind in KINDS))
+    lines.append(f"{'total':<16} {'':<18} " + " ".join(f"{totals[kind]:>11.1f}" for kind in KINDS))
+    return lines
+
+
+def timing_lines(tables: list, results: dict) -> list[str]:
+    """Transients of each delay table, the side states simulated over its
+    grid, and the settling its pilots need after each ramp."""
+    lines = ["timing tables: transients, side states simulated over the grid, and the settling "
+             "that the pilots need after each edge's ramp at the lightest and the heaviest load "
+             "(of the first such state), in ns", "",
+             f"{'cell':<16} {'corner':<18} {'arc':<14} {'transients':>10} {'states':>7} "
+             f"{'cpu s':>7}  settling"]
+    for table in tables:
+        arc = f"{table.related} to {table.output}"
+        states = f"{len(table.chosen)} of {len(table.subjects)}"
+        needs = " ".join(f"{low:.2f}/{high:.2f}" for low, high in table.needs[table.chosen[0]])
+        lines.append(f"{table.cell:<16} {table.corner.name:<18} {arc:<14} "
+                     f"{table.transients:>10} {states:>7} {results[table.key].cpu_s:>7.1f}  "
+                     f"{needs}")
+    return lines
 
 
 def constraint_lines(tables: list) -> list[str]:
@@ -415,7 +492,8 @@ def characterise(limits: Path, netlists: Path, out: Path, work: Path, report: Pa
         write_atomic(path, writer.library_text(library, corner, data, GENERATOR))
         print(f"edris.charz: wrote {path}")
 
-    text = report_text(plans, corners, results, count)
+    complete = {cell.name for cell in cells} == {name for name in CELLS if CELLS[name].row}
+    text = report_text(plans, corners, results, count, complete)
     report.parent.mkdir(parents=True, exist_ok=True)
     write_atomic(report, text)
     return text

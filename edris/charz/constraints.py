@@ -28,7 +28,7 @@ from edris.charz.measure import MeasureError
 from edris.charz.search import RootSearch, extrapolate
 from edris.charz.sequential import (
     CAPTURED, CONSTRAINT_LOAD_PF, CONSTRAINT_SLEWS_NS, FlopPins, Schedule, SequentialError,
-    _source_lines, ramp_ns, search_schedule,
+    alter_lines, ramp_ns, search_schedule, source_lines,
 )
 
 # ---------------------------------------------------------------------------
@@ -228,14 +228,12 @@ class SearchTable:
         step = _number(SEARCH_MAX_STEP_NS * 1e-9)
         q, q_n = self.pins.q.lower(), self.pins.q_n.lower()
         for k, (_, _, schedule) in enumerate(probes):
-            sources, params = _source_lines(schedule.waves)
             if first:
-                lines += [f".param {name}={_number(value)}" for name, value in params]
-                lines += sources
+                lines += source_lines(schedule.waves)
                 first = False
             end, watch = _number(schedule.end_ns * 1e-9), _number(schedule.watch_ns * 1e-9)
-            body += [f"alterparam {name} = {_number(value)}" for name, value in params]
-            body += ["reset", f"tran {step} {_number((schedule.end_ns + 0.05) * 1e-9)} 0 {step}",
+            body += alter_lines(schedule.waves)
+            body += [f"tran {step} {_number((schedule.end_ns + 0.05) * 1e-9)} 0 {step}",
                      f"meas tran state_{k} find v({q}) at={end}", _echo(f"state_{k}")]
             deck.expected.append(f"state_{k}")
             if schedule.switch is not None:

@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # decks.py -- ngspice decks for timing, capacitance and leakage
 # ---------------------------------------------------------------------------
-"""Plain ngspice decks, one per table, that print 'EDRIS name value' lines.
+"""Plain ngspice decks that print 'EDRIS name value' lines.
 
 Every figure is printed from a .meas result; the crossing times are printed
 as absolute times so that the assembly can hold each one to its window.
@@ -14,7 +14,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from edris.charz import setup
-from edris.charz.function import Arc
 
 
 class DeckError(ValueError):
@@ -50,24 +49,34 @@ class Window:
 
 @dataclass(frozen=True)
 class Point:
-    """One transient: an input rise then an input fall."""
-    index: int
-    slew:  float            # s, lower to upper threshold
-    load:  float            # F
+    """One transient: an input rise then an input fall.
+
+    settles holds the settling time after each edge's ramp in ns, in the
+    order of the edges; an edge without one settles for SETTLE_NS.
+    """
+    index:   int
+    slew:    float          # s, lower to upper threshold
+    load:    float          # F
+    settles: tuple = ()
 
     @property
     def ramp(self) -> float:
         return self.slew / (setup.SLEW_UPPER - setup.SLEW_LOWER)
 
+    def settle(self, edge: int) -> float:
+        """Settling time after the ramp of an edge, s."""
+        given = self.settles[edge] if edge < len(self.settles) else setup.SETTLE_NS
+        return given * 1e-9
+
     @property
     def rise(self) -> Window:
         start = setup.START_NS * 1e-9
-        return Window(start, start + self.ramp + setup.SETTLE_NS * 1e-9)
+        return Window(start, start + self.ramp + self.settle(0))
 
     @property
     def fall(self) -> Window:
         start = self.rise.end
-        return Window(start, start + self.ramp + setup.SETTLE_NS * 1e-9)
+        return Window(start, start + self.ramp + self.settle(1))
 
     @property
     def stop(self) -> float:
@@ -153,22 +162,46 @@ def _echo(name: str) -> str:
     return f'echo "{PREFIX} {name} $&{name}"'
 
 
-OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-17"
+ABSTOL  = 1e-15              # A, the current that an operating point resolves
+OPTIONS = f".option method=gear reltol=1e-4 abstol={ABSTOL:g} chgtol=1e-17"
 
-EDGE_NAMES = ("in", "out", "lo", "hi", "q", "iend", "vend")
+EDGE_NAMES = ("in", "out", "lo", "hi", "q", "iend", "vend", "qtail", "itail")
+
+# Pilot transients read the supply charge and the output at a ladder of cuts
+# after the ramp, each 2^-1/2 of the one before, down to 10 ns / 64.
+LADDER = tuple(setup.SETTLE_NS * 2 ** (-step / 2) for step in range(1, 13))
 
 
-def edge_names(mark: str, index: int) -> dict:
-    return {name: f"{name}_{mark}_{index}" for name in EDGE_NAMES}
+def edge_names(mark: str, tag) -> dict:
+    return {name: f"{name}_{mark}_{tag}" for name in EDGE_NAMES}
+
+
+def ladder_names(mark: str, tag, step: int) -> dict:
+    return {name: f"{name}_{mark}_{tag}_{step}" for name in ("qcut", "icut", "vcut")}
+
+
+def tail_start(window: Window, ramp: float) -> float:
+    """Start of the window's last part, where the energy must stand still."""
+    return window.end - setup.TAIL_SHARE * (window.end - window.start - ramp)
+
+
+def ladder(window: Window, ramp: float) -> list[tuple[int, float]]:
+    """(step, time) of every ladder cut that falls inside the window."""
+    return [(step, window.start + ramp + cut * 1e-9) for step, cut in enumerate(LADDER, 1)
+            if window.start + ramp + cut * 1e-9 < window.end]
 
 
 def edge_measures(names: dict, related: str, in_direction: str, output: str, direction: str,
-                  vdd: float, source: str, window: Window) -> list[str]:
-    """Crossings, supply charge and end values of one output edge in its window."""
+                  vdd: float, source: str, window: Window, ramp: float,
+                  cuts: list | None = None) -> tuple[list[str], list[str]]:
+    """Crossings, supply charge and end values of one output edge in its window,
+    with the supply charge and current where its last part starts, and at the
+    ladder's cuts for a pilot; the lines and the names they print."""
     mid, low, high = (vdd * share for share in
                       (setup.DELAY_SHARE, setup.SLEW_LOWER, setup.SLEW_UPPER))
     related, output = f"v({related.lower()})", f"v({output.lower()})"
     start, end = _number(window.start), _number(window.end)
+    tail = _number(tail_start(window, ramp))
     lines = [
         f"meas tran {names['in']} when {related}={mid:g} {in_direction}=1 td={start}",
         f"meas tran {names['out']} when {output}={mid:g} {direction}=1 td={start}",
@@ -177,65 +210,99 @@ def edge_measures(names: dict, related: str, in_direction: str, output: str, dir
         f"meas tran {names['q']} integ i({source}) from={start} to={end}",
         f"meas tran {names['iend']} find i({source}) at={end}",
         f"meas tran {names['vend']} find {output} at={end}",
+        f"meas tran {names['qtail']} integ i({source}) from={start} to={tail}",
+        f"meas tran {names['itail']} find i({source}) at={tail}",
     ]
-    return lines + [_echo(name) for name in names.values()]
+    printed = list(names.values())
+    for step, time, cut in cuts or []:
+        at = _number(time)
+        lines += [f"meas tran {cut['qcut']} integ i({source}) from={start} to={at}",
+                  f"meas tran {cut['icut']} find i({source}) at={at}",
+                  f"meas tran {cut['vcut']} find {output} at={at}"]
+        printed += list(cut.values())
+    return lines + [_echo(name) for name in printed], printed
 
 
-def _ramp_source(pin: str, vdd: float) -> str:
-    """Input rise then fall, each a straight ramp of 'ramp' seconds."""
-    start  = setup.START_NS * 1e-9
-    settle = setup.SETTLE_NS * 1e-9
-    net    = pin.lower()
-    return (f"v{net} {net} 0 pwl(0 0 {_number(start)} 0 '{_number(start)}+ramp' {vdd:g} "
-            f"'{_number(start + settle)}+ramp' {vdd:g} '{_number(start + settle)}+2*ramp' 0)")
+def pwl(points: list[tuple[float, float]]) -> str:
+    """The numbers of a PWL source, time then level."""
+    return " ".join(f"{_number(time)} {level:g}" for time, level in points)
+
+
+def alter_pwl(net: str, points: list[tuple[float, float]]) -> str:
+    """A new waveform for a PWL source, without a reset of the circuit.
+
+    alterparam needs a reset, which parses the whole deck and the models
+    again (about 0.1 s a transient); an altered source vector does not.
+    """
+    return f"alter @v{net}[pwl] = [ {pwl(points)} ]"
+
+
+def ramp_points(point: Point, vdd: float) -> list[tuple[float, float]]:
+    """Input rise then fall, each a straight ramp, with the point's settling."""
+    rise, fall = point.rise, point.fall
+    return [(0.0, 0.0), (rise.start, 0.0), (rise.start + point.ramp, vdd),
+            (fall.start, vdd), (fall.start + point.ramp, 0.0)]
 
 
 # ---------------------------------------------------------------------------
 # Timing
 # ---------------------------------------------------------------------------
 
-def timing_deck(cell: str, arc: Arc, inputs: list[str], outputs: list[str], rails: dict,
-                corner: setup.Corner, netlist: Path, points: list[Point]) -> Deck:
-    """One arc over the whole slew and load grid: one transient a point."""
-    vdd   = corner.vdd
-    key   = f"{cell}.{corner.name}.timing.{arc.related}.{arc.output}." \
-            f"{arc.side_text.replace(' ', '_').replace('=', '')}"
-    deck  = Deck(key, cell, corner.name, "timing")
+def one_pair(key: str, entries: list) -> tuple[str, str]:
+    """The related pin and output that every transient of a deck shares."""
+    related, output = entries[0][0].related, entries[0][0].output
+    if any((subject.related, subject.output) != (related, output)
+           for subject, _, _, _ in entries):
+        raise DeckError(f"{key}: transients of more than one related pin or output")
+    return related, output
 
-    title = f"{cell} {arc.related} to {arc.output}, side {arc.side_text}, at {corner.name}"
-    lines = preamble(title, cell, corner, netlist, rails, "ramp=1e-10 load=1e-15")
-    lines.append(_ramp_source(arc.related, vdd))
 
-    side = dict(arc.side)
+def timing_deck(key: str, title: str, cell: str, inputs: list[str], outputs: list[str],
+                rails: dict, corner: setup.Corner, netlist: Path, entries: list) -> Deck:
+    """One transient for each (arc, point, tag, pilot) of entries.
+
+    Every arc of a deck has the same related pin and output; the side
+    inputs are set for each transient. The measures of a transient carry
+    its tag, and a pilot's also the ladder of cuts.
+    """
+    vdd = corner.vdd
+    deck = Deck(key, cell, corner.name, "timing")
+    related, output = one_pair(key, entries)
+
+    lines = preamble(title, cell, corner, netlist, rails)
+    first = entries[0][1]
+    lines.append(f"v{related.lower()} {related.lower()} 0 pwl({pwl(ramp_points(first, vdd))})")
     for pin in inputs:
-        if pin != arc.related:
-            lines.append(f"v{pin.lower()} {pin.lower()} 0 {vdd if side[pin] else 0:g}")
+        if pin != related:
+            lines.append(f"v{pin.lower()} {pin.lower()} 0 0")
     for pin in outputs:
-        value = "{load}" if pin == arc.output else _number(points[0].load)
-        lines.append(f"c{pin.lower()} {pin.lower()} 0 {value}")
+        lines.append(f"c{pin.lower()} {pin.lower()} 0 {_number(setup.LOADS_PF[0] * 1e-12)}")
     lines.append(OPTIONS)
 
-    source  = _power_source(rails)
-    out_on_rise = "rise" if arc.sense == "positive_unate" else "fall"
-    out_on_fall = "fall" if out_on_rise == "rise" else "rise"
-
+    source = _power_source(rails)
+    step = _number(setup.MAX_STEP_NS * 1e-9)
     lines.append(".control")
-    for point in points:
-        k = point.index
-        lines += [f"alterparam ramp = {_number(point.ramp)}",
-                  f"alterparam load = {_number(point.load)}",
-                  "reset",
-                  f"tran {_number(setup.MAX_STEP_NS * 1e-9)} {_number(point.stop)} 0 "
-                  f"{_number(setup.MAX_STEP_NS * 1e-9)}"]
+    for arc, point, tag, pilot in entries:
+        side = dict(arc.side)
+        lines.append(alter_pwl(related.lower(), ramp_points(point, vdd)))
+        lines += [f"alter v{pin.lower()} dc = {vdd if side[pin] else 0:g}"
+                  for pin in inputs if pin != related]
+        lines += [f"alter c{output.lower()} = {_number(point.load)}",
+                  f"tran {step} {_number(point.stop)} 0 {step}"]
+        out_on_rise = "rise" if arc.sense == "positive_unate" else "fall"
+        out_on_fall = "fall" if out_on_rise == "rise" else "rise"
         for edge, window, direction in (("r", point.rise, out_on_rise),
                                         ("f", point.fall, out_on_fall)):
             in_direction = "rise" if edge == "r" else "fall"
-            names = edge_names(edge, k)
-            lines += edge_measures(names, arc.related, in_direction, arc.output, direction,
-                                   vdd, source, window)
-            deck.expected += list(names.values())
-        lines.append(f'echo "{PREFIX} point_{k} {k}"')
-        deck.expected.append(f"point_{k}")
+            cuts = [(number, time, ladder_names(edge, tag, number))
+                    for number, time in ladder(window, point.ramp)] if pilot else None
+            measures, printed = edge_measures(edge_names(edge, tag), related, in_direction,
+                                              output, direction, vdd, source, window,
+                                              point.ramp, cuts)
+            lines += measures
+            deck.expected += printed
+        lines.append(f'echo "{PREFIX} point_{tag} {point.index}"')
+        deck.expected.append(f"point_{tag}")
         deck.transients += 1
     lines += ["quit", ".endc", ".end"]
     deck.text = "\n".join(lines) + "\n"
@@ -252,9 +319,8 @@ def capacitance_deck(cell: str, pin: str, side: dict, inputs: list[str], outputs
     vdd   = corner.vdd
     deck  = Deck(f"{cell}.{corner.name}.capacitance.{pin}", cell, corner.name, "capacitance")
 
-    lines = preamble(f"{cell} {pin} capacitance at {corner.name}", cell, corner, netlist, rails,
-                     f"ramp={_number(point.ramp)}")
-    lines.append(_ramp_source(pin, vdd))
+    lines = preamble(f"{cell} {pin} capacitance at {corner.name}", cell, corner, netlist, rails)
+    lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({pwl(ramp_points(point, vdd))})")
     for other in inputs:
         if other != pin:
             lines.append(f"v{other.lower()} {other.lower()} 0 {vdd if side[other] else 0:g}")
@@ -281,9 +347,13 @@ def capacitance_deck(cell: str, pin: str, side: dict, inputs: list[str], outputs
 # Leakage
 # ---------------------------------------------------------------------------
 
+def level_name(state: int, output: str) -> str:
+    return f"v_{state}_{output.lower()}"
+
+
 def leakage_deck(cell: str, states: list[dict], inputs: list[str], outputs: list[str],
                  rails: dict, corner: setup.Corner, netlist: Path) -> Deck:
-    """Supply power at a DC operating point in every input state."""
+    """Supply power and output levels at a DC operating point in every input state."""
     vdd   = corner.vdd
     deck  = Deck(f"{cell}.{corner.name}.leakage", cell, corner.name, "leakage")
 
@@ -302,6 +372,10 @@ def leakage_deck(cell: str, states: list[dict], inputs: list[str], outputs: list
         name = f"p_{k}"
         lines += ["op", f"let {name} = -{vdd:g}*i({source})", _echo(name)]
         deck.expected.append(name)
+        for output in outputs:
+            level = level_name(k, output)
+            lines += [f"let {level} = v({output.lower()})", _echo(level)]
+            deck.expected.append(level)
         deck.dc_points += 1
     lines += ["quit", ".endc", ".end"]
     deck.text = "\n".join(lines) + "\n"

@@ -34,11 +34,15 @@ class Arc:
 
 
 class Function:
-    """Output functions of one cell over its input pins."""
+    """Output functions of one cell over its input pins.
+
+    A cell with no input pin (a tie cell) has one state, the empty one, and
+    each of its outputs must then be a constant.
+    """
 
     def __init__(self, inputs: tuple, outputs: dict):
-        if not inputs:
-            raise FunctionError("a function needs at least one input pin")
+        if not outputs:
+            raise FunctionError("a function needs at least one output pin")
         self.inputs  = tuple(inputs)
         self.outputs = dict(outputs)
         self.trees   = {name: self._parse(name, text) for name, text in self.outputs.items()}
@@ -49,6 +53,9 @@ class Function:
         except ExpressionError as error:
             raise FunctionError(str(error)) from None
         unknown = sorted(expression.names(tree) - set(self.inputs))
+        if unknown and not self.inputs:
+            raise FunctionError(f"function of {output} '{text}': a cell with no input pin needs "
+                                f"a constant, not pin(s) {', '.join(unknown)}")
         if unknown:
             raise FunctionError(f"function of {output} '{text}': unknown pin(s) {', '.join(unknown)}")
         return tree

@@ -13,7 +13,9 @@ import math
 from dataclasses import dataclass
 
 from edris.charz import setup
-from edris.charz.decks import PREFIX, Point, Window, edge_names, power_name
+from edris.charz.decks import (
+    PREFIX, Point, Window, edge_names, ladder, ladder_names, level_name, power_name, tail_start,
+)
 from edris.charz.function import Arc
 
 
@@ -88,9 +90,26 @@ def crossing(time: float, window: Window, what: str) -> float:
     return time
 
 
+def energy(charge: float, current: float, start: float, end: float, direction: str,
+           point: Point, vdd: float) -> float:
+    """Internal energy of an edge window in pJ: the supply's energy less the
+    end current's over the window and less the load's on a rising output."""
+    supplied = -vdd * charge
+    leakage  = -vdd * current * (end - start)
+    load     = point.load * vdd * vdd if direction == "rise" else 0.0
+    return (supplied - leakage - load) * 1e12
+
+
 def edge(values: dict, names: dict, window: Window, direction: str, point: Point,
-         vdd: float, where: str) -> Edge:
-    """Delay, slew and internal energy of one output edge."""
+         vdd: float, where: str, leakage: float | None = None) -> Edge:
+    """Delay, slew and internal energy of one output edge.
+
+    leakage is the supply current of the state that the edge ends in, A
+    (negative, as i() reads a source that delivers). Without it the current
+    at the window's end stands for it, which holds only once the edge has
+    settled to its leakage: a current still falling there would be taken
+    off the whole window.
+    """
     t_in  = crossing(values[names["in"]], window, f"{where}: input {names['in']}")
     t_out = crossing(values[names["out"]], window, f"{where}: output {names['out']}")
     t_low = crossing(values[names["lo"]], window, f"{where}: output {names['lo']}")
@@ -105,11 +124,41 @@ def edge(values: dict, names: dict, window: Window, direction: str, point: Point
         raise MeasureError(f"{where}: output at {values[names['vend']]:.4g} V at the end of its "
                            f"window, not settled at {rail:g} V")
 
-    supplied = -vdd * values[names["q"]]
-    leakage  = -vdd * values[names["iend"]] * (window.end - window.start)
-    load     = point.load * vdd * vdd if direction == "rise" else 0.0
-    energy   = supplied - leakage - load
-    return Edge(direction, (t_out - t_in) * 1e9, slew * 1e9, energy * 1e12)
+    standing = (values[names["iend"]], values[names["itail"]]) if leakage is None \
+        else (leakage, leakage)
+    whole = energy(values[names["q"]], standing[0], window.start, window.end, direction,
+                   point, vdd)
+    tail = energy(values[names["qtail"]], standing[1], window.start,
+                  tail_start(window, point.ramp), direction, point, vdd)
+    if abs(whole - tail) > setup.ENERGY_SETTLED * abs(whole) + setup.ENERGY_FLOOR_PJ:
+        raise MeasureError(f"{where}: the edge's energy moves from {tail:.6g} to {whole:.6g} pJ "
+                           f"over the last {setup.TAIL_SHARE:.0%} of its settling, so its "
+                           f"window is too short")
+    return Edge(direction, (t_out - t_in) * 1e9, slew * 1e9, whole)
+
+
+def settling_need(values: dict, mark: str, tag, window: Window, direction: str, point: Point,
+                  vdd: float, where: str, leakage: float) -> float:
+    """Settling after the ramp that a pilot's edge needs, ns: the shortest
+    ladder cut from which every later cut holds the energy within
+    PILOT_SHARE of the whole window's and the output within SETTLED of its
+    rail. An edge that needs its whole window gets that."""
+    names = edge_names(mark, tag)
+    whole = energy(values[names["q"]], leakage, window.start, window.end, direction, point, vdd)
+    rail = vdd if direction == "rise" else 0.0
+    need = (window.end - window.start - point.ramp) * 1e9
+    for step, time in sorted(ladder(window, point.ramp), key=lambda cut: -cut[1]):
+        cut = ladder_names(mark, tag, step)
+        moved = abs(energy(values[cut["qcut"]], leakage, window.start, time, direction,
+                           point, vdd) - whole)
+        if moved > setup.PILOT_SHARE * abs(whole) + setup.ENERGY_FLOOR_PJ:
+            break
+        if abs(values[cut["vcut"]] - rail) > setup.SETTLED * vdd:
+            break
+        need = (time - window.start - point.ramp) * 1e9
+    if not need > 0:
+        raise MeasureError(f"{where}: settling need {need:.4g} ns is not positive")
+    return need
 
 
 # ---------------------------------------------------------------------------
@@ -127,7 +176,10 @@ class ArcTables:
 
 
 def arc_tables(arc: Arc, values: dict, points: list[Point], vdd: float, where: str,
-               rows: int = len(setup.SLEWS_NS), columns: int = len(setup.LOADS_PF)) -> ArcTables:
+               rows: int = len(setup.SLEWS_NS), columns: int = len(setup.LOADS_PF),
+               leakage: dict | None = None) -> ArcTables:
+    """The six tables of an arc; leakage maps each edge's mark to the supply
+    current of the state it ends in (see edge)."""
     if len(points) != rows * columns:
         raise MeasureError(f"{where}: {len(points)} points for a {rows} by {columns} table")
     tables = {name: [[None] * columns for _ in range(rows)] for name in TABLES}
@@ -139,7 +191,7 @@ def arc_tables(arc: Arc, values: dict, points: list[Point], vdd: float, where: s
             direction = out_on_rise if mark == "r" else ("fall" if out_on_rise == "rise" else "rise")
             names = edge_names(mark, point.index)
             figures = edge(values, names, window, direction, point, vdd,
-                           f"{where} point {point.index}")
+                           f"{where} point {point.index}", (leakage or {}).get(mark))
             tables[f"cell_{direction}"][row][column]       = figures.delay
             tables[f"{direction}_transition"][row][column] = figures.slew
             tables[f"{direction}_power"][row][column]      = figures.energy
@@ -199,15 +251,43 @@ def capacitance(values: dict, vdd: float, where: str) -> tuple[float, float]:
     return rise, fall
 
 
-def leakage(values: dict, count: int, where: str) -> list[float]:
-    """Leakage power of each state in pW."""
+def leakage(values: dict, count: int, where: str, floor: float = 0.0) -> list[float]:
+    """Leakage power of each state in pW.
+
+    floor is the resolution of the operating point, pW: a power within it
+    of zero (either sign) is below what the solver resolves, and the state
+    takes the floor, an upper bound. Below it a negative power is an error.
+    """
     powers = []
     for k in range(count):
         value = values[f"p_{k}"] * 1e12
+        if abs(value) <= floor:
+            value = floor
         if value < 0:
             raise MeasureError(f"{where}: state {k} leakage {value:.4g} pW is negative")
         powers.append(value)
     return powers
+
+
+def unresolved(powers: list[float], floor: float) -> bool:
+    """Whether any state's leakage is the operating point's resolution."""
+    return floor > 0 and any(power == floor for power in powers)
+
+
+def output_levels(values: dict, states: list[dict], function, vdd: float, where: str) -> None:
+    """Every output at the rail that its function gives, in every leakage state.
+
+    A DC operating point can settle in a wrong state (a latch, a tie cell's
+    pair of devices), and its power then belongs to no state of the cell.
+    """
+    for k, state in enumerate(states):
+        for output in function.outputs:
+            level = values[level_name(k, output)]
+            rail = vdd if function.value(output, state) else 0.0
+            if abs(level - rail) > setup.SETTLED * vdd:
+                condition = " ".join(f"{pin}={int(value)}" for pin, value in state.items())
+                raise MeasureError(f"{where}: {output} at {level:.4g} V in state "
+                                   f"{condition or 'with no input'}, not at {rail:g} V")
 
 
 def source_leakage(values: dict, count: int, ports: list[str], where: str) -> list[float]:

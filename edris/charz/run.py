@@ -73,7 +73,8 @@ def run_deck(deck: Deck) -> Result:
 
 
 def run_search(table) -> Result:
-    """Every round of a search table in this worker; its transients, its CPU."""
+    """Every round of a table in this worker (a constraint search, or a delay
+    table's pilots, probes and grid); its CPU, and the table itself."""
     cpu = 0.0
     while not table.done:
         deck, probes = table.deck()
@@ -121,9 +122,9 @@ def prepare(base: Path, workers: int) -> list[Path]:
 
 
 def run_all(decks: list, base: Path, workers: int | None = None) -> dict[str, Result]:
-    """Every deck and search table once; the first failure stops the run.
+    """Every deck and table once; the first failure stops the run.
 
-    Search tables take many rounds, so they are started first.
+    Tables take many rounds, so they are started first.
     """
     decks = sorted(decks, key=lambda job: isinstance(job, Deck))
     workers = min(workers or worker_count(), max(1, len(decks)))

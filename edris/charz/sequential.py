@@ -4,13 +4,14 @@
 """Decks of a rising-edge flip-flop with an active-low clear.
 
 Every transient starts with the clear asserted, so that the state is known,
-and then drives the pins through piecewise-linear edges whose times are
-parameters. One deck holds every point of a table: the edge times of each
-point are set with alterparam before its transient.
+and then drives the pins through piecewise-linear edges. One deck holds
+many transients: the waves of each are set on the sources with alter
+before it runs.
 
-Clock-to-output and clear-to-output tables come from one deck per output
-and side state. The probes of setup, hold, recovery, removal and pulse
-width are scheduled here and searched by edris.charz.constraints.
+The decks of the clock-to-output and clear-to-output tables are written
+here and run in rounds by edris.charz.timing. The probes of setup, hold,
+recovery, removal and pulse width are scheduled here and searched by
+edris.charz.constraints.
 """
 
 from __future__ import annotations
@@ -131,22 +132,23 @@ class Wave:
         return self
 
 
-def _source_lines(waves: list[Wave]) -> tuple[list[str], list[tuple[str, float]]]:
-    """PWL sources whose times and levels are parameters, and their values.
+def source_lines(waves: list[Wave]) -> list[str]:
+    """PWL sources of the waves, as the deck declares them."""
+    return [f"v{wave.pin.lower()} {wave.pin.lower()} 0 pwl({decks.pwl(wave_points(wave))})"
+            for wave in waves]
 
-    Every transient of a deck sets all of them, so the transients may
-    differ in levels as well as in times, but not in their point counts.
+
+def alter_lines(waves: list[Wave]) -> list[str]:
+    """The waves of the next transient, set on the declared sources.
+
+    The transients of a deck may differ in levels, times and point counts.
     """
-    lines, params = [], []
-    for wave in waves:
-        net = wave.pin.lower()
-        params.append((f"v_{net}_s", wave.start))
-        parts = [f"0 'v_{net}_s'"]
-        for k, (time, level) in enumerate(wave.points):
-            params += [(f"t_{net}_{k}", time * 1e-9), (f"v_{net}_{k}", level)]
-            parts.append(f"'t_{net}_{k}' 'v_{net}_{k}'")
-        lines.append(f"v{net} {net} 0 pwl({' '.join(parts)})")
-    return lines, params
+    return [decks.alter_pwl(wave.pin.lower(), wave_points(wave)) for wave in waves]
+
+
+def wave_points(wave: Wave) -> list[tuple[float, float]]:
+    """(time s, level V) of a wave, from time zero."""
+    return [(0.0, wave.start)] + [(time * 1e-9, level) for time, level in wave.points]
 
 
 # ---------------------------------------------------------------------------
@@ -264,27 +266,33 @@ class EdgePlan:
     sense:   str                    # of the output's first edge
 
 
+CLOCK_LOW_NS = HALF_PERIOD_NS      # between the two measured clock edges
+
+
 def clock_schedule(pins: FlopPins, vdd: float, point: Point) -> tuple[list, Window, Window, float]:
-    """Two clock edges: the first loads a 1, the second a 0."""
+    """Two clock edges: the first loads a 1, the second a 0.
+
+    The clock falls where the first edge's window ends, D falls 1 ns after
+    that ramp, and the clock stays low for CLOCK_LOW_NS, so the time between
+    the edges does not follow the first edge's settling.
+    """
     ramp = point.ramp * 1e9
     side = ramp_ns(SIDE_SLEW_NS)
-    settle = setup.SETTLE_NS
     reset, data, clock, _ = _base(pins, vdd, ramp, 1)
-    first = Window(FIRST_EDGE_NS * 1e-9, (FIRST_EDGE_NS + ramp + settle) * 1e-9)
-    fall = FIRST_EDGE_NS + ramp + settle
+    first = Window(FIRST_EDGE_NS * 1e-9, FIRST_EDGE_NS * 1e-9 + point.ramp + point.settle(0))
+    fall = first.end * 1e9
     clock.edge(fall, ramp, 0.0)
     data.edge(fall + ramp + 1.0, side, 0.0)
-    start = fall + ramp + settle
+    start = fall + ramp + CLOCK_LOW_NS
     clock.edge(start, ramp, vdd)
-    second = Window(start * 1e-9, (start + ramp + settle) * 1e-9)
-    return [clock, data, reset], first, second, start + ramp + settle + 0.05
+    second = Window(start * 1e-9, start * 1e-9 + point.ramp + point.settle(1))
+    return [clock, data, reset], first, second, second.end * 1e9 + 0.05
 
 
 def clear_schedule(pins: FlopPins, vdd: float, point: Point, side_levels: dict) -> tuple:
     """A 1 loaded, the side levels set, then the clear asserted."""
     ramp = point.ramp * 1e9
     side = ramp_ns(SIDE_SLEW_NS)
-    settle = setup.SETTLE_NS
     reset, data, clock, settle_at = _base(pins, vdd, side, 1)
     if not side_levels[pins.clock]:
         clock.edge(settle_at, side, 0.0)
@@ -292,49 +300,47 @@ def clear_schedule(pins: FlopPins, vdd: float, point: Point, side_levels: dict) 
         data.edge(settle_at + side + 1.0, side, 0.0)
     start = settle_at + 2 * side + 1.0 + HALF_PERIOD_NS
     reset.edge(start, ramp, 0.0)
-    window = Window(start * 1e-9, (start + ramp + settle) * 1e-9)
-    return [clock, data, reset], window, start + ramp + settle + 0.05
+    window = Window(start * 1e-9, start * 1e-9 + point.ramp + point.settle(0))
+    return [clock, data, reset], window, window.end * 1e9 + 0.05
 
 
-def edge_deck(cell: str, plan: EdgePlan, pins: FlopPins, rails: dict, corner: setup.Corner,
-              netlist: Path, points: list[Point]) -> Deck:
-    """One clock-to-output or clear-to-output table over slew and load."""
+def edge_deck(key: str, title: str, cell: str, pins: FlopPins, rails: dict,
+              corner: setup.Corner, netlist: Path, entries: list) -> Deck:
+    """One transient for each (plan, point, tag, pilot) of entries, all of one
+    related pin and output; the measures carry the tag, a pilot's the ladder too."""
     vdd = corner.vdd
-    side_text = "_".join(f"{pin}{level}" for pin, level in plan.side) or "none"
-    deck = Deck(f"{cell}.{corner.name}.timing.{plan.related}.{plan.output}.{side_text}",
-                cell, corner.name, "timing")
-    lines = preamble(f"{cell} {plan.related} to {plan.output}, side {side_text}, at "
-                     f"{corner.name}", cell, corner, netlist, rails, "load=1e-15")
-    for output in (pins.q, pins.q_n):
-        value = "{load}" if output == plan.output else _number(points[0].load)
-        lines.append(f"c{output.lower()} {output.lower()} 0 {value}")
+    deck = Deck(key, cell, corner.name, "timing")
+    related, output = decks.one_pair(key, entries)
+
+    lines = preamble(title, cell, corner, netlist, rails)
+    for pin in (pins.q, pins.q_n):
+        lines.append(f"c{pin.lower()} {pin.lower()} 0 {_number(CONSTRAINT_LOAD_PF * 1e-12)}")
 
     source = _power_source(rails)
-    body, declared = [], False
-    for point in points:
-        k = point.index
-        if plan.related == pins.clock:
+    step = _number(setup.MAX_STEP_NS * 1e-9)
+    body = []
+    for plan, point, tag, pilot in entries:
+        if related == pins.clock:
             waves, _, _, stop = clock_schedule(pins, vdd, point)
             in_direction = "rise"
         else:
             waves, _, stop = clear_schedule(pins, vdd, point, dict(plan.side))
             in_direction = "fall"
-        sources, params = _source_lines(waves)
-        if not declared:
-            lines += [f".param {name}={_number(value)}" for name, value in params]
-            lines += sources
-            declared = True
-        body += [f"alterparam {name} = {_number(value)}" for name, value in params]
-        body += [f"alterparam load = {_number(point.load)}", "reset",
-                 f"tran {_number(setup.MAX_STEP_NS * 1e-9)} {_number(stop * 1e-9)} 0 "
-                 f"{_number(setup.MAX_STEP_NS * 1e-9)}"]
+        if not body:
+            lines += source_lines(waves)
+        body += alter_lines(waves)
+        body += [f"alter c{output.lower()} = {_number(point.load)}",
+                 f"tran {step} {_number(stop * 1e-9)} 0 {step}"]
         for mark, window, direction in windows(plan, pins, vdd, point):
-            names = decks.edge_names(mark, k)
-            body += decks.edge_measures(names, plan.related, in_direction, plan.output,
-                                        direction, vdd, source, window)
-            deck.expected += list(names.values())
-        body.append(f'echo "{PREFIX} point_{k} {k}"')
-        deck.expected.append(f"point_{k}")
+            cuts = [(number, time, decks.ladder_names(mark, tag, number))
+                    for number, time in decks.ladder(window, point.ramp)] if pilot else None
+            measures, printed = decks.edge_measures(decks.edge_names(mark, tag), related,
+                                                    in_direction, output, direction, vdd,
+                                                    source, window, point.ramp, cuts)
+            body += measures
+            deck.expected += printed
+        body.append(f'echo "{PREFIX} point_{tag} {point.index}"')
+        deck.expected.append(f"point_{tag}")
         deck.transients += 1
     lines.append(OPTIONS)
     lines += [".control", *body, "quit", ".endc", ".end"]
@@ -353,8 +359,9 @@ def windows(plan: EdgePlan, pins: FlopPins, vdd: float, point: Point) -> list:
 
 
 def edge_tables(plan: EdgePlan, pins: FlopPins, values: dict, points: list[Point], vdd: float,
-                where: str) -> measure.ArcTables:
-    """Delay, slew and energy tables of every output edge that a plan measures."""
+                where: str, leakage: dict | None = None) -> measure.ArcTables:
+    """Delay, slew and energy tables of every output edge that a plan measures;
+    leakage maps each edge's mark to the supply current it ends in."""
     rows, columns = len(setup.SLEWS_NS), len(setup.LOADS_PF)
     tables = {}
     arc = Arc(plan.related, plan.output, plan.side, plan.sense)
@@ -363,7 +370,7 @@ def edge_tables(plan: EdgePlan, pins: FlopPins, values: dict, points: list[Point
         for mark, window, direction in windows(plan, pins, vdd, point):
             names = decks.edge_names(mark, point.index)
             figures = measure.edge(values, names, window, direction, point, vdd,
-                                   f"{where} point {point.index}")
+                                   f"{where} point {point.index}", (leakage or {}).get(mark))
             for name, value in ((f"cell_{direction}", figures.delay),
                                 (f"{direction}_transition", figures.slew),
                                 (f"{direction}_power", figures.energy)):
@@ -473,18 +480,15 @@ def leakage_deck(cell: str, pins: FlopPins, rails: dict, corner: setup.Corner,
     for output in (pins.q, pins.q_n):
         lines.append(f"c{output.lower()} {output.lower()} 0 {_number(CONSTRAINT_LOAD_PF * 1e-12)}")
     source = _power_source(rails)
-    body, declared = [], False
+    body = []
     step = _number(LEAKAGE_MAX_STEP_NS * 1e-9)
     for k, state in enumerate(states):
         waves, end = leakage_schedule(pins, vdd, state)
-        sources, params = _source_lines(waves)
-        if not declared:
-            lines += [f".param {name}={_number(value)}" for name, value in params]
-            lines += sources
-            declared = True
+        if not body:
+            lines += source_lines(waves)
         start = _number((end - LEAKAGE_AVERAGE_NS) * 1e-9)
-        body += [f"alterparam {name} = {_number(value)}" for name, value in params]
-        body += ["reset", f"tran {step} {_number((end + 0.05) * 1e-9)} 0 {step}",
+        body += alter_lines(waves)
+        body += [f"tran {step} {_number((end + 0.05) * 1e-9)} 0 {step}",
                  f"meas tran i_{k} avg i({source}) from={start} to={_number(end * 1e-9)}",
                  f"meas tran v_{k} find v({pins.q.lower()}) at={_number(end * 1e-9)}",
                  _echo(f"i_{k}"), _echo(f"v_{k}")]

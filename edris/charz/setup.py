@@ -49,6 +49,21 @@ SETTLE_NS   = 10.0          # after each ramp, for the output and the supply
 MAX_STEP_NS = 0.01
 SETTLED     = 0.01          # output within this share of a rail at window end
 
+# Settling sized from pilots: two transients of each table at the fastest
+# slew, one at each end of the load index, run with SETTLE_NS and read at a
+# ladder of cuts. A pilot's need is the shortest cut from which the edge's
+# energy stays within PILOT_SHARE of its whole window's and the output
+# within SETTLED of its rail. Every other point takes the need interpolated
+# over the load, times SETTLE_MARGIN, because the need falls as the slew
+# grows. Each window is checked on its own: over its last TAIL_SHARE
+# of settling the energy may move by ENERGY_SETTLED of itself at most.
+SETTLE_MIN_NS   = 0.5
+SETTLE_MARGIN   = 1.5
+PILOT_SHARE     = 0.001
+TAIL_SHARE      = 0.25
+ENERGY_SETTLED  = 0.002
+ENERGY_FLOOR_PJ = 1e-5      # for energies near zero
+
 # ---------------------------------------------------------------------------
 # Header switch
 # ---------------------------------------------------------------------------

@@ -188,7 +188,15 @@ def cell_lines(cell: CellData) -> list[str]:
         raise ValueError(f"{cell.name}: a logic cell needs leakage states")
     average = sum(value for _, value in cell.leakage) / len(cell.leakage)
     lines.append(f"    cell_leakage_power : {_number(average)};")
+
+    # A cell with no input has one state and no condition to name it by, so
+    # cell_leakage_power alone holds it, as in sg13g2_tiehi.
+    if len(cell.leakage) > 1 and not all(when for when, _ in cell.leakage):
+        raise ValueError(f"{cell.name}: a leakage state without a condition among "
+                         f"{len(cell.leakage)} states")
     for when, value in cell.leakage:
+        if not when:
+            continue
         lines += ["    leakage_power () {",
                   f'      when : "{when}";',
                   f"      value : {_number(value)};",
@@ -224,8 +232,10 @@ def cell_lines(cell: CellData) -> list[str]:
                         lines += _table(name, check.template, check.tables[name], "        ")
                 lines.append("      }")
         else:
-            lines += [f'      function : "{pin.function}";',
-                      f"      max_capacitance : {_number(setup.LOADS_PF[-1])};"]
+            # the limit is the tables' last load, so an output with no arc has none
+            lines.append(f'      function : "{pin.function}";')
+            if pin.timings or pin.groups:
+                lines.append(f"      max_capacitance : {_number(setup.LOADS_PF[-1])};")
             for related, sense, tables in pin.timings:
                 lines += ["      timing () {",
                           f'        related_pin : "{related}";',

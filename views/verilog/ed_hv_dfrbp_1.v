@@ -25,7 +25,7 @@ module ed_hv_dfrbp_1 (Q, Q_N, CLK, D, RESET_B);
 
   specify
     // delays at input transition 0.17 ns, load 0.008 pF, the middle entry of each table
-    (posedge CLK => (Q : D)) = (0.5290, 0.3583);
+    (posedge CLK => (Q : D)) = (0.5290, 0.3582);
     (negedge RESET_B => (Q : 1'b0)) = (0.3961);
     (posedge CLK => (Q_N : D)) = (0.4505, 0.5274);
     (negedge RESET_B => (Q_N : 1'b1)) = (0.4861);

@@ -12,8 +12,8 @@ module ed_hv_mux2_1 (X, A0, A1, S);
 
   specify
     // delays at input transition 0.17 ns, load 0.008 pF, the middle entry of each table
-    (A0 => X) = (0.2038, 0.2934);
-    (A1 => X) = (0.2058, 0.3011);
+    (A0 => X) = (0.2038, 0.2933);
+    (A1 => X) = (0.2058, 0.3010);
     (S => X) = (0.3228, 0.3007);
   endspecify
 endmodule
