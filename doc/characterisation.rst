@@ -816,7 +816,10 @@ the five new cells 45.1 s. Of the 883.3 s, the constraint searches took
 11.2 s. The run of commit 4523368 (``make charz`` on 8 cores) had taken
 1,341.7 s for the six cells, so CPU seconds on this machine vary by about
 15 % with its load. The searches took 5.04 transients a point over both
-corners, not counting the clear-edge runs and the level boundaries.
+corners, not counting the clear-edge runs and the level boundaries. The
+same characteriser, committed as 96dc15e, wrote the committed Liberty in
+``make views`` on 8 cores on 2026-12-20, in 2 min 4 s of wall time and
+948.2 CPU s, and its report stated the run within the budget.
 
 Each lever was measured on the delay tables of ed_hv_mux2_1 and
 ed_hv_dfrbp_1 with the levers after it switched off (every window

@@ -234,3 +234,184 @@ lists the entries limited by the ramp.
      - 0.466
      - 0.833 (ramp)
      - 2.500 (ramp)
+
+3. Cells against sg13g2_stdcell
+===============================
+
+Every ed_hv cell is set beside its counterpart in the kit's sg13g2_stdcell
+library. The ed_hv figures are at 3.3 V on thick-oxide devices
+(typ_3p30V_25C), and the kit's at 1.2 V on thin-oxide devices (the kit's
+typ_1p20V_25C Liberty). The area ratio is therefore the cost of thick
+oxide, and the two delays are not a comparison of like drive.
+
+3.1 Stated point
+----------------
+
+Every delay is taken at an input slew of 0.06 ns and an output load of
+0.008 pF. The point is a grid entry of the ed_hv tables and lies inside
+the kit's (0.0186 to 2.5074 ns and 0.001 to 0.3 pF), where it is
+interpolated bilinearly. It is realistic for both libraries. An
+ed_hv_inv_1 driving 8 fF gives output slews of 0.045 to 0.063 ns, and
+sg13g2_inv_1 gives 0.038 to 0.048 ns. The load is about one ed_hv_inv_1
+input (6.7 fF) or three sg13g2_inv_1 inputs (2.9 fF).
+
+A delay is the greater of cell_rise and cell_fall over every timing arc
+from the inputs in the Arc column to the output. The parenthesis names the
+output edge that gives it and, for a cell of several inputs, the input.
+The flip-flop's figure is its CLK to Q arc alone.
+
+3.2 Area and delay
+------------------
+
+The width is the cell's sites times the 0.50 um site. The area is the
+Liberty's, checked against the width times the 5.46 um height. ed_hv_tie
+gives both levels, so its ratio is taken against sg13g2_tiehi and
+sg13g2_tielo together.
+
+The figures are given in the following table, followed by the sentences
+that the command prints on each width target. They were generated on
+2026-12-20 from views/liberty of commit 96dc15e (the Liberty of the ``make
+views`` run on that tree) by this command.
+
+.. code-block:: sh
+
+   python -m edris.datasheet \
+       --liberty views/liberty/ed_hv_typ_3p30V_25C.lib \
+       --kit-liberty $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
+       --slew 0.06 --load 0.008
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 7 7 17 10 6 12 13 13
+
+   * - Cell
+     - Width (um)
+     - Area (um2)
+     - Kit cell
+     - Kit area (um2)
+     - Ratio
+     - Arc
+     - ed_hv 3.3 V (ns)
+     - Kit 1.2 V (ns)
+   * - ed_hv_inv_1
+     - 1.50
+     - 8.19
+     - sg13g2_inv_1
+     - 5.44
+     - 1.50
+     - A to Y
+     - 0.0735 (rise)
+     - 0.0547 (rise)
+   * - ed_hv_inv_4
+     - 4.00
+     - 21.84
+     - sg13g2_inv_4
+     - 10.89
+     - 2.01
+     - A to Y
+     - 0.0411 (rise)
+     - 0.0306 (rise)
+   * - ed_hv_buf_2
+     - 3.50
+     - 19.11
+     - sg13g2_buf_2
+     - 9.07
+     - 2.11
+     - A to X
+     - 0.1211 (fall)
+     - 0.0898 (fall)
+   * - ed_hv_nand2_1
+     - 4.00
+     - 21.84
+     - sg13g2_nand2_1
+     - 7.26
+     - 3.01
+     - A, B to Y
+     - 0.0961 (A, rise)
+     - 0.0793 (B, fall)
+   * - ed_hv_nor2_1
+     - 4.00
+     - 21.84
+     - sg13g2_nor2_1
+     - 7.26
+     - 3.01
+     - A, B to Y
+     - 0.0844 (A, rise)
+     - 0.0967 (A, rise)
+   * - ed_hv_mux2_1
+     - 6.00
+     - 32.76
+     - sg13g2_mux2_1
+     - 18.14
+     - 1.81
+     - A0, A1, S to X
+     - 0.2994 (S, fall)
+     - 0.1770 (S, fall)
+   * - ed_hv_dfrbp_1
+     - 16.00
+     - 87.36
+     - sg13g2_dfrbp_1
+     - 52.62
+     - 1.66
+     - CLK to Q
+     - 0.5055 (rise)
+     - 0.2284 (rise)
+   * - ed_hv_tie
+     - 1.50
+     - 8.19
+     - sg13g2_tiehi and sg13g2_tielo
+     - 7.26 + 7.26
+     - 0.56
+     - none
+     - none
+     - none
+   * - ed_hv_tap
+     - 1.00
+     - 5.46
+     - none (the kit has no tap cell)
+     - none
+     - none
+     - none
+     - none
+     - none
+   * - ed_hv_fill
+     - 0.50
+     - 2.73
+     - sg13g2_fill_1
+     - 1.81
+     - 1.50
+     - none
+     - none
+     - none
+   * - ed_hv_hdrsw_8
+     - 7.50
+     - 40.95
+     - none (the kit has no header switch)
+     - none
+     - none
+     - none
+     - none
+     - none
+
+ed_hv_inv_4 is 4.00 um wide, within its 4.0 um target.
+
+ed_hv_buf_2 is 3.50 um wide against its 3.0 um target. Its four contact columns and three gates need 3.15 um at Cnt.a, Cnt.f, Gat.a3 and the 0.18 um Activ margin, which rounds up to seven sites.
+
+ed_hv_nand2_1 is 4.00 um wide against its 2.5 um target. A drive-1 NMOS stack needs 2.0 um devices, while pSD.j1 from the tie band holds the NMOS row to 1.38 um, so each stack is two fingers and the cell has five columns and four gates like ed_hv_inv_4.
+
+ed_hv_nor2_1 is 4.00 um wide against its 2.5 um target. A drive-1 PMOS stack needs 3.8 um devices, while Act.b to the flipped row above holds the PMOS row to 2.225 um, so each stack is two fingers and the cell has five columns and four gates like ed_hv_inv_4.
+
+ed_hv_tie is 1.50 um wide, within its 1.5 um target.
+
+The width targets are 4.0 um for ed_hv_inv_4, 3.0 um for ed_hv_buf_2,
+2.5 um for ed_hv_nand2_1 and ed_hv_nor2_1, and 1.5 um for ed_hv_tie. Drive 1
+means the devices of ed_hv_inv_1 scaled for a series stack, so that the
+worst pull-up and pull-down match it.
+
+Two figures are held to second sources in
+``tests/figures/test_datasheet_figures.py``. The ed_hv_inv_1 delay must
+equal the cell_rise grid entry read from the Liberty (0.073473 ns, against a
+cell_fall of 0.0578 ns), and the sg13g2_inv_1 delay must equal a bilinear
+interpolation written out by hand from four entries of the kit's cell_rise
+table (0.05475 ns). The same test checks that the table above is the
+command's output on the committed Liberty.

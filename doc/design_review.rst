@@ -6,7 +6,8 @@ The findings of Design review of the architecture are tracked by the
 project in the table below, together with one fault found while the Edris
 architecture was being written, one case from a second reading of that
 plan and two cell faults found by a router probe. At present the ed_hv
-template, ed_hv_inv_1, ed_hv_mux2_1, ed_hv_dfrbp_1, ed_hv_hdrsw_8,
+template, ed_hv_inv_1, ed_hv_inv_4, ed_hv_buf_2, ed_hv_nand2_1,
+ed_hv_nor2_1, ed_hv_tie, ed_hv_mux2_1, ed_hv_dfrbp_1, ed_hv_hdrsw_8,
 ed_hv_tap, ed_hv_fill, the characteriser and the control block edris_ctrl
 are built, and CI places and routes the block and runs the sign-off
 stage. No other part exists yet.
@@ -14,12 +15,12 @@ stage. No other part exists yet.
 1. Findings
 ===========
 
-Rows 1 to 13, 16 to 20 and 22 are findings of the design review, row P1
+Rows 1 to 14, 16 to 20 and 22 are findings of the design review, row P1
 is the fault found during planning, row S1 is the case from the second
 reading, and rows R1 and R2 are the two cell faults that an ORFS probe of
-ed_hv_inv_1 rows found. Findings 14, 15, 21 and 23 are entered with the
+ed_hv_inv_1 rows found. Findings 15, 21 and 23 are entered with the
 parts that carry their tests. Section numbers in the fix column refer to
-the Edris architecture. The twenty-three rows are given in the following
+the Edris architecture. The twenty-four rows are given in the following
 table.
 
 .. list-table::
@@ -160,11 +161,11 @@ table.
        time per cell and corner (section 6).
      - The characteriser's report in the CI log (charz stage) gives the
        decks, transients, DC points and CPU seconds of each cell and
-       corner. In the run named in doc/characterisation.rst (section 7),
-       ed_hv_dfrbp_1 took 1,328 transients and 1,467 CPU seconds at the
-       typical corner, and the three logic cells took 51 CPU minutes over
-       both corners. No budget is held to the report yet. The two-core
-       total stands in signoff/pending as edris:ci:two_core_minutes.
+       corner, and holds the total to the budget of row 14. In the run
+       named in doc/characterisation.rst (section 7), ed_hv_dfrbp_1 took
+       769 transients and 423.6 CPU seconds at the typical corner. The
+       two-core total stands in signoff/pending as
+       edris:ci:two_core_minutes.
    * - 13
      - Kit flip-flops have setup and hold close to zero (1.6 ps and
        -2.7 ps). A fixed 10-step bisection over 2 ns resolves only 2 ps, and
@@ -178,6 +179,26 @@ table.
        cap is an error. signoff's arcs check runs ed_hv_dfrbp_1 at each
        setup, hold, recovery, removal and pulse width of one grid point and
        30 % short of it, at both corners.
+   * - 14
+     - ed_hv_dfrbp_1 needs about 840 transients per corner when each of its
+       99 constraint bisections starts cold (8 to 15 steps), 13.6 CPU
+       minutes a corner and about 200 CPU minutes over every configuration,
+       against 60 minutes on two cores. One deck per table saves only the
+       0.13 s of model load a deck.
+     - high
+     - Searches start from the neighbouring grid point with a 20 % bracket
+       and widen by counted doublings, rise and fall share a transient, and
+       the levers of section 15 cut the cost per table: settling sized per
+       point, and side states probed before the whole grid.
+     - The run report states the budget of 1200 CPU seconds for every ed_hv
+       cell at both corners and whether a run of every cell kept to it.
+       ``make charz-budget`` is the benchmark. It fails a run over the
+       budget and compares the Liberty with the committed views. In the run
+       of doc/characterisation.rst (section 7) the eleven cells took 883.3
+       CPU seconds, and the ``make views`` run of commit 96dc15e took 948.2.
+       ``tests/test_charz.py`` holds the budget line to a total just past
+       the limit. The two-core CI time stands in signoff/pending as
+       edris:ci:two_core_minutes.
    * - 16
      - The header's off current was bound only at 25 C typical and at the
        slow corner (37 pA). Typical devices at 125 C leak 159 pA, and fast
@@ -249,8 +270,8 @@ table.
        constraint and pulse-width tables of both corners, each entry
        standing in for a push-out point, and holds the mean to 6 transients
        a point. It takes 5.38 transients a point at typ_3p30V_25C and 5.20
-       at slow_3p00V_125C. The flip-flop's own searches took 5.06 in the
-       ``make charz`` run of doc/characterisation.rst (section 7).
+       at slow_3p00V_125C. The flip-flop's own searches took 5.04 in the
+       run of doc/characterisation.rst (section 7).
    * - 22
      - A full-swing pulse is at least as wide as its ramp, and 13 of the 24
        committed pulse-width entries were narrower. There every pulse that

@@ -233,11 +233,9 @@ that must not be buffered in any case.
 5.4 Contents
 ------------
 
-The figures in this section and the next come from one run of
-``scripts/block.sh`` (the recipe of ``make block``, run on its own so that
-the cell GDS in build/gds was not rebuilt) on 2026-12-20, on the working
-tree over commit b83c496, with the preliminary Liberty of the five new
-cells. The routed block holds the cells in the following table, counted in
+The figures in this section and the next come from ``make block`` on
+2026-12-20, on the tree of commit 96dc15e, whose views/liberty holds the
+five new cells. The routed block holds the cells in the following table, counted in
 its final database.
 
 .. list-table::
@@ -314,19 +312,19 @@ slew is the greatest rising or falling slew at any of them.
      - typ_3p30V_25C
      - slow_3p00V_125C
    * - Setup slack (ns)
-     - 28.957 at SCAN_OUT
+     - 28.958 at SCAN_OUT
      - 28.398 at SCAN_OUT
    * - Hold slack (ns)
      - 0.497 at D of chain bit 4
      - 0.763 at D of chain bit 4
    * - Clock skew (ns)
-     - 0.062
+     - 0.061
      - 0.086
    * - Clock slew at the sinks (ns)
      - 0.140
      - 0.219
    * - Latency of the rising-edge sinks (ns)
-     - 0.355 to 0.357
+     - 0.356 to 0.357
      - 0.542 to 0.543
 
 Setup has a wide margin because the paths are one flip-flop long at a
@@ -334,7 +332,7 @@ period set by the tester. The tree is two levels of ed_hv_buf_2, a root
 buffer and one buffer for each half of the flip-flops, so the 12
 rising-edge sinks lie within 2 ps of each other. The skew is that of the
 SCAN_OUT flip-flop, whose clock passes the inverter of the falling edge as
-well and arrives 62 ps (typical) and 86 ps (slow) after the earliest of the
+well and arrives 61 ps (typical) and 86 ps (slow) after the earliest of the
 others. Its paths start or end half a period away from the chain's edges,
 so that skew reaches no hold check. The hold margin of the chain is the
 flip-flop's clock-to-Q less its hold time, as the two flip-flops of the

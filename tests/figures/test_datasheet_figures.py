@@ -23,8 +23,8 @@ SECTION   = "Cells against sg13g2_stdcell"
 SLEW = 0.06                 # ns, the ed_hv tables' index_1[1]
 LOAD = 0.008                # pF, the ed_hv tables' index_2[2]
 
-# ed_hv_inv_1 A to Y entries at (0.06 ns, 0.008 pF), views/liberty of commit a0bc282
-HAND_RISE = 0.0735
+# ed_hv_inv_1 A to Y entries at (0.06 ns, 0.008 pF), views/liberty of commit 96dc15e
+HAND_RISE = 0.073473
 HAND_FALL = 0.057795
 
 # sg13g2_inv_1 cell_rise entries at slews 0.0186, 0.0966 ns and loads 0.001, 0.0234 pF

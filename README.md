@@ -160,6 +160,7 @@ configuration, which is not written yet. No release is cut while
 | `make block` | places and routes edris_ctrl into `build/edris_ctrl` and checks `flow/edris_ctrl/timing.txt` against its run |
 | `make charz` | extracts the cells with signoff, characterises them into `build/liberty` and writes `build/verilog`; prints the run report |
 | `make figures` | compares Liberty figures that signoff does not simulate on their own with second simulations (`tests/figures`) |
+| `make charz-budget` | the characterisation benchmark, by hand: every cell into `build/charz_budget` with 4 workers, failing over 1200 CPU s or where a table moves past the rebuilt tolerance of `views/liberty` |
 | `make views` | copies rebuilt LEF, Liberty and Verilog into `views/` after a layout or characterisation change |
 | `make clean` | removes `build/` |
 
