@@ -184,9 +184,10 @@ Every pulse reaches its rail before it returns, so no pulse is narrower
 than its ramp (the slew divided by 0.6). An entry marked "ramp" is the
 ramp itself: a pulse as wide as its ramp already meets the bound, and the
 flip-flop needs no wider one at that slew. The widths in ns are given in
-the following table, from ``make charz`` of 2026-12-20 on commit 4523368,
-whose Liberty is the committed one. Its report (``build/charz/report.txt``)
-lists the entries limited by the ramp.
+the following table, from ``make charz`` of 2026-12-20 on commit 4523368.
+The ``make views`` run of commit 96dc15e, whose Liberty is the committed
+one, gave the same widths to the third decimal. Its report
+(``build/charz/report.txt``) lists the entries limited by the ramp.
 
 .. list-table::
    :header-rows: 1

@@ -5,9 +5,10 @@
 import klayout.db as db
 import pytest
 
+import pin_tracks
 from edris import gate_cells
 from edris.cells import CELLS
-from edris.layout import ACTIV, GATPOLY, METAL1_PIN, METAL1_TEXT, PRBOUNDARY, PSD, um
+from edris.layout import ACTIV, GATPOLY, PRBOUNDARY, PSD, um
 from edris.template import ED_HV
 
 # (NMOS gate widths, PMOS gate widths) in um, one entry a finger
@@ -61,15 +62,9 @@ def test_gates_keep_clear_of_psd(drawn):
 
 def test_every_signal_pin_covers_a_track(drawn):
     name, canvas = drawn
-    labels = {shape.text.string: shape.text
-              for shape in canvas.cell.shapes(canvas.layer(METAL1_TEXT)).each()}
-    pins = region(canvas, METAL1_PIN)
-    for pin in CELLS[name].signal_pins("INPUT") + CELLS[name].signal_pins("OUTPUT"):
-        point = db.Point(labels[pin].x, labels[pin].y)
-        shape = [p for p in pins.each() if p.inside(point)]
-        assert shape, f"{pin} has no pin shape under its label"
-        box = shape[0].bbox()
-        assert ED_HV.tracks_covered(box.left * 0.001, box.right * 0.001, canvas.width), pin
+    pins = CELLS[name].signal_pins("INPUT") + CELLS[name].signal_pins("OUTPUT")
+    for pin, tracks in pin_tracks.covered(canvas, pins).items():
+        assert tracks, pin
 
 
 # ---------------------------------------------------------------------------

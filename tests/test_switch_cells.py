@@ -5,9 +5,10 @@
 import klayout.db as db
 import pytest
 
+import pin_tracks
 from edris import switch_cells
 from edris.cells import CELLS
-from edris.layout import ACTIV, GATPOLY, METAL1_PIN, PRBOUNDARY, PSD, um
+from edris.layout import ACTIV, GATPOLY, PRBOUNDARY, PSD, um
 from edris.template import ED_HV
 
 NAME = "ed_hv_hdrsw_8"
@@ -48,17 +49,8 @@ def test_gates_keep_clear_of_the_tie_band(canvas):
 
 
 def test_every_signal_pin_covers_a_track(canvas):
-    labels = {}
-    layer = canvas.layer((8, 25))
-    for shape in canvas.cell.shapes(layer).each():
-        labels[shape.text.string] = shape.text
-    pins = region(canvas, METAL1_PIN)
-    for name in ("EN", "VIN", "VVDD"):
-        point = db.Point(labels[name].x, labels[name].y)
-        shape = [p for p in pins.each() if p.inside(point)]
-        assert shape, f"{name} has no pin shape under its label"
-        box = shape[0].bbox()
-        assert ED_HV.tracks_covered(box.left * 0.001, box.right * 0.001, canvas.width), name
+    for name, tracks in pin_tracks.covered(canvas, ["EN", "VIN", "VVDD"]).items():
+        assert tracks, name
 
 
 def test_too_many_fingers_refused():
