@@ -409,8 +409,8 @@ def tie(name: str, nmos_w: float, pmos_w: float) -> Grid:
     # PMOS gate (L_LO) with its pad over the right column
     lo_y0 = TIE_LO_PAD
     grid.gate(0, grid.pmos[0] - POLY_ENDCAP, grid.pmos[1] + POLY_ENDCAP)
-    canvas.box(GATPOLY, g1 - TIE_PAD_OVERLAP, lo_y0 - CONT_POLY_ENC, right + CONT_SIZE + CONT_POLY_ENC,
-               lo_y0 + CONT_SIZE + CONT_POLY_ENC)
+    canvas.box(GATPOLY, g1 - TIE_PAD_OVERLAP, lo_y0 - CONT_POLY_ENC,
+               right + CONT_SIZE + CONT_POLY_ENC, lo_y0 + CONT_SIZE + CONT_POLY_ENC)
     canvas.contacts(right, lo_y0, lo_y0 + CONT_SIZE, count=1)
 
     # L_HI: PMOS drain on the left, down to the NMOS gate pad

@@ -13,8 +13,9 @@ clear on one pin) also gets a state register and the setup, hold,
 recovery, removal and pulse width checks of its inputs. A cell with no
 input (a tie cell) gets an assign of a constant to each output and no
 specify block. A cell with one input, two inout pins and no output is a
-pass switch between the inout pins, closed while the input is high. Every cell is read and checked before
-any file is written: one error leaves the output folder as it was.
+pass switch between the inout pins, closed while the input is high. Every
+cell is read and checked before any file is written: one error leaves the
+output folder as it was.
 """
 
 from __future__ import annotations
