@@ -40,7 +40,8 @@ in the following table.
        heaviest load, with the whole settling time of 10 ns after each
        ramp. Their supply charge and output are read at a ladder of cuts
        after the ramp, which sizes the settling of every other point
-       (section 2).
+       (section 2). Pilots whose own windows fail the settled-window check
+       (section 2) run again with the settling doubled, at most twice.
    * - probes
      - Where an arc switches in more than one side state: every state at
        the other corners of the grid (slowest slew) and at its middle.
@@ -110,12 +111,17 @@ are defined in ``edris/charz/setup.py``.
      - 1.5 ns, 0.06 pF
      - the top index values
    * - Settling time
-     - sized for each point and edge, from 0.5 ns to 10 ns after the ramp
+     - sized for each point and edge, from 0.5 ns to the pilots' settling
+       (10 ns, or 20 ns or 40 ns after doubling) after the ramp
      - 1.5 times the pilots' need at the point's load, interpolated
        linearly between the lightest and the heaviest load. A pilot's need
-       is the shortest cut of a ladder (10 ns times 2\ :sup:`-k/2`, k from
-       1 to 12) from which the edge's energy stays within 0.1 % of its
-       10 ns value (or 0.01 fJ) and the output within 1 % of its rail. The
+       is the shortest cut of a ladder (the pilots' settling times
+       2\ :sup:`-k/2`, k from 1 to 12) from which the edge's energy stays
+       within 0.1 % of its value at the window's end (or 0.01 fJ) and the
+       output within 1 % of its rail. A pilot whose own window fails the
+       settled-window check (next row) is run again with twice the
+       settling, at most twice, and the table stops with an error past
+       that. The
        need falls as the slew grows at every point of eight decks of
        ed_hv_inv_1, ed_hv_mux2_1 and ed_hv_dfrbp_1 read from the run of
        commit 4523368, so the fastest slew bounds each load column. A
@@ -154,8 +160,8 @@ The figures written to Liberty are defined as in the following table.
        of the state the edge ends in over the window's length, and less the
        load's C VDD\ :sup:`2` on the rising output, where the supply charges
        the load. Values are in pJ. The leakage is the supply current of the
-       pilot that settles the furthest (the smaller of the two), 10 ns after
-       its ramp. Every point of an edge ends in the same state, and a short
+       pilot that settles the furthest (the smaller of the two), at the end
+       of its window. Every point of an edge ends in the same state, and a short
        window's own end current can still carry the edge's tail. A falling
        output can give a negative value, because the input's ramp returns
        charge to VDD through the PMOS gate and the coupling of the input to
@@ -171,6 +177,9 @@ The figures written to Liberty are defined as in the following table.
        gives the power of no state of the cell. A power within VDD times
        1 fA of zero (the current that the operating point resolves) is
        written as that bound, and the cell carries a comment that says so.
+       Each state is solved from a fresh circuit (``reset``), and the
+       currents of all its sources must sum to zero within 1 fA or 1 % of
+       the supply current, whichever is larger, or the run stops.
 
 A measure that ngspice does not give, gives twice or gives as something
 other than a finite number stops the run with the deck's name. No table
@@ -185,6 +194,16 @@ slowest with A0 high for its rising output, but its falling output is
 slowest with A0 low at the slowest slew (0.5 ns and 1.5 ns), so both of
 its states cover the grid. The clear arcs of ed_hv_dfrbp_1 are slowest
 with CLK high at every point, by 1 % to 18 %.
+
+The timing sense of a combinational arc is taken from every side state
+that sensitises it, whether or not the state is simulated over the grid.
+It is ``positive_unate`` or ``negative_unate`` where all states agree, and
+``non_unate`` otherwise. Every input of an XOR is therefore ``non_unate``,
+even where one side state stands for the others.
+
+Leakage states are not solved from the previous state's operating point.
+Such a solution can stop with a stack node between two off devices far
+from its own level, and the supply current then returns through no source.
 
 4. Flip-flop
 ============
@@ -629,6 +648,12 @@ simulation or a hand calculation, as in the following table.
    * - cell_leakage_power
      - the mean of the leakage_power states, by hand
      - within 0.1 %
+   * - ed_hv_xor3_1 leakage_power in state !A&B&C at typ_3p30V_25C, which
+       must be among the greatest at the datasheet's precision
+     - VDD times the supply current of one DC operating point in a deck
+       written apart from the characteriser
+       (``tests/cases/charz/xor3_1_leakage_point.sp``) at a gmin of 1e-15
+     - within 25 %, while twice the Liberty value lies outside that band
    * - ed_hv_hdrsw_8 capacitance of EN, VIN and VVDD
      - An AC analysis at 1 MHz at 166 biases from 0 to VDD on the
        extracted netlist (``tests/cases/charz/hdrsw_8_ac_capacitance.sp``),

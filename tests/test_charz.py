@@ -207,7 +207,7 @@ def test_merge_takes_slowest_state_with_its_slew(order):
     slow = arc_entry((("B", True),), 0.3, 0.11, 5.0)
     fast = arc_entry((("B", False),), 0.2, 0.22, 7.0)
     entries = [slow, fast] if order == "slow_first" else [fast, slow]
-    sense, tables = measure.merge(entries)
+    sense, tables = measure.merge(entries, [entry.arc for entry in entries])
     assert sense == "negative_unate"
     assert tables["cell_rise"] == [[0.3]]
     assert tables["rise_transition"] == [[0.11]]
@@ -215,9 +215,37 @@ def test_merge_takes_slowest_state_with_its_slew(order):
 
 
 def test_merge_of_both_senses_is_non_unate():
-    sense, _ = measure.merge([arc_entry((("B", False),), 0.2, 0.1, 1.0, "positive_unate"),
-                              arc_entry((("B", True),), 0.3, 0.1, 1.0, "negative_unate")])
+    entries = [arc_entry((("B", False),), 0.2, 0.1, 1.0, "positive_unate"),
+               arc_entry((("B", True),), 0.3, 0.1, 1.0, "negative_unate")]
+    sense, _ = measure.merge(entries, [entry.arc for entry in entries])
     assert sense == "non_unate"
+
+
+@pytest.mark.parametrize("kept", [0, 1, 2, 3])
+def test_xor3_input_is_non_unate_from_any_one_state(kept):
+    # only the state that stands for the others reaches the merge as tables
+    subjects = [arc for arc in Function(("A", "B", "C"), {"X": "A^B^C"}).arcs()
+                if arc.related == "A"]
+    subject = subjects[kept]
+    entry = measure.ArcTables(subject, arc_entry(subject.side, 0.5, 0.2, 1.0).tables)
+    sense, _ = measure.merge([entry], subjects)
+    assert len(subjects) == 4 and sense == "non_unate"
+    assert measure.sense_of([subject]) == subject.sense
+
+
+@pytest.mark.parametrize("subjects, words", [
+    ([], "no side state"),
+    ([Arc("A", "X", (("B", False),), "unate")], "sense 'unate' is not one of"),
+])
+def test_sense_of_garbled_subjects_fails(subjects, words):
+    with pytest.raises(MeasureError, match=words):
+        measure.sense_of(subjects)
+
+
+def test_merge_of_a_state_outside_the_pair_fails():
+    entry = arc_entry((("B", True),), 0.3, 0.1, 1.0)
+    with pytest.raises(MeasureError, match="B=1, which is not among"):
+        measure.merge([entry], [Arc("A", "Y", (("B", False),), "negative_unate")])
 
 
 def test_capacitance_and_leakage_signs():
@@ -518,17 +546,19 @@ def tie_plan(tmp_path, monkeypatch):
 
 def tie_results(plan, high=VDD, low=0.0, power=1.5e-13):
     deck = deck_of(plan, "leakage")
-    output = f"EDRIS p_0 {power}\nEDRIS v_0_l_hi {high}\nEDRIS v_0_l_lo {low}\n"
+    output = (f"EDRIS p_0 {power}\nEDRIS b_0 1e-17\nEDRIS v_0_l_hi {high}\n"
+              f"EDRIS v_0_l_lo {low}\n")
     return {deck.key: run.Result(deck.key, output, 0.1)}
 
 
 def test_tie_plan_has_only_its_leakage_deck(tie_plan):
     assert [kind for kind, _, _ in tie_plan.decks[TYPICAL.name]] == ["leakage"]
     deck = deck_of(tie_plan, "leakage")
-    assert deck.expected == ["p_0", "v_0_l_hi", "v_0_l_lo"]
+    assert deck.expected == ["p_0", "b_0", "v_0_l_hi", "v_0_l_lo"]
     assert deck.dc_points == 1 and deck.transients == 0
     lines = deck.text.splitlines()
     assert "let v_0_l_hi = v(l_hi)" in lines and not any(line.startswith("alter") for line in lines)
+    assert "let b_0 = i(vvdd) + i(vvss)" in lines
 
 
 def test_tie_liberty_entry(tie_plan):
@@ -595,7 +625,7 @@ def test_inverter_leakage_state_with_a_wrong_output_fails(tmp_path, monkeypatch)
                        "X0 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ends\n")
     plan = CellPlan(CELLS["ed_hv_inv_1"], netlist, [TYPICAL])
     deck = deck_of(plan, "leakage")
-    assert deck.expected == ["p_0", "v_0_y", "p_1", "v_1_y"]
+    assert deck.expected == ["p_0", "b_0", "v_0_y", "p_1", "b_1", "v_1_y"]
     values = {"p_0": 1e-13, "v_0_y": VDD, "p_1": 1e-13, "v_1_y": VDD}
     with pytest.raises(MeasureError, match="Y at 3.3 V in state A=1, not at 0 V"):
         measure.output_levels(values, plan.states, plan.function, VDD, deck.key)
@@ -634,6 +664,51 @@ def test_leakage_below_the_operating_point_resolution(power, written):
     powers = measure.leakage({"p_0": power}, 1, "deck", floor)
     assert powers == [pytest.approx(written)]
     assert measure.unresolved(powers, floor) == (written == pytest.approx(floor))
+
+
+def test_leakage_deck_starts_every_state_afresh(tmp_path, monkeypatch):
+    (tmp_path / "ihp-sg13g2").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    netlist = tmp_path / "ed_hv_nand2_1.spice"
+    netlist.write_text(".subckt ed_hv_nand2_1 A B Y VDD VSS\n"
+                       "X0 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ends\n")
+    plan = CellPlan(CELLS["ed_hv_nand2_1"], netlist, [TYPICAL])
+    lines = deck_of(plan, "leakage").text.splitlines()
+    resets = [k for k, line in enumerate(lines) if line == "reset"]
+    assert len(resets) == 4
+    assert all(lines[k + 1].startswith("alter va dc") for k in resets)
+    assert lines.count("let b_3 = i(vvdd) + i(vvss) + i(va) + i(vb)") == 1
+
+
+@pytest.mark.parametrize("imbalance, fails", [
+    (0.99e-15, False), (1.01e-15, True),            # the resolution, for a small supply
+    (-0.99e-15, False), (-1.01e-15, True),
+    (0.99e-12, False), (1.01e-12, True),            # 1 % of a 100 pA supply
+])
+def test_source_balance_at_its_limit(imbalance, fails):
+    values = {"p_0": VDD * 1e-14, "b_0": 0.0, "p_1": VDD * 1e-10, "b_1": 0.0}
+    values["b_0" if abs(imbalance) < 1e-14 else "b_1"] = imbalance
+    if fails:
+        with pytest.raises(MeasureError, match="has not converged"):
+            measure.balance(values, 2, VDD, "deck")
+    else:
+        measure.balance(values, 2, VDD, "deck")
+
+
+def test_source_balance_of_the_xor3_trial_state_fails():
+    # state !A&B&C of the schematic's trial, from the last state's operating point
+    values = {"p_0": 7.46554e-10, "b_0": -2.64823e-10}
+    with pytest.raises(MeasureError, match="state 0's source currents sum to -2.648e-10 A"):
+        measure.balance(values, 1, VDD, "deck")
+
+
+@pytest.mark.parametrize("values, words", [
+    ({"p_0": 1e-12}, "state 0 has no value for b_0"),
+    ({"b_0": 0.0}, "state 0 has no value for p_0"),
+])
+def test_source_balance_needs_both_measures(values, words):
+    with pytest.raises(MeasureError, match=words):
+        measure.balance(values, 1, VDD, "deck")
 
 
 def test_negative_leakage_past_the_resolution_fails():

@@ -110,8 +110,15 @@ def new_table(form, states=STATES):
 
 
 def light_heavy_tau(state, point):
-    """0.11 ns at the lightest load to 0.7 ns at the heaviest."""
-    return 0.1 + 10 * point.load * 1e12
+    """0.105 ns at the lightest load to 0.4 ns at the heaviest, which the
+    pilots' first window settles."""
+    return 0.1 + 5 * point.load * 1e12
+
+
+def heavy_drain(ns: float):
+    """Supply charge that settles with a time constant of ns at the heaviest
+    load, and in 0.1 ns elsewhere."""
+    return lambda state, point: ns if point.load == max(setup.LOADS_PF) * 1e-12 else 0.1
 
 
 # ---------------------------------------------------------------------------
@@ -137,10 +144,36 @@ def test_pilots_size_every_other_point(form):
     middle = table.points[0][12]
     share = (middle.load - 1e-15) / (60e-15 - 1e-15)
     assert middle.settles[0] == pytest.approx(setup.SETTLE_MARGIN * (low + (high - low) * share))
-    assert table.points[0][0].settles == ()         # a pilot keeps SETTLE_NS
+    assert table.points[0][0].settles == (setup.SETTLE_NS,) * 2
     tables = table.tables()[0].tables
     assert tables["cell_rise"][2][2] == pytest.approx(1.0)
     assert tables["rise_power"][4][4] == pytest.approx(0.05, rel=setup.PILOT_SHARE * 3)
+
+
+@pytest.mark.parametrize("drain, doublings", [(0.74, 0), (0.75, 1), (1.60, 1), (1.61, 2),
+                                              (3.3, 2)])
+def test_pilots_run_again_until_their_window_settles(form, drain, doublings):
+    """The heavy pilot's charge settles with the drain's time constant; each
+    pair of cases lies either side of the time constant at which a 10, 20 or
+    40 ns window first passes the energy check."""
+    table = new_table(form, STATES[:1])
+    rounds = drive(table, Synthetic(lambda state, point: 1.0, lambda state, point: 0.1,
+                                    drain=heavy_drain(drain)))
+    assert table.doublings == doublings
+    assert table.pilot_settle == setup.SETTLE_NS * 2 ** doublings
+    assert rounds[:doublings + 1] == [[(0, 0), (0, 4)]] * (doublings + 1)
+    assert table.points[0][4].settles == (table.pilot_settle,) * 2
+    assert max(point.settles[0] for point in table.points[0].values()) == table.pilot_settle
+    assert table.tables()[0].tables["rise_power"][4][4] == pytest.approx(
+        0.05, rel=setup.ENERGY_SETTLED * 2)
+
+
+def test_pilots_past_the_last_doubling_fail(form):
+    table = new_table(form, STATES[:1])
+    with pytest.raises(MeasureError, match="after 2 doublings: the edge's energy moves"):
+        drive(table, Synthetic(lambda state, point: 1.0, lambda state, point: 0.1,
+                               drain=heavy_drain(3.4)))
+    assert table.doublings == setup.PILOT_DOUBLINGS
 
 
 def test_short_point_settles_no_less_than_the_floor(form):
@@ -255,7 +288,7 @@ def test_probes_that_disagree_keep_every_state(form):
     table = new_table(form)
     drive(table, Synthetic(crossing, light_heavy_tau))
     assert table.chosen == [0, 1]
-    sense, merged = measure.merge(table.tables())
+    sense, merged = measure.merge(table.tables(), table.subjects)
     assert merged["cell_rise"][0][0] == pytest.approx(1.02)
     assert merged["cell_rise"][4][4] == pytest.approx(1.02)
 
@@ -267,6 +300,19 @@ def test_states_within_a_tie_stand_for_each_other(form, gap, chosen):
     table = new_table(form)
     drive(table, Synthetic(slower(1, gap), light_heavy_tau))
     assert table.chosen == chosen
+
+
+SELECT = [Arc("S", "X", (("A0", False), ("A1", True)), "positive_unate"),
+          Arc("S", "X", (("A0", True), ("A1", False)), "negative_unate")]
+
+
+@pytest.mark.parametrize("gap, chosen", [(0.0049, [0]), (0.0051, [1])])
+def test_one_state_of_a_non_unate_pin_keeps_the_sense(form, gap, chosen):
+    table = new_table(form, SELECT)
+    drive(table, Synthetic(slower(1, gap), light_heavy_tau))
+    assert table.chosen == chosen and len(table.tables()) == 1
+    sense, _ = measure.merge(table.tables(), table.subjects)
+    assert sense == "non_unate"
 
 
 def test_round_with_nothing_to_do_and_early_tables_fail(form):

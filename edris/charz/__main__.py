@@ -101,12 +101,14 @@ class CellPlan:
             where  = deck.key
             if kind == "timing":
                 related, output = subject
-                by_output[output][related] = results[deck.key].table.tables()
+                table = results[deck.key].table
+                by_output[output][related] = (table.tables(), table.subjects)
                 continue
             values = measure.parse(results[deck.key].output, deck.expected, where)
             if kind == "capacitance":
                 capacitances[subject] = measure.capacitance(values, corner.vdd, where)
             else:
+                measure.balance(values, len(self.states), corner.vdd, where)
                 measure.output_levels(values, self.states, self.function, corner.vdd, where)
                 floor = corner.vdd * decks.ABSTOL * 1e12
                 powers = measure.leakage(values, len(self.states), where, floor)
@@ -124,7 +126,7 @@ class CellPlan:
             pin = writer.PinData(output, "output", function=self.cell.functions[output])
             for related in self.inputs:
                 if related in by_output[output]:
-                    sense, tables = measure.merge(by_output[output][related])
+                    sense, tables = measure.merge(*by_output[output][related])
                     pin.timings.append((related, sense, tables))
             data.pins.append(pin)
         return data

@@ -168,8 +168,8 @@ OPTIONS = f".option method=gear reltol=1e-4 abstol={ABSTOL:g} chgtol=1e-17"
 EDGE_NAMES = ("in", "out", "lo", "hi", "q", "iend", "vend", "qtail", "itail")
 
 # Pilot transients read the supply charge and the output at a ladder of cuts
-# after the ramp, each 2^-1/2 of the one before, down to 10 ns / 64.
-LADDER = tuple(setup.SETTLE_NS * 2 ** (-step / 2) for step in range(1, 13))
+# after the ramp, each 2^-1/2 of the one before, down to the settling / 64.
+LADDER_STEPS = 12
 
 
 def edge_names(mark: str, tag) -> dict:
@@ -186,9 +186,12 @@ def tail_start(window: Window, ramp: float) -> float:
 
 
 def ladder(window: Window, ramp: float) -> list[tuple[int, float]]:
-    """(step, time) of every ladder cut that falls inside the window."""
-    return [(step, window.start + ramp + cut * 1e-9) for step, cut in enumerate(LADDER, 1)
-            if window.start + ramp + cut * 1e-9 < window.end]
+    """(step, time) of every ladder cut of the window's settling."""
+    settling = window.end - window.start - ramp
+    if not settling > 0:
+        raise DeckError(f"a window of {settling:.4g} s settling holds no ladder")
+    return [(step, window.start + ramp + settling * 2 ** (-step / 2))
+            for step in range(1, LADDER_STEPS + 1)]
 
 
 def edge_measures(names: dict, related: str, in_direction: str, output: str, direction: str,
@@ -351,11 +354,20 @@ def level_name(state: int, output: str) -> str:
     return f"v_{state}_{output.lower()}"
 
 
+def balance_name(state: int) -> str:
+    return f"b_{state}"
+
+
 def leakage_deck(cell: str, states: list[dict], inputs: list[str], outputs: list[str],
                  rails: dict, corner: setup.Corner, netlist: Path) -> Deck:
-    """Supply power and output levels at a DC operating point in every input state."""
+    """Supply power and output levels at a DC operating point in every input state.
+
+    Each state also prints the sum of the currents of every source, which is
+    zero at a converged operating point (see measure.balance).
+    """
     vdd   = corner.vdd
     deck  = Deck(f"{cell}.{corner.name}.leakage", cell, corner.name, "leakage")
+    ports = subckt_ports(Path(netlist).read_text(), cell)
 
     lines = preamble(f"{cell} leakage at {corner.name}", cell, corner, netlist, rails)
     for pin in inputs:
@@ -364,14 +376,23 @@ def leakage_deck(cell: str, states: list[dict], inputs: list[str], outputs: list
         lines.append(f"c{output.lower()} {output.lower()} 0 1e-15")
     lines.append(OPTIONS)
 
-    source = _power_source(rails)
+    source  = _power_source(rails)
+    sources = [f"v{port.lower()}" for port in ports if port in rails] + \
+              [f"v{pin.lower()}" for pin in inputs]
+    total   = " + ".join(f"i({name})" for name in sources)
     lines.append(".control")
     for k, state in enumerate(states):
+        # Every state starts from a fresh circuit. An operating point that
+        # starts from the last state's can stop with a floating stack node
+        # far from its own, and a supply current that KCL does not close.
+        lines.append("reset")
         for pin, level in state.items():
             lines.append(f"alter v{pin.lower()} dc = {vdd if level else 0:g}")
         name = f"p_{k}"
         lines += ["op", f"let {name} = -{vdd:g}*i({source})", _echo(name)]
         deck.expected.append(name)
+        lines += [f"let {balance_name(k)} = {total}", _echo(balance_name(k))]
+        deck.expected.append(balance_name(k))
         for output in outputs:
             level = level_name(k, output)
             lines += [f"let {level} = v({output.lower()})", _echo(level)]

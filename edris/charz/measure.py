@@ -14,7 +14,8 @@ from dataclasses import dataclass
 
 from edris.charz import setup
 from edris.charz.decks import (
-    PREFIX, Point, Window, edge_names, ladder, ladder_names, level_name, power_name, tail_start,
+    ABSTOL, PREFIX, Point, Window, balance_name, edge_names, ladder, ladder_names, level_name,
+    power_name, tail_start,
 )
 from edris.charz.function import Arc
 
@@ -119,22 +120,38 @@ def edge(values: dict, names: dict, window: Window, direction: str, point: Point
     if slew <= 0:
         raise MeasureError(f"{where}: output {direction} slew {slew:.4e} s is not positive")
 
-    rail = vdd if direction == "rise" else 0.0
-    if abs(values[names["vend"]] - rail) > setup.SETTLED * vdd:
-        raise MeasureError(f"{where}: output at {values[names['vend']]:.4g} V at the end of its "
-                           f"window, not settled at {rail:g} V")
+    problem = unsettled(values, names, window, direction, point, vdd, leakage)
+    if problem:
+        raise MeasureError(f"{where}: {problem}")
+    whole = settled_energy(values, names, window, direction, point, vdd, leakage)[0]
+    return Edge(direction, (t_out - t_in) * 1e9, slew * 1e9, whole)
 
+
+def settled_energy(values: dict, names: dict, window: Window, direction: str, point: Point,
+                   vdd: float, leakage: float | None) -> tuple[float, float]:
+    """The edge's energy over its whole window and up to its last part, pJ."""
     standing = (values[names["iend"]], values[names["itail"]]) if leakage is None \
         else (leakage, leakage)
     whole = energy(values[names["q"]], standing[0], window.start, window.end, direction,
                    point, vdd)
     tail = energy(values[names["qtail"]], standing[1], window.start,
                   tail_start(window, point.ramp), direction, point, vdd)
+    return whole, tail
+
+
+def unsettled(values: dict, names: dict, window: Window, direction: str, point: Point,
+              vdd: float, leakage: float | None = None) -> str:
+    """Why an edge has not settled by its window's end, or '' where it has:
+    the output off its rail, or the energy still moving over the last part."""
+    rail = vdd if direction == "rise" else 0.0
+    if abs(values[names["vend"]] - rail) > setup.SETTLED * vdd:
+        return (f"output at {values[names['vend']]:.4g} V at the end of its window, not "
+                f"settled at {rail:g} V")
+    whole, tail = settled_energy(values, names, window, direction, point, vdd, leakage)
     if abs(whole - tail) > setup.ENERGY_SETTLED * abs(whole) + setup.ENERGY_FLOOR_PJ:
-        raise MeasureError(f"{where}: the edge's energy moves from {tail:.6g} to {whole:.6g} pJ "
-                           f"over the last {setup.TAIL_SHARE:.0%} of its settling, so its "
-                           f"window is too short")
-    return Edge(direction, (t_out - t_in) * 1e9, slew * 1e9, whole)
+        return (f"the edge's energy moves from {tail:.6g} to {whole:.6g} pJ over the last "
+                f"{setup.TAIL_SHARE:.0%} of its settling, so its window is too short")
+    return ""
 
 
 def settling_need(values: dict, mark: str, tag, window: Window, direction: str, point: Point,
@@ -213,16 +230,38 @@ def slowest(delays: list[float]) -> int:
     return best
 
 
-def merge(arcs: list[ArcTables]) -> tuple[str, dict]:
+SENSES = ("positive_unate", "negative_unate")
+
+
+def sense_of(subjects: list[Arc]) -> str:
+    """timing_sense of a pin pair over every side state that sensitises it."""
+    if not subjects:
+        raise MeasureError("no side state to take a timing sense from")
+    odd = [arc for arc in subjects if arc.sense not in SENSES]
+    if odd:
+        raise MeasureError(f"{odd[0].related} to {odd[0].output} at {odd[0].side_text}: "
+                           f"sense '{odd[0].sense}' is not one of {', '.join(SENSES)}")
+    senses = {arc.sense for arc in subjects}
+    return senses.pop() if len(senses) == 1 else "non_unate"
+
+
+def merge(arcs: list[ArcTables], subjects: list[Arc]) -> tuple[str, dict]:
     """One input-to-output timing from every side state.
 
     Each point takes the delay of the slowest side state, with that state's
     slew and energy, because a delay must hold for any state its arc allows.
+
+    The sense comes from subjects, every side state of the pin pair, and not
+    from the tables alone. Where one state stands for the others only its
+    tables are simulated, and an XOR input would then read as unate.
     """
     if not arcs:
         raise MeasureError("no arc to merge")
-    senses = {entry.arc.sense for entry in arcs}
-    sense = senses.pop() if len(senses) == 1 else "non_unate"
+    strays = [entry.arc for entry in arcs if entry.arc not in subjects]
+    if strays:
+        raise MeasureError(f"{strays[0].related} to {strays[0].output}: tables of side state "
+                           f"{strays[0].side_text}, which is not among the pin pair's states")
+    sense = sense_of(subjects)
 
     first = arcs[0].tables["cell_rise"]
     merged = {name: [[None] * len(first[0]) for _ in first] for name in TABLES}
@@ -267,6 +306,31 @@ def leakage(values: dict, count: int, where: str, floor: float = 0.0) -> list[fl
             raise MeasureError(f"{where}: state {k} leakage {value:.4g} pW is negative")
         powers.append(value)
     return powers
+
+
+# The sources' currents may miss zero by the operating point's resolution,
+# or by this share of the supply current where that is larger.
+BALANCE_SHARE = 0.01
+
+
+def balance(values: dict, count: int, vdd: float, where: str) -> None:
+    """Every state's source currents sum to zero, so KCL closes.
+
+    A DC operating point can stop with a floating node far from its own
+    level and a supply current that flows nowhere; its power is then no
+    leakage of the cell.
+    """
+    for k in range(count):
+        names = (f"p_{k}", balance_name(k))
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise MeasureError(f"{where}: state {k} has no value for {', '.join(missing)}")
+        supply = abs(values[f"p_{k}"]) / vdd
+        limit  = max(ABSTOL, BALANCE_SHARE * supply)
+        if abs(values[balance_name(k)]) > limit:
+            raise MeasureError(f"{where}: state {k}'s source currents sum to "
+                               f"{values[balance_name(k)]:.4g} A against a supply current of "
+                               f"{supply:.4g} A, so its operating point has not converged")
 
 
 def unresolved(powers: list[float], floor: float) -> bool:

@@ -59,6 +59,11 @@ SETTLED     = 0.01          # output within this share of a rail at window end
 # of settling the energy may move by ENERGY_SETTLED of itself at most.
 SETTLE_MIN_NS   = 0.5
 SETTLE_MARGIN   = 1.5
+
+# A table whose pilots have not settled in their own window by the check
+# above runs them again with the window doubled, at most PILOT_DOUBLINGS
+# times.
+PILOT_DOUBLINGS = 2
 PILOT_SHARE     = 0.001
 TAIL_SHARE      = 0.25
 ENERGY_SETTLED  = 0.002

@@ -6,8 +6,9 @@
 A table runs in rounds, each one deck in one worker:
 
     pilots  every side state at the fastest slew and the lightest and the
-            heaviest load, with the whole settling time (SETTLE_NS). Their
-            ladders size the settling of every other point.
+            heaviest load, with the whole settling time (SETTLE_NS, doubled
+            where they need more). Their ladders size the settling of every
+            other point.
     probes  where the arc has more than one side state: every state at the
             other corners of the grid and its middle.
     grid    the rest of the grid, for the state that is the slowest at every
@@ -15,13 +16,15 @@ A table runs in rounds, each one deck in one worker:
             every state where no one state is.
 
 A point's settling after each ramp is the pilots' need interpolated over the
-load, times SETTLE_MARGIN, and never below SETTLE_MIN_NS or above
-SETTLE_NS. The need falls as the slew grows, so the fastest slew bounds
-each load column.
+load, times SETTLE_MARGIN, and never below SETTLE_MIN_NS or above the
+pilots' own settling. The need falls as the slew grows, so the fastest slew
+bounds each load column. Pilots that have not settled by the end of their
+own window, by the check that every window must pass, run again with it
+doubled (SETTLE_NS at first).
 
 Every edge of a state ends in the same state of the cell at every point, so
 its leakage is one current: the end current of the pilot that settles the
-furthest (the smaller of the two), after SETTLE_NS. Each window's energy
+furthest (the smaller of the two), at the end of its window. Each window's energy
 takes that current off, not its own end current, which a short window
 still finds falling.
 """
@@ -118,6 +121,8 @@ class TimingTable:
         self.needs    = [None] * len(subjects)      # per edge: (lightest, heaviest) ns
         self.leakage  = [None] * len(subjects)      # mark -> end state's supply current, A
         self.chosen   = None                        # states simulated over the grid
+        self.pilot_settle = setup.SETTLE_NS         # settling of the pilots' edges, ns
+        self.doublings    = 0
         self.stage    = "pilots"
         self.rounds   = 0
         self.transients = 0
@@ -155,8 +160,28 @@ class TimingTable:
         for low, high in self.needs[state]:
             need = low + (high - low) * share
             settles.append(min(max(setup.SETTLE_MARGIN * need, setup.SETTLE_MIN_NS),
-                               setup.SETTLE_NS))
+                               self.pilot_settle))
         return Point(point.index, point.slew, point.load, tuple(settles))
+
+    def pilot(self, state: int, index: int) -> Point:
+        """A pilot point, every edge with the pilots' whole settling."""
+        point = self.grid[index]
+        edges = len(self.form.windows(self.subjects[state], point))
+        return Point(point.index, point.slew, point.load, (self.pilot_settle,) * edges)
+
+    def _widen(self) -> bool:
+        """Double the pilots' window where one of their edges has not settled
+        in it, by the check that every window must pass."""
+        problems = [problem for state in range(len(self.subjects)) for index in self.pilots
+                    for problem in self._unsettled(state, index) if problem]
+        if not problems:
+            return False
+        if self.doublings == setup.PILOT_DOUBLINGS:
+            raise MeasureError(f"{self.key}: a pilot has not settled in a {self.pilot_settle:g} "
+                               f"ns window after {self.doublings} doublings: {problems[0]}")
+        self.pilot_settle *= 2
+        self.doublings += 1
+        return True
 
     def _size(self, state: int) -> None:
         subject, values = self.subjects[state], self.values[state]
@@ -177,10 +202,16 @@ class TimingTable:
     # Rounds
     # ----------------------------------------------------------------------
 
+    def _unsettled(self, state: int, index: int) -> list[str]:
+        subject, point = self.subjects[state], self.points[state][index]
+        return [measure.unsettled(self.values[state], decks.edge_names(mark, index), window,
+                                  direction, point, self.corner.vdd, self.leakage[state][mark])
+                for mark, window, direction in self.form.windows(subject, point)]
+
     def _entries(self) -> list:
         """(state, point, pilot) of every transient of the next round."""
         if self.stage == "pilots":
-            return [(state, self.grid[index], True) for state in range(len(self.subjects))
+            return [(state, self.pilot(state, index), True) for state in range(len(self.subjects))
                     for index in self.pilots]
         if self.stage == "probes":
             return [(state, self.sized(state, self.grid[index]), False)
@@ -217,6 +248,8 @@ class TimingTable:
         if self.stage == "pilots":
             for state in range(len(self.subjects)):
                 self._size(state)
+            if self._widen():
+                return
             if len(self.subjects) == 1:
                 self.chosen, self.stage = [0], "grid"
             else:
