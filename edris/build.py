@@ -9,10 +9,11 @@ import argparse
 import os
 import sys
 
-from edris import c4m_cells, gate_cells, hv_cells, physical_cells, switch_cells
+from edris import c4m_cells, gate_cells, hv_cells, physical_cells, switch_cells, xor3_cells
 
 GENERATORS = {**hv_cells.GENERATORS, **c4m_cells.GENERATORS, **switch_cells.GENERATORS,
-              **physical_cells.GENERATORS, **gate_cells.GENERATORS}
+              **physical_cells.GENERATORS, **gate_cells.GENERATORS,
+              **xor3_cells.GENERATORS}
 
 
 def main(argv: list[str] | None = None) -> int:
