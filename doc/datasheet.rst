@@ -271,8 +271,9 @@ sg13g2_tielo together.
 
 The figures are given in the following table, followed by the sentences
 that the command prints on each width target. They were generated on
-2026-12-20 from views/liberty of commit 96dc15e (the Liberty of the ``make
-views`` run on that tree) by this command.
+2026-12-20 by this command, from the views/liberty of the ``make views``
+run on the tree that added ed_hv_xor3_1. That run left every table of the
+other cells as it was in commit 96dc15e, whose Liberty gave their rows.
 
 .. code-block:: sh
 
@@ -348,6 +349,15 @@ views`` run on that tree) by this command.
      - A0, A1, S to X
      - 0.2994 (S, fall)
      - 0.1770 (S, fall)
+   * - ed_hv_xor3_1
+     - 13.00
+     - 70.98
+     - sg13g2_xor2_1
+     - 14.52
+     - 4.89
+     - A, B to X
+     - 0.5101 (A, fall)
+     - 0.1331 (A, rise)
    * - ed_hv_dfrbp_1
      - 16.00
      - 87.36
@@ -416,3 +426,190 @@ cell_fall of 0.0578 ns), and the sg13g2_inv_1 delay must equal a bilinear
 interpolation written out by hand from four entries of the kit's cell_rise
 table (0.05475 ns). The same test checks that the table above is the
 command's output on the committed Liberty.
+
+4. ed_hv_xor3_1 three-input XOR
+===============================
+
+ed_hv_xor3_1 gives X = A ^ B ^ C in one complementary stage, fed by three
+input inverters that give AN, BN and CN. Each network of the stage holds
+four branches of three devices in series, one branch for each input state
+that drives X to that network's rail. The cell has 30 transistors, six in
+the inverters and 24 in the stage. The hand-written schematic is
+``cells/ed_hv/ed_hv_xor3_1.spice``.
+
+4.1 Circuit
+-----------
+
+The branches are given in the following table. Each row is one branch of
+the drawn order, and its NMOS and PMOS sit on the same three gates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Gates
+     - Between
+     - NMOS pulls X low for ABC
+     - PMOS pulls X high for ABC
+   * - AN, BN, CN
+     - VSS or VDD and X
+     - 000
+     - 111
+   * - AN, B, C
+     - X and VSS or VDD
+     - 011
+     - 100
+   * - A, BN, C
+     - VSS or VDD and X
+     - 101
+     - 010
+   * - A, B, CN
+     - X and VSS or VDD
+     - 110
+     - 001
+
+The devices follow section 6.3 of the thesis on Two-Phase Dynamic
+Ultra-Low Voltage logic, which sizes its XOR3 with the least NMOS and a
+PMOS strengthened to match it. Every NMOS is 0.30/0.45 um, the least
+thick-oxide width of the kit, and every PMOS 1.10/0.45 um. A three-device
+stack of 1.10 um PMOS conducts 1.0001 times the current of the NMOS stack
+with VDD across each and every gate on, at tt, 25 C and 3.3 V
+(``benches/probes/xor3_pmos_match.sp``, run with ngspice on 2026-12-20).
+Note that the same probe shows the match reversing below threshold. At
+0.4 V the 1.10 um PMOS stack conducts 5.9 times the NMOS stack, and at
+0.2 V 7.9 times, and even a 0.30 um PMOS stack conducts 3.4 and 4.7 times.
+No PMOS width matches the NMOS there, so the match is taken at the
+library's nominal supply.
+
+The form was chosen because every path from X to a rail is exactly three
+devices in both networks and in all eight input states, so the sizing rule
+gives the same pull-up and pull-down in every state. The two networks
+hold the same four sets of gate signals, so one gate poly serves an NMOS
+and a PMOS, and no node inside a branch needs a contact. Two other static
+forms were set aside. Sharing the A and AN devices between two branches
+saves four devices, but joins two branches at an inner node in each
+network, which then needs a contact and a Metal1 strap in both rows. Two
+cascaded XOR2 stages need 24 devices, but put four stages (inverter, XOR2,
+inverter, XOR2) between A and X rather than two. The thin-oxide twin
+ed_lv_xor3_1 is to keep the same 30-device circuit and branch order.
+
+4.2 Layout
+----------
+
+The cell is 13.00 by 5.46 um (26 sites), which is 70.98 um2. It is drawn
+by ``edris/xor3_cells.py`` as a gate matrix. Every gate poly crosses both
+rows, so each of the 15 gate columns carries one NMOS and one PMOS of the
+same signal. The NMOS row lies on pSD.j1 from the tie band, and the PMOS
+row stops 0.40 um below the top edge, where pSD.i1 meets the pSD that ends
+at the cell top. The signals join their gates on five Metal1 tracks
+between the rows. AN's track stops left of where CN's starts, so the two
+share one. The output's NMOS columns join in a strap above the NMOS row and
+its PMOS columns in a strap below the PMOS row, and a poly jumper above the
+middle supply column joins the two straps under the tracks. The B
+inverter reaches its tracks through a poly jumper above its output column
+in the same way. The A and C inverters sit at the cell sides, where their
+output columns join both rows in Metal1. The width is set by the 15 gates,
+the Gat.b1 spacing (0.25 um) inside each three-device run, the Gat.b
+spacing (0.18 um) around the two jumpers, and an Activ break (Act.b)
+between the B inverter and the stage.
+
+4.3 Pins
+--------
+
+The pins are given in the following table. Each is a Metal1 shape that
+covers a Metal2 track with room for a whole Via1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 40 36
+
+   * - Pin
+     - Direction
+     - Shape
+     - Metal2 tracks covered (um)
+   * - A
+     - input
+     - pad on the A inverter's gate, above the NMOS row
+     - 0.75
+   * - B
+     - input
+     - pad on the B inverter's gate, below the PMOS row
+     - 1.25
+   * - C
+     - input
+     - pad on the C inverter's gate, above the NMOS row
+     - 12.25
+   * - X
+     - output
+     - the output strap above the NMOS row
+     - 5.25 to 9.25 (nine tracks)
+
+4.4 Delay
+---------
+
+Section 3 sets the cell beside sg13g2_xor2_1, the nearest kit cell. The
+kit cell has no third input, so the delay is taken over A and B alone.
+The cell is slow by design, with the least NMOS in a three-device stack.
+Its output transition at the slow corner is 1.41 ns at 0.022 pF and
+3.16 ns at 0.06 pF (views/liberty of the run of section 4.5). It therefore
+passes the 1.5 ns max_transition below the 0.06 pF max_capacitance that
+the Liberty gives every output. STA reports such a load as a slew
+violation, and the cell's output pin does not yet carry a max_capacitance
+of its own.
+
+The heaviest pilots of this cell do not settle in 10 ns, so its tables
+take the characteriser's doubled pilot windows (doc/characterisation.rst,
+section 2). They make the cell the costliest combinational one to
+characterise.
+
+4.5 Leakage
+-----------
+
+The leakage_power of every input state is given in the following table, at
+both corners. The last row gives the greatest and every state within 1 %
+of it. The figures come from the ``make views`` run of 2026-12-20 on the
+tree that added this section, and the table is the output of ``python -m
+edris.datasheet --leakage ed_hv_xor3_1`` on both files of views/liberty.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - State (when)
+     - typ_3p30V_25C (pW)
+     - slow_3p00V_125C (pW)
+   * - !A&!B&!C
+     - 1.59
+     - 338
+   * - !A&!B&C
+     - 1.13
+     - 126
+   * - !A&B&!C
+     - 1.12
+     - 126
+   * - !A&B&C
+     - 2.15
+     - 436
+   * - A&!B&!C
+     - 1.13
+     - 126
+   * - A&!B&C
+     - 2.16
+     - 436
+   * - A&B&!C
+     - 2.15
+     - 436
+   * - A&B&C
+     - 1.69
+     - 224
+   * - greatest
+     - 2.16 (!A&B&C, A&!B&C, A&B&!C)
+     - 436 (!A&B&C, A&!B&C, A&B&!C)
+
+The three states with one input low leak most, and the three with two
+inputs low least. ``tests/figures/test_xor3_1_figures.py`` holds the
+typical figure of !A&B&C to a DC operating point that a deck written apart
+from the characteriser takes on the extracted netlist
+(``tests/cases/charz/xor3_1_leakage_point.sp``), within 25 %. The deck,
+run with ngspice on 2026-12-20, gave 2.15455 pW against the Liberty's
+2.15461 pW.

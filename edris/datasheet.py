@@ -4,25 +4,35 @@
 """Area and delay of every ed_hv cell beside its sg13g2_stdcell cell.
 
     python -m edris.datasheet --liberty FILE --kit-liberty FILE --slew NS --load PF [CELL ...]
+    python -m edris.datasheet --leakage CELL --liberty FILE [--liberty FILE ...]
 
-Prints a reStructuredText list-table, then one sentence per cell with a
-width target. Each delay is the greatest cell_rise or cell_fall over the
-named inputs to the output, interpolated bilinearly at the slew and load.
-A slew or load outside any table used, a cell missing from either Liberty
-or from edris/cells.py, or an area off the cell's width and height, is an
-error and nothing is printed.
+The first form prints a reStructuredText list-table, then one sentence per
+cell with a width target. Each delay is the greatest cell_rise or cell_fall
+over the named inputs to the output, interpolated bilinearly at the slew
+and load. A slew or load outside any table used, a cell missing from either
+Liberty or from edris/cells.py, or an area off the cell's width and height,
+is an error and nothing is printed.
+
+The second form prints a list-table of the cell's leakage_power states, one
+column for each Liberty (a corner), and a last row with each corner's
+greatest leakage and every state within 1 % of it.
+Every input state must have exactly one leakage_power group at every corner.
 """
 
 from __future__ import annotations
 
 import argparse
+import itertools
+import math
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from edris import liberty
+from edris import expression, liberty
 from edris.cells import CELLS
+from edris.charz.function import when
+from edris.expression import ExpressionError
 from edris.liberty import Group, LibertyError
 from edris.template import ED_HV
 
@@ -53,6 +63,7 @@ ROWS = (
     Row("ed_hv_nand2_1", ("sg13g2_nand2_1",), "Y", ("A", "B")),
     Row("ed_hv_nor2_1",  ("sg13g2_nor2_1",),  "Y", ("A", "B")),
     Row("ed_hv_mux2_1",  ("sg13g2_mux2_1",),  "X", ("A0", "A1", "S")),
+    Row("ed_hv_xor3_1",  ("sg13g2_xor2_1",),  "X", ("A", "B")),
     Row("ed_hv_dfrbp_1", ("sg13g2_dfrbp_1",), "Q", ("CLK",)),
     Row("ed_hv_tie",     ("sg13g2_tiehi", "sg13g2_tielo")),
     Row("ed_hv_tap",     (), absent="the kit has no tap cell"),
@@ -295,17 +306,156 @@ def build(liberty_path: Path, kit_path: Path, slew: float, load: float,
     return "\n\n".join([table_text(rows)] + target_notes(rows)) + "\n"
 
 
+# ---------------------------------------------------------------------------
+# Leakage states
+# ---------------------------------------------------------------------------
+
+POWER_UNITS = {"fw": 1e-3, "pw": 1.0, "nw": 1e3, "uw": 1e6, "mw": 1e9}      # to pW
+
+
+def power_scale(library: Group) -> float:
+    """pW per leakage power unit of the library."""
+    text = library.get("leakage_power_unit")
+    found = re.fullmatch(r"\s*(1|10|100)\s*([a-z]+)\s*", (text or "").lower())
+    if not found or found.group(2) not in POWER_UNITS:
+        raise library.error(f"leakage_power_unit '{text}' is not read (1, 10 or 100 of fW, pW, "
+                            f"nW, uW, mW)")
+    return int(found.group(1)) * POWER_UNITS[found.group(2)]
+
+
+@dataclass(frozen=True)
+class Leakage:
+    corner: str
+    states: tuple                   # (when, pW), first input the most significant
+
+
+def input_states(name: str) -> list[dict]:
+    if name not in CELLS:
+        raise DatasheetError(f"cell {name} is not in edris/cells.py")
+    inputs = CELLS[name].signal_pins("INPUT")
+    if not inputs:
+        raise DatasheetError(f"cell {name} has no input, so no leakage state to tell apart")
+    return [dict(zip(inputs, levels))
+            for levels in itertools.product((False, True), repeat=len(inputs))]
+
+
+def leakage_states(library: Group, name: str) -> Leakage:
+    """Every input state's leakage_power of the cell, in pW."""
+    corner = library.get("default_operating_conditions")
+    if not corner:
+        raise library.error("no default_operating_conditions to name the corner by")
+    cell   = liberty.find_cell(library, name)
+    states = input_states(name)
+    scale  = power_scale(library)
+    found  = [None] * len(states)
+    for group in cell.children("leakage_power"):
+        where = f"cell {name}: leakage_power"
+        condition, text = group.get("when"), group.get("value")
+        if condition is None:
+            raise group.error(f"{where} without a when condition")
+        try:
+            value = float(text)
+        except (TypeError, ValueError):
+            raise group.error(f"{where} of {condition}: value '{text}' is not a number") from None
+        if not math.isfinite(value) or value < 0:
+            raise group.error(f"{where} of {condition}: value {text} is not a power")
+        try:
+            tree = expression.parse(condition, f"{where} when")
+        except ExpressionError as error:
+            raise group.error(str(error)) from None
+        unknown = sorted(expression.names(tree) - set(states[0]))
+        if unknown:
+            raise group.error(f"{where} when '{condition}': {', '.join(unknown)} is not an input")
+        covered = [k for k, state in enumerate(states) if expression.evaluate(tree, state)]
+        if len(covered) != 1:
+            raise group.error(f"{where} when '{condition}' holds in {len(covered)} input "
+                              f"states, not one")
+        if found[covered[0]] is not None:
+            raise group.error(f"{where} when '{condition}': its state is given twice")
+        found[covered[0]] = (condition, value * scale)
+
+    missing = [when(state) for state, entry in zip(states, found) if entry is None]
+    if missing:
+        raise cell.error(f"cell {name} at {corner}: no leakage_power for {', '.join(missing)}")
+    return Leakage(corner, tuple(found))
+
+
+def power_text(value: float) -> str:
+    """Three significant figures, never in exponent form."""
+    if value == 0:
+        return "0"
+    return f"{value:.{max(0, 2 - math.floor(math.log10(abs(value))))}f}"
+
+
+# States within the rebuilt tolerance of the greatest can't be told apart
+LEAKAGE_TIE = 0.01
+
+
+def worst_states(leakage: Leakage) -> tuple[str, list[str]]:
+    """The greatest leakage as printed, and every state within LEAKAGE_TIE of it."""
+    if not leakage.states:
+        raise DatasheetError(f"{leakage.corner}: no leakage state to pick from")
+    top = max(value for _, value in leakage.states)
+    return power_text(top), [condition for condition, value in leakage.states
+                             if value >= top * (1 - LEAKAGE_TIE)]
+
+
+def leakage_table(name: str, corners: list[Leakage]) -> str:
+    if not corners:
+        raise DatasheetError(f"cell {name}: no Liberty to take leakage from")
+    names = [leakage.corner for leakage in corners]
+    if len(set(names)) != len(names):
+        raise DatasheetError(f"cell {name}: corner given twice among {', '.join(names)}")
+
+    rows = [["State (when)"] + [f"{corner} (pW)" for corner in names]]
+    for k, (condition, _) in enumerate(corners[0].states):
+        rows.append([condition] + [power_text(leakage.states[k][1]) for leakage in corners])
+    worst = []
+    for leakage in corners:
+        top, states = worst_states(leakage)
+        worst.append(f"{top} ({', '.join(states)})")
+    rows.append(["greatest"] + worst)
+
+    widths = " ".join(["28"] + [str(72 // len(corners))] * len(corners))
+    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {widths}", ""]
+    for entries in rows:
+        lines.append(f"   * - {entries[0]}")
+        lines += [f"     - {entry}" for entry in entries[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def build_leakage(name: str, paths: list[Path]) -> str:
+    return leakage_table(name, [leakage_states(liberty.read(path), name) for path in paths])
+
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog=f"python -m {PROGRAM}", description=__doc__.splitlines()[0])
-    parser.add_argument("--liberty",     type=Path,  required=True, metavar="FILE")
-    parser.add_argument("--kit-liberty", type=Path,  required=True, metavar="FILE")
-    parser.add_argument("--slew",        type=float, required=True, metavar="NS")
-    parser.add_argument("--load",        type=float, required=True, metavar="PF")
+    parser.add_argument("--liberty",     type=Path,  required=True, action="append", metavar="FILE",
+                        help="the ed_hv Liberty; one per corner with --leakage")
+    parser.add_argument("--kit-liberty", type=Path,  metavar="FILE")
+    parser.add_argument("--slew",        type=float, metavar="NS")
+    parser.add_argument("--load",        type=float, metavar="PF")
+    parser.add_argument("--leakage",     metavar="CELL",
+                        help="print the leakage states of CELL at every corner instead")
     parser.add_argument("cells", nargs="*", metavar="CELL")
     options = parser.parse_args(argv)
 
+    kit_options = (options.kit_liberty, options.slew, options.load)
+    if options.leakage and (options.cells or any(value is not None for value in kit_options)):
+        parser.error("--leakage takes only --liberty files")
+    if not options.leakage and (len(options.liberty) != 1 or None in kit_options):
+        parser.error("the kit table needs one --liberty, --kit-liberty, --slew and --load")
+
     try:
-        text = build(options.liberty, options.kit_liberty, options.slew, options.load, options.cells)
+        if options.leakage:
+            text = build_leakage(options.leakage, options.liberty)
+        else:
+            text = build(options.liberty[0], options.kit_liberty, options.slew, options.load,
+                         options.cells)
     except (DatasheetError, LibertyError) as error:
         for line in str(error).splitlines():
             print(f"{PROGRAM}: {line}", file=sys.stderr)

@@ -2,12 +2,13 @@
 # test_datasheet.py -- cell against kit table on small libraries
 # ---------------------------------------------------------------------------
 
+import re
 from pathlib import Path
 
 import pytest
 
 from edris import datasheet, liberty
-from edris.datasheet import DatasheetError, Delay, Figures, Row
+from edris.datasheet import DatasheetError, Delay, Figures, Leakage, Row
 from edris.liberty import LibertyError
 
 CASES    = Path(__file__).resolve().parent / "cases"
@@ -15,6 +16,7 @@ NS       = CASES / "datasheet_ns.lib"
 KIT_PS   = CASES / "datasheet_kit_ps.lib"
 SWAPPED  = CASES / "datasheet_swapped.lib"
 GARBLED  = CASES / "datasheet_garbled.lib"
+LEAKAGE  = CASES / "datasheet_leakage.lib"
 
 # slew 0.11 ns is halfway from 0.02 to 0.2, load 0.004 pF a third of the way from 0.001 to 0.01
 SLEW = 0.11
@@ -159,10 +161,22 @@ def test_several_inputs_name_the_worst():
     assert datasheet.cells_of(figure)[5:] == ["1.88", "A, B to Y", "0.2500 (B, fall)", "0.1250 (A, rise)"]
 
 
+def row_of(cell: str) -> Row:
+    return next(row for row in datasheet.ROWS if row.cell == cell)
+
+
 def test_tie_ratio_against_both_kit_cells():
-    figure = Figures(datasheet.ROWS[7], 1.5, 8.19, (7.2576, 7.2576), None, None)
-    assert figure.row.cell == "ed_hv_tie"
+    figure = Figures(row_of("ed_hv_tie"), 1.5, 8.19, (7.2576, 7.2576), None, None)
     assert datasheet.cells_of(figure)[3:6] == ["sg13g2_tiehi and sg13g2_tielo", "7.26 + 7.26", "0.56"]
+
+
+def test_xor3_against_the_kit_xor2_on_their_shared_inputs():
+    row = row_of("ed_hv_xor3_1")
+    assert (row.kit, row.output, row.inputs) == (("sg13g2_xor2_1",), "X", ("A", "B"))
+    figure = Figures(row, 13.0, 70.98, (14.5152,), Delay(0.5, "B", "rise"),
+                     Delay(0.25, "A", "fall"))
+    assert datasheet.cells_of(figure)[3:] == ["sg13g2_xor2_1", "14.52", "4.89", "A, B to X",
+                                              "0.5000 (B, rise)", "0.2500 (A, fall)"]
 
 
 def test_cell_missing_from_liberty_fails():
@@ -247,3 +261,111 @@ def test_target_missed_with_reason(monkeypatch):
 def test_cell_without_target_has_no_note():
     figure = Figures(datasheet.ROWS[0], 1.5, 8.19, (5.4432,), None, None)
     assert datasheet.target_notes([figure]) == []
+
+
+# ---------------------------------------------------------------------------
+# Leakage states
+# ---------------------------------------------------------------------------
+
+def slow_copy(tmp_path: Path) -> Path:
+    """The leakage case at a second corner, ten times the typical figures."""
+    text = LEAKAGE.read_text().replace("typ_3p30V_25C", "slow_3p00V_125C")
+    for value in ("4.0", "3.5", "3.0", "2.0", "1.5"):
+        text = text.replace(f"value : {value};", f"value : {float(value) * 10:g};")
+    path = tmp_path / "datasheet_leakage_slow.lib"
+    path.write_text(text)
+    return path
+
+
+def test_leakage_states_in_input_order():
+    found = datasheet.leakage_states(liberty.read(LEAKAGE), "ed_hv_xor3_1")
+    assert found.corner == "typ_3p30V_25C"
+    assert [state for state, _ in found.states] == [
+        "!A&!B&!C", "!A&!B&C", "!A&B&!C", "!A&B&C", "A&!B&!C", "A&!B&C", "A&B&!C", "A&B&C"]
+    assert found.states[5] == ("A&!B&C", 4.0)
+
+
+def test_leakage_table_of_two_corners(tmp_path):
+    text = datasheet.build_leakage("ed_hv_xor3_1", [LEAKAGE, slow_copy(tmp_path)])
+    rows = rows_of(text)
+    assert rows["State (when)"] == ["State (when)", "typ_3p30V_25C (pW)", "slow_3p00V_125C (pW)"]
+    assert rows["!A&B&C"] == ["!A&B&C", "3.50", "35.0"]
+    assert rows["greatest"] == ["greatest", "4.00 (A&!B&C)", "40.0 (A&!B&C)"]
+    assert len(rows) == 10 and ":widths: 28 36 36" in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_greatest_state_in_both_orders(order):
+    states = (("!A", 1.0), ("A", 2.0))[::order]
+    assert datasheet.worst_states(Leakage("typ_3p30V_25C", states)) == ("2.00", ["A"])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("other, named", [(3.9010, ["A", "B"]), (3.9000, ["A"])])
+def test_greatest_names_every_state_within_one_percent(order, other, named):
+    # 1 % below 3.94 is 3.9006; a state just above it ties, just below it does not
+    states = (("A", 3.94), ("B", other), ("C", 1.0))[::order]
+    found = datasheet.worst_states(Leakage("typ_3p30V_25C", states))
+    assert found[0] == "3.94" and sorted(found[1]) == named
+
+
+@pytest.mark.parametrize("value, text", [(442.021, "442"), (3.85948, "3.86"), (0.0033, "0.00330"),
+                                         (0.0, "0")])
+def test_power_text(value, text):
+    assert datasheet.power_text(value) == text
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('when : "A&B&!C";\n      value : 3.0;', 'when : "A&B&C";\n      value : 3.0;',
+     "its state is given twice"),
+    ('when : "A&B&!C";', 'when : "A&B";', "holds in 2 input states, not one"),
+    ('when : "A&B&!C";', 'when : "A&B&!D";', "D is not an input"),
+    ('when : "A&B&!C";', 'when : "A&&B";', "unexpected '&'"),
+    ('when : "A&B&!C";', "", "without a when condition"),
+    ("value : 4.0;", "value : 4.0x;", "value '4.0x' is not a number"),
+    ("value : 4.0;", "value : -4.0;", "value -4.0 is not a power"),
+    ('leakage_power_unit : "1pW";', 'leakage_power_unit : "1pJ";', "leakage_power_unit"),
+    ("default_operating_conditions : typ_3p30V_25C;", "", "no default_operating_conditions"),
+])
+def test_garbled_leakage_state_fails(tmp_path, old, new, words):
+    with pytest.raises(LibertyError, match=re.escape(words)):
+        datasheet.build_leakage("ed_hv_xor3_1", [edited(tmp_path, LEAKAGE, old, new)])
+
+
+def test_missing_leakage_state_fails(tmp_path):
+    path = edited(tmp_path, LEAKAGE,
+                  '    leakage_power () {\n      when : "A&B&!C";\n      value : 3.0;\n    }\n', "")
+    with pytest.raises(LibertyError, match="no leakage_power for A&B&!C$"):
+        datasheet.build_leakage("ed_hv_xor3_1", [path])
+
+
+def test_leakage_in_nanowatts_is_scaled(tmp_path):
+    path = edited(tmp_path, LEAKAGE, 'leakage_power_unit : "1pW";', 'leakage_power_unit : "1nW";')
+    found = datasheet.leakage_states(liberty.read(path), "ed_hv_xor3_1")
+    assert found.states[5] == ("A&!B&C", 4000.0)
+
+
+@pytest.mark.parametrize("paths, error, words", [
+    (lambda tmp: [GARBLED], LibertyError, "datasheet_garbled.lib"),
+    (lambda tmp: [tmp / "absent.lib"], LibertyError, "can't read"),
+    (lambda tmp: [LEAKAGE, LEAKAGE], DatasheetError, "corner given twice"),
+    (lambda tmp: [], DatasheetError, "no Liberty"),
+])
+def test_leakage_inputs_that_fail(tmp_path, paths, error, words):
+    with pytest.raises(error, match=words):
+        datasheet.build_leakage("ed_hv_xor3_1", paths(tmp_path))
+
+
+def test_leakage_of_a_cell_without_inputs_fails():
+    with pytest.raises(DatasheetError, match="ed_hv_tie has no input"):
+        datasheet.input_states("ed_hv_tie")
+
+
+def test_main_leakage_mode(capsys):
+    assert datasheet.main(["--leakage", "ed_hv_xor3_1", "--liberty", str(LEAKAGE)]) == 0
+    assert "4.00 (A&!B&C)" in capsys.readouterr().out
+    with pytest.raises(SystemExit):
+        datasheet.main(["--leakage", "ed_hv_xor3_1", "--liberty", str(LEAKAGE), "--slew", "0.06"])
+    with pytest.raises(SystemExit):
+        datasheet.main(["--liberty", str(NS), "--liberty", str(NS), "--kit-liberty", str(KIT_PS),
+                        "--slew", str(SLEW), "--load", str(LOAD)])
