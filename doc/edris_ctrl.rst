@@ -9,10 +9,11 @@ change only on a LOAD cycle. Each structure enable is its own update bit
 ANDed with a master enable bit. Three of the enables close ed_hv_hdrsw_8
 headers inside the block through an ed_hv_nand2_1 and an ed_hv_inv_4
 driver, whose VIN and VVDD are block pins, and two leave the block as logic
-enables from an ed_hv_nor2_1 each. SCAN_CLK reaches the flip-flops through a
-clock tree of ed_hv_buf_2. The RTL is ``rtl/edris_ctrl.v``. The block is
-placed and routed on ed_hv rows by ``make block`` and is the routed block of
-``signoff/ed_hv.toml``.
+enables from an ed_hv_nor2_1 each. A tree of three ed_hv_xor3_1 gives the
+parity of the update register on PARITY. SCAN_CLK reaches the flip-flops
+through a clock tree of ed_hv_buf_2. The RTL is ``rtl/edris_ctrl.v``. The
+block is placed and routed on ed_hv rows by ``make block`` and is the routed
+block of ``signoff/ed_hv.toml``.
 
 1. Pins
 =======
@@ -45,6 +46,9 @@ power grid's pins on Metal4 and are not in the RTL.
    * - SCAN_OUT
      - output
      - bit 5 of the chain, retimed on the falling edge of SCAN_CLK
+   * - PARITY
+     - output
+     - XOR of the six update bits, 0 after reset
    * - EN_RING_HV
      - output
      - logic enable of ring_hv (bits 3 and 5)
@@ -127,29 +131,49 @@ chain holds data only until the next LOAD, so it has no reset and keeps
 shifting while RESET_B is low. Its contents after power-up are unknown until
 six bits have been shifted in.
 
+PARITY gives the parity of the update register, which lets a tester check a
+load without shifting the pattern out. Two ed_hv_xor3_1 take bits 2 to 0 and
+bits 5 to 3, and a third combines their outputs, with its C input tied low
+because ed_hv has no two-input XOR. PARITY is combinational from the update
+register. It changes only after a LOAD edge or when RESET_B falls, and it
+does not move while the chain shifts.
+
 4. Verification of the RTL
 ==========================
 
 ``rtl/edris_ctrl_tb.v`` is a self-checking Icarus Verilog bench. It resets
 the block and checks every enable off, shifts a pattern in, checks that no
-enable moves before LOAD, loads it and checks each enable by name, and
-reads the pattern back on SCAN_OUT. A header counts as closed when VVDD
-follows VIN at both levels, and as open when VVDD floats. The bench keeps a
-model of the chain, which shifts during reset as the block's does, and
-checks SCAN_OUT against it at every rising edge. A bit that the model does
-not know (the chain before six bits have gone in) must be unknown in the
-block as well. The patterns are 110110 and 101001 without a reset between
-them, 010110 and 011111 with the master enable clear, a walking one under
-the master enable followed by the master enable alone, and a walking zero
-under it, with resets in between, so that any two crossed bits differ in
-some pattern. The bench ends with one line, ``edris_ctrl_tb: PASS`` or
-``edris_ctrl_tb: FAIL (N errors)``.
+enable moves before LOAD, loads it and checks each enable by name, and reads
+the pattern back on SCAN_OUT. PARITY is checked against the XOR of the
+loaded pattern after every LOAD, after each shift before the next LOAD and
+after the read-back, and must be 0 during and after a reset. A header counts
+as closed when VVDD follows VIN at both levels, and as open when VVDD
+floats. The bench keeps a model of the chain, which shifts during reset as
+the block's does, and checks SCAN_OUT against it at every rising edge. A bit
+that the model does not know (the chain before six bits have gone in) must
+be unknown in the block as well. The patterns are 110110 and 101001 without
+a reset between them, 010110 and 011111 with the master enable clear, a
+walking one under the master enable followed by the master enable alone, and
+a walking zero under it, with resets in between, so that any two crossed
+bits differ in some pattern. The bench ends with one line,
+``edris_ctrl_tb: PASS`` or ``edris_ctrl_tb: FAIL (N errors)``.
 
 ``tests/test_ctrl_rtl.py`` runs the bench with the Verilog models of the
 instantiated cells (views/verilog), on the RTL, where it must pass, and on
-a copy of ``rtl/`` with ``tests/faults/ctrl_enable_swap.patch`` applied,
-which crosses the update bits behind EN_RING_HV and EN_SHIFT_64, where it
-must fail.
+copies of ``rtl/`` with a planted bug applied, where it must fail. The
+planted bugs are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Patch in tests/faults
+     - Bug
+   * - ctrl_enable_swap.patch
+     - crosses the update bits behind EN_RING_HV and EN_SHIFT_64
+   * - ctrl_parity_flip.patch
+     - inverts update bit 0 at its input to the parity tree, so that every
+       error the bench reports names PARITY
 
 5. Implementation
 =================
@@ -158,14 +182,15 @@ must fail.
 -------------
 
 Yosys maps the RTL with the ed_hv typical Liberty (``flow/edris_ctrl/synth.ys``).
-The decode gates and the header drivers are instantiated in the RTL, as the
-headers are, so that their cells are the ones chosen. The flip-flops are
-mapped by dfflibmap, which takes the inverted update bits of the logic
-enables from Q_N, and the hold multiplexers and the inverter of the
-falling-edge clock by a one-to-one map (``flow/ed_hv/gates_map.v``). ABC is
-not needed. The chain's flip-flops have RESET_B tied high, and hilomap
-gives every constant pin its own ed_hv_tie. The netlist must hold no
-constant after that, which ``scripts/block.sh`` checks.
+The decode gates, the header drivers and the parity tree are instantiated in
+the RTL, as the headers are, so that their cells are the ones chosen. The
+flip-flops are mapped by dfflibmap, which takes the inverted update bits of
+the logic enables from Q_N, and the hold multiplexers and the inverter of
+the falling-edge clock by a one-to-one map (``flow/ed_hv/gates_map.v``). ABC
+is not needed. The chain's flip-flops have RESET_B tied high and the last
+ed_hv_xor3_1 of the parity tree has C tied low. The hilomap pass gives every
+constant pin its own ed_hv_tie, and the netlist must hold no constant after
+that, which ``scripts/block.sh`` checks.
 
 5.2 Platform
 ------------
@@ -234,9 +259,10 @@ that must not be buffered in any case.
 ------------
 
 The figures in this section and the next come from ``make block`` on
-2026-12-20, on the tree of commit 96dc15e, whose views/liberty holds the
-five new cells. The routed block holds the cells in the following table, counted in
-its final database.
+2026-12-20, on the tree that added PARITY and ed_hv_xor3_1, with the
+views/liberty of its ``make views`` run. The routed block holds the cells
+in the following table, counted in its final netlist (6_final.v) and, for
+taps and fillers, in its final DEF.
 
 .. list-table::
    :header-rows: 1
@@ -260,18 +286,22 @@ its final database.
    * - ed_hv_nor2_1
      - 2
      - logic enables, from the Q_N of each bit and of the master enable
+   * - ed_hv_xor3_1
+     - 3
+     - parity tree of the update register
    * - ed_hv_buf_2
-     - 11
+     - 13
      - clock tree (3), port buffers of LOAD, RESET_B, SCAN_IN and the
-       three outputs (6), and two that repair_design put on the fanout of
-       RESET_B and LOAD
+       four outputs (7), and three that repair_design put on the fanout of
+       RESET_B, LOAD and the master enable bit
    * - ed_hv_inv_1
      - 2
      - clock of the falling-edge SCAN_OUT flip-flop, and a dummy load that
        CTS placed on the other branch of the tree to balance it
    * - ed_hv_tie
-     - 6
-     - RESET_B of the chain's flip-flops (L_HI), one tie each
+     - 7
+     - RESET_B of the chain's flip-flops (L_HI), one tie each, and the
+       parity tree root's spare input (L_LO)
    * - ed_hv_hdrsw_8
      - 3
      - headers of ring_lv, xor3_lv and xor3_hv
@@ -279,10 +309,10 @@ its final database.
      - 45
      - well taps
    * - ed_hv_fill
-     - 1032
-     - filler, 26 of them at the row ends
+     - 937
+     - filler
 
-The cells other than fillers cover 2,151 um2, 43 % of the core (the flow's
+The cells other than fillers cover 2,411 um2, 49 % of the core (the flow's
 6_report.log). ``flow/check_rows.tcl`` fails the stage when
 check_placement finds a fault or any site of a row is left empty.
 
@@ -312,40 +342,40 @@ slew is the greatest rising or falling slew at any of them.
      - typ_3p30V_25C
      - slow_3p00V_125C
    * - Setup slack (ns)
-     - 28.958 at SCAN_OUT
-     - 28.398 at SCAN_OUT
+     - 28.949 at SCAN_OUT
+     - 28.386 at SCAN_OUT
    * - Hold slack (ns)
-     - 0.497 at D of chain bit 4
-     - 0.763 at D of chain bit 4
+     - 0.500 at D of shift_q_ed_hv_dfrbp_1_Q_1
+     - 0.768 at D of shift_q_ed_hv_dfrbp_1_Q_1
    * - Clock skew (ns)
-     - 0.061
-     - 0.086
+     - 0.063
+     - 0.087
    * - Clock slew at the sinks (ns)
-     - 0.140
-     - 0.219
+     - 0.144
+     - 0.226
    * - Latency of the rising-edge sinks (ns)
-     - 0.356 to 0.357
-     - 0.542 to 0.543
+     - 0.368 to 0.370
+     - 0.561 to 0.564
 
 Setup has a wide margin because the paths are one flip-flop long at a
-period set by the tester. The tree is two levels of ed_hv_buf_2, a root
-buffer and one buffer for each half of the flip-flops, so the 12
-rising-edge sinks lie within 2 ps of each other. The skew is that of the
-SCAN_OUT flip-flop, whose clock passes the inverter of the falling edge as
-well and arrives 61 ps (typical) and 86 ps (slow) after the earliest of the
+period set by the tester. PARITY is timed with the other outputs, and its
+path through the two levels of the parity tree is not the worst. The tree
+is two levels of ed_hv_buf_2, a root buffer and one buffer for each half
+of the flip-flops, so the 12 rising-edge sinks lie within 2 ps (typical)
+and 3 ps (slow) of each other. The skew is that of the SCAN_OUT
+flip-flop, whose clock passes the inverter of the falling edge as well and
+arrives 63 ps (typical) and 87 ps (slow) after the earliest of the
 others. Its paths start or end half a period away from the chain's edges,
 so that skew reaches no hold check. The hold margin of the chain is the
 flip-flop's clock-to-Q less its hold time, as the two flip-flops of the
-worst hold path sit on the two halves of the tree and take SCAN_CLK within
-1 ps of each other.
+worst hold path take SCAN_CLK within 1 ps of each other.
 
 The design rules are met at both corners. The largest capacitance against
-its limit is 0.043 pF on a clock buffer's output (0.060 pF limit), and the
-largest slew 0.935 ns, on the master enable's net into the three nand2
-(1.5 ns limit). SCAN_CLK now drives the root buffer (0.009 pF) and RESET_B
-its port buffer (0.007 pF), well within the 0.06 pF max_capacitance of
-their modelled ed_hv_inv_1 driver, where they loaded it with 0.07 and
-0.08 pF before the tree and port buffers.
+its limit is 0.046 pF on the output of the buffer that repair_design put
+on RESET_B's fanout (0.060 pF limit), and the largest slew 0.960 ns, at the
+output of the parity tree's low ed_hv_xor3_1 (1.5 ns limit). SCAN_CLK drives only the root buffer and RESET_B only its port
+buffer, and the design rules above hold both within the 0.06 pF
+max_capacitance of their modelled ed_hv_inv_1 driver.
 
 ``tests/test_ctrl_timing.py`` takes the clock-to-Q delay of the worst setup
 and hold paths, the hold time of the hold path and the delay of the hold

@@ -8,6 +8,7 @@ module edris_ctrl (
   input  wire SCAN_IN,
   input  wire LOAD,
   output wire SCAN_OUT,
+  output wire PARITY,
   output wire EN_RING_HV,
   output wire EN_SHIFT_64,
   inout  wire VIN_RING_LV,
@@ -83,5 +84,17 @@ module edris_ctrl (
   ed_hv_hdrsw_8 u_hdr_ring_lv (.EN(en_ring_lv), .VIN(VIN_RING_LV), .VVDD(VVDD_RING_LV));
   ed_hv_hdrsw_8 u_hdr_xor3_lv (.EN(en_xor3_lv), .VIN(VIN_XOR3_LV), .VVDD(VVDD_XOR3_LV));
   ed_hv_hdrsw_8 u_hdr_xor3_hv (.EN(en_xor3_hv), .VIN(VIN_XOR3_HV), .VVDD(VVDD_XOR3_HV));
+
+  // -------------------------------------------------------------------------
+  // Parity
+  // -------------------------------------------------------------------------
+
+  // ed_hv has no two-input XOR, so the root's spare C is tied low and
+  // hilomap gives that constant an ed_hv_tie L_LO of its own.
+  wire parity_low, parity_high;
+
+  ed_hv_xor3_1  u_parity_low  (.A(update_q[0]), .B(update_q[1]), .C(update_q[2]), .X(parity_low));
+  ed_hv_xor3_1  u_parity_high (.A(update_q[3]), .B(update_q[4]), .C(update_q[5]), .X(parity_high));
+  ed_hv_xor3_1  u_parity_root (.A(parity_low),  .B(parity_high), .C(1'b0),        .X(PARITY));
 
 endmodule

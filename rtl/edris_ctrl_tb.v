@@ -18,7 +18,7 @@ module edris_ctrl_tb;
   reg        RESET_B  = 1'b1;
   reg        SCAN_IN  = 1'b0;
   reg        LOAD     = 1'b0;
-  wire       SCAN_OUT, EN_RING_HV, EN_SHIFT_64;
+  wire       SCAN_OUT, PARITY, EN_RING_HV, EN_SHIFT_64;
 
   reg  [2:0] vin_level = 3'b000;
   wire       VIN_RING_LV  = vin_level[0];
@@ -32,6 +32,7 @@ module edris_ctrl_tb;
     .SCAN_IN      (SCAN_IN),
     .LOAD         (LOAD),
     .SCAN_OUT     (SCAN_OUT),
+    .PARITY       (PARITY),
     .EN_RING_HV   (EN_RING_HV),
     .EN_SHIFT_64  (EN_SHIFT_64),
     .VIN_RING_LV  (VIN_RING_LV),
@@ -125,6 +126,14 @@ module edris_ctrl_tb;
     end
   endtask
 
+  // PARITY is the XOR of every bit in the update register
+  task automatic check_parity(input [WIDTH-1:0] pattern, input string stage);
+    begin
+      if (PARITY !== ^pattern)
+        error($sformatf("PARITY is %b %0s, expected %b", PARITY, stage, ^pattern));
+    end
+  endtask
+
   // -------------------------------------------------------------------------
   // Tester cycles
   // -------------------------------------------------------------------------
@@ -152,15 +161,18 @@ module edris_ctrl_tb;
       RESET_B  = 1'b0;
       scan_out = 1'b0;
       #1 check_enables(5'b00000, "as reset falls");
+      check_parity({WIDTH{1'b0}}, "as reset falls");
       if (SCAN_OUT !== 1'b0)
         error($sformatf("SCAN_OUT is %b as reset falls, expected 0", SCAN_OUT));
 
       cycle(1'b1, 1'b1, sampled);
       check_enables(5'b00000, "after LOAD during reset");
+      check_parity({WIDTH{1'b0}}, "after LOAD during reset");
       loaded = {WIDTH{1'b0}};
 
       RESET_B = 1'b1;
       check_enables(5'b00000, "after reset");
+      check_parity(loaded, "after reset");
     end
   endtask
 
@@ -179,12 +191,14 @@ module edris_ctrl_tb;
       for (i = WIDTH - 1; i >= 0; i = i - 1) begin
         cycle(pattern[i], 1'b0, sampled);
         check_enables(enables(loaded), $sformatf("before LOAD of %b", pattern));
+        check_parity(loaded, $sformatf("before LOAD of %b", pattern));
       end
 
       // load
       cycle(marker, 1'b1, sampled);
       readback[WIDTH] = sampled;
       check_enables(enables(pattern), $sformatf("after LOAD of %b", pattern));
+      check_parity(pattern, $sformatf("after LOAD of %b", pattern));
       loaded = pattern;
 
       // read back
@@ -193,6 +207,7 @@ module edris_ctrl_tb;
         readback[i] = sampled;
       end
       check_enables(enables(pattern), $sformatf("after reading back %b", pattern));
+      check_parity(pattern, $sformatf("after reading back %b", pattern));
       if (readback !== {pattern, marker})
         error($sformatf("SCAN_OUT read back %b after loading %b, expected %b",
                         readback, pattern, {pattern, marker}));

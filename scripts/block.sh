@@ -34,7 +34,7 @@ klayout_tech=$kit/libs.tech/klayout/tech
 orfs_platform=$FLOW_HOME/platforms/ihp-sg13g2
 
 row_cells="ed_hv_buf_2 ed_hv_dfrbp_1 ed_hv_fill ed_hv_hdrsw_8 ed_hv_inv_1 ed_hv_inv_4
-           ed_hv_mux2_1 ed_hv_nand2_1 ed_hv_nor2_1 ed_hv_tap ed_hv_tie"
+           ed_hv_mux2_1 ed_hv_nand2_1 ed_hv_nor2_1 ed_hv_tap ed_hv_tie ed_hv_xor3_1"
 typical_lib=ed_hv_typ_3p30V_25C.lib
 slow_lib=ed_hv_slow_3p00V_125C.lib
 
@@ -102,7 +102,8 @@ grep -q "<map-file>$map</map-file>" "$platform/sg13g2.lyt" \
 
 # yosys maps the RTL here with the typical Liberty: the flops by dfflibmap,
 # the multiplexers and inverters left over one to one, the constants onto
-# ed_hv_tie; the decode and header drivers are instantiated in the RTL.
+# ed_hv_tie; the decode, header drivers and parity tree are instantiated in
+# the RTL.
 rm -rf "$work"
 mkdir -p "$work/synth"
 

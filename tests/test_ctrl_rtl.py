@@ -8,10 +8,11 @@ from pathlib import Path
 
 import pytest
 
-ROOT  = Path(__file__).resolve().parent.parent
-RTL   = ROOT / "rtl"
-MODELS = [ROOT / "views" / "verilog" / f"ed_hv_{cell}.v" for cell in ("hdrsw_8", "inv_4", "nand2_1", "nor2_1")]
-PATCH = ROOT / "tests" / "faults" / "ctrl_enable_swap.patch"
+ROOT   = Path(__file__).resolve().parent.parent
+RTL    = ROOT / "rtl"
+FAULTS = ROOT / "tests" / "faults"
+MODELS = [ROOT / "views" / "verilog" / f"ed_hv_{cell}.v"
+          for cell in ("hdrsw_8", "inv_4", "nand2_1", "nor2_1", "xor3_1")]
 
 VERDICT = re.compile(r"^edris_ctrl_tb: (PASS|FAIL \((\d+) errors\))$")
 
@@ -54,6 +55,25 @@ def simulate(rtl_dir, models, build_dir):
     return verdicts[0], run.stdout, run.returncode
 
 
+def planted_failure(patch_name, build_dir):
+    """Run the bench on a patched copy of rtl/, which must fail; return its stdout."""
+    patch = tool("patch")
+    shutil.copytree(RTL, build_dir / "rtl")
+    (build_dir / "views" / "verilog").mkdir(parents=True)
+    models = [Path(shutil.copy(model, build_dir / "views" / "verilog")) for model in cell_models()]
+
+    applied = subprocess.run([patch, "-p1", "-i", str(FAULTS / patch_name)], cwd=build_dir,
+                             capture_output=True, text=True, timeout=60)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    verdict, stdout, status = simulate(build_dir / "rtl", models, build_dir)
+
+    assert verdict.startswith("edris_ctrl_tb: FAIL"), stdout
+    assert int(VERDICT.match(verdict).group(2)) > 0
+    assert status != 0
+    return stdout
+
+
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
@@ -67,21 +87,17 @@ def test_clean_rtl_passes(tmp_path):
 
 
 def test_swapped_enables_fail(tmp_path):
-    patch = tool("patch")
-    shutil.copytree(RTL, tmp_path / "rtl")
-    (tmp_path / "views" / "verilog").mkdir(parents=True)
-    models = [Path(shutil.copy(model, tmp_path / "views" / "verilog")) for model in cell_models()]
+    stdout = planted_failure("ctrl_enable_swap.patch", tmp_path)
 
-    applied = subprocess.run([patch, "-p1", "-i", str(PATCH)], cwd=tmp_path,
-                             capture_output=True, text=True, timeout=60)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-
-    verdict, stdout, status = simulate(tmp_path / "rtl", models, tmp_path)
-
-    assert verdict.startswith("edris_ctrl_tb: FAIL"), stdout
-    assert int(VERDICT.match(verdict).group(2)) > 0
     assert "EN_RING_HV is on" in stdout and "EN_SHIFT_64 is on" in stdout
-    assert status != 0
+
+
+def test_flipped_parity_fails(tmp_path):
+    stdout = planted_failure("ctrl_parity_flip.patch", tmp_path)
+    errors = [line for line in stdout.splitlines() if line.startswith("error:")]
+
+    assert errors and all("PARITY is" in line for line in errors), stdout
+    assert any("after LOAD of" in line for line in errors), stdout
 
 
 def test_missing_cell_model_fails(tmp_path):

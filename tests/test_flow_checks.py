@@ -30,6 +30,7 @@ PORTS = {
     "EN_RING_HV":   "output",
     "EN_SHIFT_64":  "output",
     "LOAD":         "input",
+    "PARITY":       "output",
     "RESET_B":      "input",
     "SCAN_CLK":     "input",
     "SCAN_IN":      "input",

@@ -12,8 +12,8 @@ export VERILOG_FILES        = $(EDRIS_ROOT)/rtl/edris_ctrl.v
 export SDC_FILE             = $(EDRIS_ROOT)/flow/edris_ctrl/constraint.sdc
 
 # scripts/block.sh synthesises the RTL with flow/edris_ctrl/synth.ys, which
-# keeps the instantiated decode and header drivers as written, and ORFS
-# starts from its netlist
+# keeps the instantiated decode, header drivers and parity tree as written,
+# and ORFS starts from its netlist
 export SYNTH_NETLIST_FILES  = $(EDRIS_ROOT)/build/edris_ctrl/synth/edris_ctrl.v
 
 # ---------------------------------------------------------------------------

@@ -22,7 +22,7 @@ set io_share     0.20
 set io_delay     [expr {$io_share * $clock_period}]
 
 set logic_inputs [get_ports {RESET_B SCAN_IN LOAD}]
-set outputs      [get_ports {SCAN_OUT EN_RING_HV EN_SHIFT_64}]
+set outputs      [get_ports {SCAN_OUT PARITY EN_RING_HV EN_SHIFT_64}]
 set supplies     [get_ports {VIN_RING_LV VVDD_RING_LV VIN_XOR3_LV VVDD_XOR3_LV \
                              VIN_XOR3_HV VVDD_XOR3_HV}]
 
