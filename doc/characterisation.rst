@@ -846,6 +846,18 @@ same characteriser, committed as 96dc15e, wrote the committed Liberty in
 ``make views`` on 8 cores on 2026-12-20, in 2 min 4 s of wall time and
 948.2 CPU s, and its report stated the run within the budget.
 
+ed_hv_xor3_1 joined after those runs, and the library no longer keeps to
+the budget. ``make charz-budget`` on the tree that added it (2026-12-20, 6
+min 45 s of wall time on a machine that other jobs shared) reported
+"this run 1365.8 s, OVER the budget" and stopped before its comparison.
+ed_hv_xor3_1 took 327 transients and 291.4 CPU s at typ_3p30V_25C and 351
+transients and 508.7 CPU s at slow_3p00V_125C, and the other cells 565.7 s
+together. Each of its three inputs switches X in four side states, none of
+which is the slowest at every probe, so all four are simulated over the
+whole grid. Its pilots at the heaviest load need 14.14 ns (typical) and
+20 ns (slow) of settling, so their windows are doubled. The overrun stands
+as a row in ``signoff/pending``.
+
 Each lever was measured on the delay tables of ed_hv_mux2_1 and
 ed_hv_dfrbp_1 with the levers after it switched off (every window
 settling for 10 ns, every side state over the whole grid), on the same

@@ -392,19 +392,19 @@ def kind_lines(plans: list, corners: list, results: dict) -> list[str]:
 
 def timing_lines(tables: list, results: dict) -> list[str]:
     """Transients of each delay table, the side states simulated over its
-    grid, and the settling its pilots need after each ramp."""
-    lines = ["timing tables: transients, side states simulated over the grid, and the settling "
-             "that the pilots need after each edge's ramp at the lightest and the heaviest load "
-             "(of the first such state), in ns", "",
+    grid, its pilots' settling, and the settling they need after each ramp."""
+    lines = ["timing tables: transients, side states simulated over the grid, the pilots' "
+             "settling, and the settling that the pilots need after each edge's ramp at the "
+             "lightest and the heaviest load (of the first such state), in ns", "",
              f"{'cell':<16} {'corner':<18} {'arc':<14} {'transients':>10} {'states':>7} "
-             f"{'cpu s':>7}  settling"]
+             f"{'cpu s':>7} {'pilots':>6}  settling"]
     for table in tables:
         arc = f"{table.related} to {table.output}"
         states = f"{len(table.chosen)} of {len(table.subjects)}"
         needs = " ".join(f"{low:.2f}/{high:.2f}" for low, high in table.needs[table.chosen[0]])
         lines.append(f"{table.cell:<16} {table.corner.name:<18} {arc:<14} "
-                     f"{table.transients:>10} {states:>7} {results[table.key].cpu_s:>7.1f}  "
-                     f"{needs}")
+                     f"{table.transients:>10} {states:>7} {results[table.key].cpu_s:>7.1f} "
+                     f"{table.pilot_settle:>6g}  {needs}")
     return lines
 
 

@@ -20,6 +20,7 @@ model (`views/verilog`).
 | ed_hv_buf_2 | X = A | 3.50 x 5.46 | klayout.db (`edris/gate_cells.py`) | an ed_hv_inv_1 stage, then two fingers of its devices |
 | ed_hv_nand2_1 | Y = !(A & B) | 4.00 x 5.46 | klayout.db (`edris/gate_cells.py`) | two NMOS stacks of 1.0 um devices in parallel; PMOS 2 x 0.95 um per input |
 | ed_hv_nor2_1 | Y = !(A \| B) | 4.00 x 5.46 | klayout.db (`edris/gate_cells.py`) | two PMOS stacks of 1.9 um devices in parallel; NMOS 2 x 0.5 um per input |
+| ed_hv_xor3_1 | X = A ^ B ^ C | 13.00 x 5.46 | klayout.db (`edris/xor3_cells.py`) | input inverters and one complementary stage of four three-device branches a network; 30 devices, NMOS 0.30 um, PMOS 1.10 um |
 | ed_hv_tie | L_HI = 1, L_LO = 0 | 1.50 x 5.46 | klayout.db (`edris/gate_cells.py`) | each output is a drain whose transistor the other output holds on; no gate on a rail |
 | ed_hv_mux2_1 | X = S ? A1 : A0 | 6.00 x 5.46 | c4m-flexcell mux2, unchanged (`edris/c4m_cells.py`) | inverted inputs, transmission gates, output inverter; 12 devices |
 | ed_hv_dfrbp_1 | Q, Q_N on rising CLK, RESET_B low clears | 16.00 x 5.46 | c4m-flexcell reset flip-flop, extended (`edris/c4m_cells.py`) | an added inverter column drives Q_N from Q; 30 devices |
@@ -82,6 +83,14 @@ tie band) and the PMOS row at most 2.225 um (Act.b to the flipped row
 above), so the stacks of ed_hv_nand2_1 and ed_hv_nor2_1 are two fingers
 each. `doc/datasheet.rst` states where a cell misses its width target.
 
+ed_hv_xor3_1 is drawn by `edris/xor3_cells.py` as a gate matrix. Every
+gate poly crosses both device rows, the signals join their gates on Metal1
+tracks between the rows, and the output's straps and the B inverter's
+output reach across those tracks through poly jumpers. Its devices follow
+section 6.3 of the thesis on Two-Phase Dynamic Ultra-Low Voltage logic
+(the least NMOS, and a PMOS that matches it), and `doc/datasheet.rst`
+gives the circuit, why it was chosen and its leakage in every input state.
+
 The plan's other cells, structures and the die are not built yet. Each
 stands as a row in `signoff/pending`.
 
@@ -91,9 +100,12 @@ edris_ctrl (`rtl/edris_ctrl.v`) is the always-on control of the die: a
 six-bit scan chain clocked by SCAN_CLK, an update register loaded through
 hold multiplexers on LOAD, a master enable bit ANDed into every structure
 enable (ed_hv_nand2_1 and ed_hv_nor2_1), three ed_hv_hdrsw_8 headers driven
-through ed_hv_inv_4 with their VIN and VVDD on block pins, and two logic
-enables. The chain's flip-flops have no reset, so their RESET_B is tied
-high through ed_hv_tie. `make block` maps it with Yosys onto the typical
+through ed_hv_inv_4 with their VIN and VVDD on block pins, two logic
+enables, and the parity of the update register on PARITY through a tree of
+three ed_hv_xor3_1, so that a tester can check a load without shifting it
+out. The chain's flip-flops have no reset, so their RESET_B is tied high
+through ed_hv_tie, which also ties the spare input of the parity tree's
+root low. `make block` maps it with Yosys onto the typical
 Liberty, places and routes it with OpenROAD-flow-scripts on ed_hv rows from
 the platform sources in `flow/ed_hv`, with resizing and a clock tree of
 ed_hv_buf_2 from CTS, checks that every row is filled, and times it with
