@@ -21,7 +21,7 @@ from dataclasses import dataclass
 from edris.cells import CELLS
 from edris.layout import (
     ACTIV, CONT_ACTIV_ENC, CONT_GATE_SPACE, CONT_POLY_ACTIV, CONT_POLY_ENC, CONT_SIZE,
-    CONT_SPACE, GATPOLY, HV_GATE_LENGTH, M1_ENDCAP, METAL1, POLY_ENDCAP, Canvas,
+    GATPOLY, HV_GATE_LENGTH, M1_ENDCAP, METAL1, POLY_ENDCAP, Canvas,
 )
 from edris.template import ACTIVE_SPACE_UM, ED_HV, PSD_GATE_UM
 
@@ -58,8 +58,6 @@ N_BOTTOM       = round(ED_HV.tie_band_um + PSD_GATE_UM, 3)
 # highest PMOS edge: pSD.i1 from the pSD's edge at the cell top, which also
 # keeps the gate end caps more than half of Gat.b inside it
 P_TOP          = round(ED_HV.height_um - PSD_GATE_UM, 3)
-
-PITCH          = CONT_SIZE + CONT_SPACE
 
 
 # ---------------------------------------------------------------------------
@@ -99,8 +97,8 @@ XOR3_COLUMNS = (
     Column("rail"), _gate("C"), Column("drain", "CN"),
 )
 
-# Metal1 track of each signal between the rows, lowest first; AN stops
-# left of where CN's track starts, so they share one
+# Metal1 track of each signal between the rows, lowest first; AN's track
+# stops left of where C's starts, so they share one
 XOR3_TRACKS = (("A",), ("BN",), ("AN", "C"), ("CN",), ("B",))
 
 # Input pins: the level (between the rows, low or high), the Metal2 track,
@@ -169,7 +167,8 @@ def _levels(nmos_w: float, pmos_w: float, track_count: int) -> Levels:
     p_contact = round(pmos[0] + CONT_ACTIV_ENC, 3)
     p_pad_bottom = p_contact - M1_ENDCAP
 
-    # above the NMOS row: a strap tall enough for a via, then pins
+    # above the NMOS row: the output strap, tall enough for a via, and the
+    # pins beside it, their contacts on poly keeping Cnt.e from the row
     low_y0 = round(max(n_pad_top + M1_SPACE, nmos[1] + CONT_POLY_ACTIV), 3)
     low_strap = (low_y0, round(low_y0 + 2 * VIA_HALF + 2 * VIA_SIDE, 3))
     low_pin = (round(low_y0 - M1_ENDCAP, 3), round(low_y0 + 2 * VIA_HALF + M1_ENDCAP, 3))
