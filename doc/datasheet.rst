@@ -410,7 +410,7 @@ ed_hv_buf_2 is 3.50 um wide against its 3.0 um target. Its four contact columns 
 
 ed_hv_nand2_1 is 4.00 um wide against its 2.5 um target. A drive-1 NMOS stack needs 2.0 um devices, while pSD.j1 from the tie band holds the NMOS row to 1.38 um, so each stack is two fingers and the cell has five columns and four gates like ed_hv_inv_4.
 
-ed_hv_nor2_1 is 4.00 um wide against its 2.5 um target. A drive-1 PMOS stack needs 3.8 um devices, while Act.b to the flipped row above holds the PMOS row to 2.225 um, so each stack is two fingers and the cell has five columns and four gates like ed_hv_inv_4.
+ed_hv_nor2_1 is 4.00 um wide against its 2.5 um target. A drive-1 PMOS stack needs 3.8 um devices, while pSD.i1 from the pSD's edge at the cell top holds the PMOS row to 1.93 um, so each stack is two fingers and the cell has five columns and four gates like ed_hv_inv_4.
 
 ed_hv_tie is 1.50 um wide, within its 1.5 um target.
 

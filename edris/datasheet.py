@@ -87,9 +87,9 @@ REASONS: dict[str, str] = {
     "ed_hv_nand2_1": "A drive-1 NMOS stack needs 2.0 um devices, while pSD.j1 from the tie band "
                      "holds the NMOS row to 1.38 um, so each stack is two fingers and the cell "
                      "has five columns and four gates like ed_hv_inv_4.",
-    "ed_hv_nor2_1":  "A drive-1 PMOS stack needs 3.8 um devices, while Act.b to the flipped row "
-                     "above holds the PMOS row to 2.225 um, so each stack is two fingers and the "
-                     "cell has five columns and four gates like ed_hv_inv_4.",
+    "ed_hv_nor2_1":  "A drive-1 PMOS stack needs 3.8 um devices, while pSD.i1 from the pSD's "
+                     "edge at the cell top holds the PMOS row to 1.93 um, so each stack is two "
+                     "fingers and the cell has five columns and four gates like ed_hv_inv_4.",
 }
 
 

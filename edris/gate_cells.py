@@ -19,7 +19,7 @@ from edris.layout import (
     ACTIV, CONT_ACTIV_ENC, CONT_GATE_SPACE, CONT_POLY_ACTIV, CONT_POLY_ENC, CONT_SIZE,
     GATPOLY, HV_GATE_LENGTH, M1_ENDCAP, M1_WIDE_SPACE, METAL1, POLY_ENDCAP, Canvas,
 )
-from edris.template import ACTIVE_SPACE_UM, ED_HV, PSD_GATE_UM
+from edris.template import ED_HV, PSD_GATE_UM
 
 # ---------------------------------------------------------------------------
 # Rules and row positions
@@ -37,8 +37,9 @@ P_BOTTOM       = round(ED_HV.well_edge_um + GATE_TO_WELL_EDGE, 3)
 # lowest NMOS gate edge: pSD.j1 from the tie band's pSD
 N_FLOOR        = round(ED_HV.tie_band_um + PSD_GATE_UM, 3)
 
-# highest PMOS edge: Act.b from the flipped row above
-P_CEILING      = round(ED_HV.height_um - ACTIVE_SPACE_UM / 2, 3)
+# highest PMOS edge: pSD.i1 from the pSD's edge at the cell top, which
+# lies further in than Act.b from the flipped row above
+P_CEILING      = round(ED_HV.height_um - PSD_GATE_UM, 3)
 
 # drain contacts stop short of the VDD rail
 DRAIN_TOP      = round(ED_HV.height_um - ED_HV.rail_width_um / 2 - M1_WIDE_SPACE - M1_ENDCAP, 3)
@@ -84,7 +85,7 @@ def _grid(name: str, count: int, nmos_w: float, pmos_w: float) -> Grid:
     if N_TOP - nmos_w < N_FLOOR - 1e-9:
         raise ValueError(f"{name}: a {nmos_w} um NMOS reaches past pSD.j1 from the tie band")
     if P_BOTTOM + pmos_w > P_CEILING + 1e-9:
-        raise ValueError(f"{name}: a {pmos_w} um PMOS reaches past Act.b from the row above")
+        raise ValueError(f"{name}: a {pmos_w} um PMOS reaches past pSD.i1 from the cell top")
 
     offset = round((canvas.width - used) / 2 / 0.005) * 0.005
     first = offset + t.active_margin_um + CONT_ACTIV_ENC

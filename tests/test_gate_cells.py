@@ -93,8 +93,10 @@ def test_unknown_stack_gate_refused():
         gate_cells.stack_gate("ed_hv_nand2_1", "xor", 1.0, 0.95)
 
 
-def test_widest_pmos_that_keeps_act_b():
+def test_widest_pmos_that_keeps_psd_i1():
+    # pSD ends at the cell top, so the PMOS row stops 0.40 um below it
     widest = round(gate_cells.P_CEILING - gate_cells.P_BOTTOM, 3)
+    assert widest == pytest.approx(ED_HV.height_um - 0.40 - gate_cells.P_BOTTOM)
     gate_cells.inverter("ed_hv_inv_4", 4, 1.0, widest)
-    with pytest.raises(ValueError, match="Act.b"):
+    with pytest.raises(ValueError, match="pSD.i1"):
         gate_cells.inverter("ed_hv_inv_4", 4, 1.0, widest + 0.005)

@@ -79,9 +79,9 @@ contacted gate pitch (0.83 um), centred in the cell, with the NMOS row
 below the well edge and the PMOS row above it. Drive 1 means the devices
 of ed_hv_inv_1 scaled for a series stack, so that the worst pull-up and
 pull-down match it. The NMOS row holds at most 1.38 um (pSD.j1 from the
-tie band) and the PMOS row at most 2.225 um (Act.b to the flipped row
-above), so the stacks of ed_hv_nand2_1 and ed_hv_nor2_1 are two fingers
-each. `doc/datasheet.rst` states where a cell misses its width target.
+tie band) and the PMOS row at most 1.93 um (pSD.i1 from the pSD's edge at
+the cell top), so the stacks of ed_hv_nand2_1 and ed_hv_nor2_1 are two
+fingers each. `doc/datasheet.rst` states where a cell misses its width target.
 
 ed_hv_xor3_1 is drawn by `edris/xor3_cells.py` as a gate matrix. Every
 gate poly crosses both device rows, the signals join their gates on Metal1
