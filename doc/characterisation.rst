@@ -695,7 +695,8 @@ prints it in the charz stage. Below them it states the budget, 1200 CPU
 seconds of ngspice for every ed_hv cell at both corners, and whether a run
 of every cell kept to it (a run of some cells is not judged). It then
 splits the CPU time by kind of deck, lists each delay table's transients,
-the side states simulated over its grid and its pilots' settling needs,
+the side states simulated over its grid, its pilots' settling and their
+settling needs,
 and last each constraint table's transients and level boundary (section
 4) and the pulse widths limited by the ramp. ``make charz-budget`` runs
 every cell into ``build/charz_budget`` with 4 workers, fails unless the
@@ -855,8 +856,10 @@ transients and 508.7 CPU s at slow_3p00V_125C, and the other cells 565.7 s
 together. Each of its three inputs switches X in four side states, none of
 which is the slowest at every probe, so all four are simulated over the
 whole grid. Its pilots at the heaviest load need 14.14 ns (typical) and
-20 ns (slow) of settling, so their windows are doubled. The overrun stands
-as a row in ``signoff/pending``.
+20 ns (slow) of settling, so their windows are doubled once at
+typ_3p30V_25C (20 ns) and twice at slow_3p00V_125C (40 ns), as the report
+of the CI run of commit 1e13448 (``make charz``, two cores) gives them. The
+overrun stands as a row in ``signoff/pending``.
 
 Each lever was measured on the delay tables of ed_hv_mux2_1 and
 ed_hv_dfrbp_1 with the levers after it switched off (every window

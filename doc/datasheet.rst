@@ -550,8 +550,9 @@ covers a Metal2 track with room for a whole Via1.
 Section 3 sets the cell beside sg13g2_xor2_1, the nearest kit cell. The
 kit cell has no third input, so the delay is taken over A and B alone.
 The cell is slow by design, with the least NMOS in a three-device stack.
-Its output transition at the slow corner is 1.41 ns at 0.022 pF and
-3.16 ns at 0.06 pF (views/liberty of the run of section 4.5). It therefore
+Its rising output transition at the slow corner, from A with a 0.06 ns
+input slew, is 1.41 ns at 0.022 pF and 3.16 ns at 0.06 pF (views/liberty
+of the run of section 4.5). It therefore
 passes the 1.5 ns max_transition below the 0.06 pF max_capacitance that
 the Liberty gives every output. STA reports such a load as a slew
 violation, and the cell's output pin does not yet carry a max_capacitance
