@@ -7,9 +7,9 @@ project in the table below, together with one fault found while the Edris
 architecture was being written, one case from a second reading of that
 plan and two cell faults found by a router probe. At present the ed_hv
 template, ed_hv_inv_1, ed_hv_inv_4, ed_hv_buf_2, ed_hv_nand2_1,
-ed_hv_nor2_1, ed_hv_tie, ed_hv_mux2_1, ed_hv_dfrbp_1, ed_hv_hdrsw_8,
-ed_hv_tap, ed_hv_fill, the characteriser and the control block edris_ctrl
-are built, and CI places and routes the block and runs the sign-off
+ed_hv_nor2_1, ed_hv_tie, ed_hv_mux2_1, ed_hv_xor3_1, ed_hv_dfrbp_1,
+ed_hv_hdrsw_8, ed_hv_tap, ed_hv_fill, the characteriser and the control
+block edris_ctrl are built, and CI places and routes the block and runs the sign-off
 stage. No other part exists yet.
 
 1. Findings
@@ -196,9 +196,11 @@ table.
        budget and compares the Liberty with the committed views. In the run
        of doc/characterisation.rst (section 7) the eleven cells took 883.3
        CPU seconds, and the ``make views`` run of commit 96dc15e took 948.2.
-       ``tests/test_charz.py`` holds the budget line to a total just past
-       the limit. The two-core CI time stands in signoff/pending as
-       edris:ci:two_core_minutes.
+       With ed_hv_xor3_1 the budget run of 2026-12-20 took 1365.8 CPU
+       seconds, over the budget, and the overrun stands in signoff/pending
+       as edris:charz:budget. ``tests/test_charz.py`` holds the budget line
+       to a total just past the limit. The two-core CI time stands in
+       signoff/pending as edris:ci:two_core_minutes.
    * - 16
      - The header's off current was bound only at 25 C typical and at the
        slow corner (37 pA). Typical devices at 125 C leak 159 pA, and fast
