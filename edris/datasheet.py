@@ -22,7 +22,6 @@ Every input state must have exactly one leakage_power group at every corner.
 from __future__ import annotations
 
 import argparse
-import itertools
 import math
 import re
 import sys
@@ -31,7 +30,7 @@ from pathlib import Path
 
 from edris import expression, liberty
 from edris.cells import CELLS
-from edris.charz.function import when
+from edris.charz.function import Function, when
 from edris.expression import ExpressionError
 from edris.liberty import Group, LibertyError
 from edris.template import ED_HV
@@ -335,8 +334,7 @@ def input_states(name: str) -> list[dict]:
     inputs = CELLS[name].signal_pins("INPUT")
     if not inputs:
         raise DatasheetError(f"cell {name} has no input, so no leakage state to tell apart")
-    return [dict(zip(inputs, levels))
-            for levels in itertools.product((False, True), repeat=len(inputs))]
+    return Function(inputs, CELLS[name].functions).states()
 
 
 def leakage_states(library: Group, name: str) -> Leakage:

@@ -344,14 +344,21 @@ TYPICAL = setup.Corner("typ_3p30V_25C", "tt", 3.3, 25.0)
 PORTS   = ["EN", "VIN", "VVDD", "VDD", "VSS"]
 
 
-@pytest.fixture
-def header_plan(tmp_path, monkeypatch):
-    """The header's plan on a one-device netlist, with an empty kit folder."""
+def small_netlist(tmp_path, monkeypatch, cell: str, text: str):
+    """A netlist of a few devices for the cell, with an empty kit folder."""
     (tmp_path / "ihp-sg13g2").mkdir()
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    netlist = tmp_path / "ed_hv_hdrsw_8.spice"
-    netlist.write_text(".subckt ed_hv_hdrsw_8 EN VIN VVDD VDD VSS\n"
-                       "X0 VIN EN VVDD VSS sg13_hv_nmos w=8u l=0.45u\n.ends\n")
+    netlist = tmp_path / f"{cell}.spice"
+    netlist.write_text(text)
+    return netlist
+
+
+@pytest.fixture
+def header_plan(tmp_path, monkeypatch):
+    """The header's plan on a one-device netlist."""
+    netlist = small_netlist(tmp_path, monkeypatch, "ed_hv_hdrsw_8",
+                            ".subckt ed_hv_hdrsw_8 EN VIN VVDD VDD VSS\n"
+                            "X0 VIN EN VVDD VSS sg13_hv_nmos w=8u l=0.45u\n.ends\n")
     return SwitchPlan(HEADER, netlist, [TYPICAL])
 
 
@@ -536,11 +543,9 @@ def test_function_needs_an_output():
 
 @pytest.fixture
 def tie_plan(tmp_path, monkeypatch):
-    """The tie's plan on a two-device netlist, with an empty kit folder."""
-    (tmp_path / "ihp-sg13g2").mkdir()
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    netlist = tmp_path / "ed_hv_tie.spice"
-    netlist.write_text((CASES / "tie_netlist.spice").read_text())
+    """The tie's plan on a two-device netlist."""
+    netlist = small_netlist(tmp_path, monkeypatch, "ed_hv_tie",
+                            (CASES / "tie_netlist.spice").read_text())
     return CellPlan(TIE, netlist, [TYPICAL])
 
 
@@ -618,11 +623,9 @@ def test_tie_operating_point_in_ngspice(tmp_path, netlist, fails):
 
 
 def test_inverter_leakage_state_with_a_wrong_output_fails(tmp_path, monkeypatch):
-    (tmp_path / "ihp-sg13g2").mkdir()
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    netlist = tmp_path / "ed_hv_inv_1.spice"
-    netlist.write_text(".subckt ed_hv_inv_1 A Y VDD VSS\n"
-                       "X0 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ends\n")
+    netlist = small_netlist(tmp_path, monkeypatch, "ed_hv_inv_1",
+                            ".subckt ed_hv_inv_1 A Y VDD VSS\n"
+                            "X0 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ends\n")
     plan = CellPlan(CELLS["ed_hv_inv_1"], netlist, [TYPICAL])
     deck = deck_of(plan, "leakage")
     assert deck.expected == ["p_0", "b_0", "v_0_y", "p_1", "b_1", "v_1_y"]
@@ -667,11 +670,9 @@ def test_leakage_below_the_operating_point_resolution(power, written):
 
 
 def test_leakage_deck_starts_every_state_afresh(tmp_path, monkeypatch):
-    (tmp_path / "ihp-sg13g2").mkdir()
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    netlist = tmp_path / "ed_hv_nand2_1.spice"
-    netlist.write_text(".subckt ed_hv_nand2_1 A B Y VDD VSS\n"
-                       "X0 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ends\n")
+    netlist = small_netlist(tmp_path, monkeypatch, "ed_hv_nand2_1",
+                            ".subckt ed_hv_nand2_1 A B Y VDD VSS\n"
+                            "X0 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ends\n")
     plan = CellPlan(CELLS["ed_hv_nand2_1"], netlist, [TYPICAL])
     lines = deck_of(plan, "leakage").text.splitlines()
     resets = [k for k, line in enumerate(lines) if line == "reset"]
