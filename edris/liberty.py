@@ -406,6 +406,24 @@ def _numbers(text: str, what: str, group: Group, line: int) -> list[float]:
     return numbers
 
 
+def span(group: Group, name: str) -> tuple[float, float]:
+    """A complex attribute of two rising numbers, such as
+    rise_capacitance_range (0.0025, 0.0029)."""
+    attribute = group.values_of(name)
+    if attribute is None:
+        raise group.error(f"{group.kind} ({group.name}) has no {name}")
+    numbers = []
+    for text, line in zip(attribute.values, attribute.lines):
+        numbers += _numbers(text, name, group, line)
+    if len(numbers) != 2:
+        raise group.error(f"{group.kind}: {name} holds {len(numbers)} numbers, not 2",
+                          attribute.line)
+    if numbers[1] < numbers[0]:
+        raise group.error(f"{group.kind}: {name} ({numbers[0]:g}, {numbers[1]:g}) falls",
+                          attribute.line)
+    return numbers[0], numbers[1]
+
+
 def _index(group: Group, shape: Group | None, number: int) -> list[float] | None:
     """index_N of the table, else of its template, else None."""
     for source in (group, shape):

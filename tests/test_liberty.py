@@ -168,3 +168,27 @@ def test_kit_inverter():
     rise = liberty.table(liberty.timings(liberty.find_pin(inverter, "Y"))[0].group("cell_rise"), library)
     assert len(rise.values) == len(rise.index_1) == 7
     assert all(len(row) == len(rise.index_2) == 7 for row in rise.values)
+    span = liberty.span(liberty.find_pin(inverter, "A"), "rise_capacitance_range")
+    assert span[0] < span[1]
+
+
+# ---------------------------------------------------------------------------
+# Spans
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, words", [
+    ('rise_capacitance_range ("0.01, 0.012");', None),
+    ("rise_capacitance_range (0.012, 0.012);", None),
+    ("rise_capacitance_range (0.0121, 0.012);", "falls"),
+    ("rise_capacitance_range (0.01, 0.012, 0.013);", "holds 3 numbers, not 2"),
+    ("rise_capacitance_range (0.01, nan);", "'nan' is not a number"),
+    ("fall_capacitance_range (0.01, 0.012);", "has no rise_capacitance_range"),
+])
+def test_span(text, words):
+    library = liberty.parse(f"library (x) {{ cell (c) {{ pin (A) {{ {text} }} }} }}")
+    pin = liberty.find_pin(liberty.find_cell(library, "c"), "A")
+    if words is None:
+        assert liberty.span(pin, "rise_capacitance_range")[1] == 0.012
+    else:
+        with pytest.raises(LibertyError, match=words):
+            liberty.span(pin, "rise_capacitance_range")

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import os
+import re
 from pathlib import Path
 
 import pytest
@@ -22,15 +23,26 @@ def built(path: Path) -> Path:
     return path
 
 
-def simulate(case: str, cell: str, expected: list[str], folder: Path) -> dict:
-    """A hand-written deck of tests/cases/charz on the cell's extracted netlist."""
+def deck(case: str, cell: str, key: str = "", fields: dict | None = None,
+         corner: str = "typ_3p30V_25C", expected: list[str] | None = None) -> Deck:
+    """A hand-written deck of tests/cases/charz on the cell's extracted netlist,
+    with {models}, {netlist} and each of fields filled in."""
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     netlist = built(ROOT / "build" / "extracted" / f"{cell}.spice")
     text = (CASES / case).read_text()
-    text = text.replace("{models}", str(models)).replace("{netlist}", str(netlist))
-    deck = Deck(case.removesuffix(".sp"), cell, "typ_3p30V_25C", "check", text, expected)
-    results = run.run_all([deck], folder, workers=1)
-    return measure.parse(results[deck.key].output, expected, deck.key)
+    for name, value in {"models": models, "netlist": netlist, **(fields or {})}.items():
+        text = text.replace(f"{{{name}}}", str(value))
+    left = sorted(set(re.findall(r"\{(\w+)\}", text)))
+    if left:
+        pytest.fail(f"{case}: no value for {', '.join(left)}")
+    return Deck(key or case.removesuffix(".sp"), cell, corner, "check", text, expected or [])
+
+
+def simulate(case: str, cell: str, expected: list[str], folder: Path) -> dict:
+    """One hand-written deck at typ_3p30V_25C, its measures by name."""
+    job = deck(case, cell, expected=expected)
+    results = run.run_all([job], folder, workers=1)
+    return measure.parse(results[job.key].output, expected, job.key)
 
 
 def entry(library, group, name: str, row: int, column: int) -> tuple:
