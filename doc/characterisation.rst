@@ -52,9 +52,9 @@ in the following table.
        0.5 %). Where no one state does, every state is simulated over the
        whole grid.
 
-Pin capacitance takes one transient per input, and leakage one DC
-operating point per input state. Section 4 gives the flip-flop's decks,
-which differ.
+Pin capacitance takes one transient for each input in each state of the
+other inputs, and leakage one DC operating point per input state. Section
+4 gives the flip-flop's other decks, which differ.
 
 The corners are read from ``signoff/ed_hv.limits.toml`` and are listed in
 the following table.
@@ -134,8 +134,10 @@ are defined in ``edris/charz/setup.py``.
        more than 0.2 % (or 0.01 fJ) over the last quarter of the settling,
        or the run stops with an error that names the window as too short.
    * - Pin capacitance
-     - 0.17 ns slew, 0.001 pF on each output
-     - the middle slew and the lightest load
+     - 0.17 ns slew, 0.001 pF on each output, in every state of the other
+       inputs
+     - the middle slew and the lightest load, each state from a fresh
+       circuit
 
 3. Figures
 ==========
@@ -168,7 +170,10 @@ The figures written to Liberty are defined as in the following table.
        the rail.
    * - rise_capacitance, fall_capacitance
      - Charge delivered by the input's source over the rising or falling
-       window, divided by VDD. ``capacitance`` is their mean.
+       window, divided by VDD, in the state of the other inputs that gives
+       the most. ``rise_capacitance_range`` and ``fall_capacitance_range``
+       run from the state that gives the least to that greatest, and
+       ``capacitance`` is the mean of the two figures.
    * - leakage_power
      - VDD times the supply current at a DC operating point, for every
        state of the inputs. ``cell_leakage_power`` is the mean over the
@@ -214,7 +219,9 @@ drives the pins through straight edges whose times and levels are deck
 parameters, set with ``alterparam`` before each transient. Pins that no
 table index drives switch with the middle slew (0.17 ns). Each output
 carries 0.001 pF while the other is measured, and both carry it in the
-constraint searches.
+constraint searches. The pin capacitance decks are those of section 2,
+so each state starts from the DC operating point of its input levels,
+which also sets the stored level.
 
 The decks are listed in the following table.
 
@@ -515,7 +522,8 @@ pin and two leakage states, and no arc. Each bidirectional pin's
 capacitance is taken with the switch open, with EN and the far pin held at
 0, because a closed switch would add the far side's junctions and the
 channel to the pin. EN is taken with VIN and VVDD at 0. The charge over
-swing is measured as for an input (section 2).
+swing is measured as for an input (section 2), in this one state, so both
+ends of each pin's ranges equal its figure.
 
 The header's rail VDD touches only its NWell, and its leakage flows from
 VIN. Its leakage deck therefore drives every port from its own source and
@@ -620,6 +628,16 @@ simulation or a hand calculation, as in the following table.
      - An AC analysis at 1 MHz at 331 input biases from 0 to VDD, whose
        capacitance is integrated over the swing.
      - within 2 %
+   * - ed_hv_xor3_1 A, B and C and ed_hv_dfrbp_1 CLK, D and RESET_B, at
+       both corners: rise_capacitance, fall_capacitance, capacitance and
+       both ranges
+     - Decks written apart from the characteriser
+       (``tests/cases/charz/xor3_1_input_charge.sp`` and
+       ``dfrbp_1_input_charge.sp``), with their own edge times and
+       windows, one for each state of the other inputs
+     - each figure within 5 % of the greatest state (capacitance of the
+       mean of the two), and each range's ends within 5 % of the least and
+       the greatest state
    * - ed_hv_dfrbp_1 CLK to Q: cell_rise, cell_fall, rise_transition,
        fall_transition, rise_power, fall_power
      - A deck written apart from the characteriser
@@ -681,10 +699,17 @@ simulation or a hand calculation, as in the following table.
        operating point at a gmin of 1e-15 in the same deck
      - equal to 0.1 %, and the second source no larger than the bound
 
-Rise and fall capacitance cannot be told apart by a second source at this
-point. Charge over swing is the change in the input's charge between two
-settled states, which is the same on the way up and the way down, so the
-two figures differ by less than 0.1 % and a swap of them is not caught.
+The AC analysis cannot tell rise and fall capacitance apart. Charge over
+swing is the change in the input's charge between two settled states,
+which is the same on the way up and the way down where every node
+returns to its level, so the two figures of ed_hv_inv_1 differ by less
+than 0.1 % and a swap of them is not caught. The decks of the side
+states catch a swap only on B of ed_hv_xor3_1. With A low and C high, its
+rise from the DC operating point draws 12.49 fF and its fall 11.76 fF at
+typ_3p30V_25C. ``benches/probes/xor3_b_second_edge.sp``, run by hand on
+2026-12-21, gives 11.76 fF for a second rise after the fall, so a node of
+the cell leaves its DC level on the first edge and does not return to it
+within the window.
 
 7. Run report
 =============

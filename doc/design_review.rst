@@ -5,23 +5,23 @@ Design review findings
 The findings of Design review of the architecture are tracked by the
 project in the table below, together with one fault found while the Edris
 architecture was being written, one case from a second reading of that
-plan and two cell faults found by a router probe. At present the ed_hv
-template, ed_hv_inv_1, ed_hv_inv_4, ed_hv_buf_2, ed_hv_nand2_1,
-ed_hv_nor2_1, ed_hv_tie, ed_hv_mux2_1, ed_hv_xor3_1, ed_hv_dfrbp_1,
-ed_hv_hdrsw_8, ed_hv_tap, ed_hv_fill, the characteriser and the control
-block edris_ctrl are built, and CI places and routes the block and runs the sign-off
-stage. No other part exists yet.
+plan, two cell faults found by a router probe and one Liberty fault. At
+present the ed_hv template, ed_hv_inv_1, ed_hv_inv_4, ed_hv_buf_2,
+ed_hv_nand2_1, ed_hv_nor2_1, ed_hv_tie, ed_hv_mux2_1, ed_hv_xor3_1,
+ed_hv_dfrbp_1, ed_hv_hdrsw_8, ed_hv_tap, ed_hv_fill, the characteriser and
+the control block edris_ctrl are built, and CI places and routes the block
+and runs the sign-off stage. No other part exists yet.
 
 1. Findings
 ===========
 
 Rows 1 to 14, 16 to 20 and 22 are findings of the design review, row P1
 is the fault found during planning, row S1 is the case from the second
-reading, and rows R1 and R2 are the two cell faults that an ORFS probe of
-ed_hv_inv_1 rows found. Findings 15, 21 and 23 are entered with the
-parts that carry their tests. Section numbers in the fix column refer to
-the Edris architecture. The twenty-four rows are given in the following
-table.
+reading, rows R1 and R2 are the two cell faults that an ORFS probe of
+ed_hv_inv_1 rows found, and row L1 is a Liberty fault found after
+characterisation. Findings 15, 21 and 23 are entered with the parts that
+carry their tests. Section numbers in the fix column refer to the Edris
+architecture. The twenty-five rows are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -347,6 +347,13 @@ table.
        fault ``tests/faults/tap_open_notch.patch``, with which that drc
        fails on pSD.a at both offsets (faults check of ``signoff run
        signoff/ed_hv.toml``).
+   * - L1 (Liberty)
+     - Pin capacitance came from one side state, for ed_hv_xor3_1's
+       inputs and RESET_B the least, which the greatest exceeds by up to
+       41 %.
+     - medium
+     - Greatest state, range from the least.
+     - ``tests/figures/test_capacitance_states.py``
 
 2. How rows move
 ================

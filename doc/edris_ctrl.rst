@@ -259,8 +259,8 @@ that must not be buffered in any case.
 ------------
 
 The figures in this section and the next come from ``make block`` on
-2026-12-20, on the tree that added PARITY and ed_hv_xor3_1, with the
-views/liberty of its ``make views`` run. The routed block holds the cells
+2026-12-21, on the tree that takes each input's capacitance in its
+greatest side state, with the views/liberty of its ``make views`` run. The routed block holds the cells
 in the following table, counted in its final netlist (6_final.v) and, for
 taps and fillers, in its final DEF.
 
@@ -290,14 +290,14 @@ taps and fillers, in its final DEF.
      - 3
      - parity tree of the update register
    * - ed_hv_buf_2
-     - 13
-     - clock tree (3), port buffers of LOAD, RESET_B, SCAN_IN and the
-       four outputs (7), and three that repair_design put on the fanout of
-       RESET_B, LOAD and the master enable bit
+     - 14
+     - clock tree (3), a dummy load that CTS placed on the lighter branch
+       of the tree to balance it (1), port buffers of LOAD, RESET_B,
+       SCAN_IN and the four outputs (7), and three that repair_design put
+       on the fanout of RESET_B, LOAD and the master enable bit
    * - ed_hv_inv_1
-     - 2
-     - clock of the falling-edge SCAN_OUT flip-flop, and a dummy load that
-       CTS placed on the other branch of the tree to balance it
+     - 1
+     - clock of the falling-edge SCAN_OUT flip-flop
    * - ed_hv_tie
      - 7
      - RESET_B of the chain's flip-flops (L_HI), one tie each, and the
@@ -309,10 +309,10 @@ taps and fillers, in its final DEF.
      - 45
      - well taps
    * - ed_hv_fill
-     - 937
+     - 933
      - filler
 
-The cells other than fillers cover 2,411 um2, 49 % of the core (the flow's
+The cells other than fillers cover 2,422 um2, 49 % of the core (the flow's
 6_report.log). ``flow/check_rows.tcl`` fails the stage when
 check_placement finds a fault or any site of a row is left empty.
 
@@ -342,40 +342,44 @@ slew is the greatest rising or falling slew at any of them.
      - typ_3p30V_25C
      - slow_3p00V_125C
    * - Setup slack (ns)
-     - 28.949 at SCAN_OUT
-     - 28.386 at SCAN_OUT
+     - 28.958 at SCAN_OUT
+     - 28.400 at SCAN_OUT
    * - Hold slack (ns)
-     - 0.500 at D of shift_q_ed_hv_dfrbp_1_Q_1
-     - 0.768 at D of shift_q_ed_hv_dfrbp_1_Q_1
+     - 0.494 at D of shift_q_ed_hv_dfrbp_1_Q
+     - 0.759 at D of shift_q_ed_hv_dfrbp_1_Q
    * - Clock skew (ns)
-     - 0.063
-     - 0.087
+     - 0.074
+     - 0.105
    * - Clock slew at the sinks (ns)
-     - 0.144
-     - 0.226
+     - 0.142
+     - 0.223
    * - Latency of the rising-edge sinks (ns)
-     - 0.368 to 0.370
-     - 0.561 to 0.564
+     - 0.347 to 0.355
+     - 0.529 to 0.540
 
 Setup has a wide margin because the paths are one flip-flop long at a
 period set by the tester. PARITY is timed with the other outputs, and its
 path through the two levels of the parity tree is not the worst. The tree
-is two levels of ed_hv_buf_2, a root buffer and one buffer for each half
-of the flip-flops, so the 12 rising-edge sinks lie within 2 ps (typical)
-and 3 ps (slow) of each other. The skew is that of the SCAN_OUT
-flip-flop, whose clock passes the inverter of the falling edge as well and
-arrives 63 ps (typical) and 87 ps (slow) after the earliest of the
-others. Its paths start or end half a period away from the chain's edges,
-so that skew reaches no hold check. The hold margin of the chain is the
-flip-flop's clock-to-Q less its hold time, as the two flip-flops of the
-worst hold path take SCAN_CLK within 1 ps of each other.
+is two levels of ed_hv_buf_2, a root buffer and one buffer for each
+branch. One branch drives seven flip-flops, and the other five, the
+inverter of the SCAN_OUT flip-flop and the dummy load, so the 12
+rising-edge sinks lie within 8 ps (typical) and 11 ps (slow) of each
+other. The skew is that of the SCAN_OUT flip-flop, whose clock passes the
+inverter of the falling edge as well and arrives 74 ps (typical) and
+105 ps (slow) after the earliest of the others. Its paths start or end
+half a period away from the chain's edges, so that skew reaches no hold
+check. The worst hold path runs from shift_q_ed_hv_dfrbp_1_Q_4 on the
+branch of seven to shift_q_ed_hv_dfrbp_1_Q on the other, which takes
+SCAN_CLK 6 ps (typical) and 10 ps (slow) later, so its margin is the
+flip-flop's clock-to-Q less its hold time and that skew.
 
 The design rules are met at both corners. The largest capacitance against
-its limit is 0.046 pF on the output of the buffer that repair_design put
-on RESET_B's fanout (0.060 pF limit), and the largest slew 0.960 ns, at the
-output of the parity tree's low ed_hv_xor3_1 (1.5 ns limit). SCAN_CLK drives only the root buffer and RESET_B only its port
-buffer, and the design rules above hold both within the 0.06 pF
-max_capacitance of their modelled ed_hv_inv_1 driver.
+its limit is 0.044 pF on the output of the clock tree's branch buffer
+clkbuf_1_1_0_SCAN_CLK (0.060 pF limit), and the largest slew 1.139 ns, at
+the output of the parity tree's low ed_hv_xor3_1 (1.5 ns limit). SCAN_CLK
+drives only the root buffer and RESET_B only its port buffer, and the
+design rules above hold both within the 0.06 pF max_capacitance of their
+modelled ed_hv_inv_1 driver.
 
 ``tests/test_ctrl_timing.py`` takes the clock-to-Q delay of the worst setup
 and hold paths, the hold time of the hold path and the delay of the hold

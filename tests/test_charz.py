@@ -10,7 +10,7 @@ import pytest
 from edris.cells import CELLS, Cell, Pin, RAILS
 from edris.charz import decks, measure, run, setup, writer
 from edris.charz.__main__ import (
-    CellPlan, CharzError, SwitchPlan, budget_line, characterise, report_text,
+    CellPlan, CharzError, FlopPlan, SwitchPlan, budget_line, characterise, report_text,
 )
 from edris.charz.decks import Deck, DeckError, Point, Window
 from edris.charz.function import Arc, Function, FunctionError, when
@@ -248,13 +248,44 @@ def test_merge_of_a_state_outside_the_pair_fails():
         measure.merge([entry], [Arc("A", "Y", (("B", False),), "negative_unate")])
 
 
+def charges(*pairs) -> dict:
+    """q_r_k and q_f_k of rise and fall capacitances in fF, as a deck prints them."""
+    values = {}
+    for k, (rise, fall) in enumerate(pairs):
+        values[f"q_r_{k}"] = -VDD * rise * 1e-15
+        values[f"q_f_{k}"] = VDD * fall * 1e-15
+    return values
+
+
 def test_capacitance_and_leakage_signs():
-    assert measure.capacitance({"q_r": -VDD * 5e-15, "q_f": VDD * 6e-15}, VDD, "deck") == \
-        pytest.approx((0.005, 0.006))
-    with pytest.raises(MeasureError):
-        measure.capacitance({"q_r": VDD * 5e-15, "q_f": VDD * 6e-15}, VDD, "deck")
+    found = measure.capacitance(charges((5, 6)), 1, VDD, "deck")
+    assert (found.rise, found.fall) == pytest.approx((0.005, 0.006))
+    with pytest.raises(MeasureError, match="side state 1 rise capacitance -0.005 pF"):
+        measure.capacitance(charges((5, 6), (-5, 6)), 2, VDD, "deck")
     with pytest.raises(MeasureError):
         measure.leakage({"p_0": 1e-12, "p_1": -1e-15}, 2, "deck")
+
+
+@pytest.mark.parametrize("pairs", [((9.5, 9.6), (13.3, 12.5)), ((13.3, 12.5), (9.5, 9.6))])
+def test_capacitance_takes_greatest_with_range_from_least(pairs):
+    found = measure.capacitance(charges(*pairs), 2, VDD, "deck")
+    assert (found.rise, found.fall) == pytest.approx((0.0133, 0.0125))
+    assert found.rise_range == pytest.approx((0.0095, 0.0133))
+    assert found.fall_range == pytest.approx((0.0096, 0.0125))
+
+
+def test_capacitance_greatest_of_each_edge_from_different_states():
+    found = measure.capacitance(charges((9.0, 12.0), (12.0, 9.0)), 2, VDD, "deck")
+    assert (found.rise, found.fall) == pytest.approx((0.012, 0.012))
+
+
+def test_capacitance_state_without_its_measures_fails():
+    values = charges((5, 6), (5, 6))
+    del values["q_f_1"]
+    with pytest.raises(MeasureError, match="side state 1 has no value for q_f_1"):
+        measure.capacitance(values, 2, VDD, "deck")
+    with pytest.raises(MeasureError, match="0 rising and 0 falling"):
+        measure.capacitance({}, 0, VDD, "deck")
 
 
 # ---------------------------------------------------------------------------
@@ -389,6 +420,7 @@ HELD = {
 def test_header_capacitance_decks(header_plan, pin):
     deck = deck_of(header_plan, "capacitance", pin)
     assert sources(deck.text) == HELD[pin]
+    assert deck.transients == 1 and "reset" not in deck.text.splitlines()
     ramp = next(line for line in deck.text.splitlines() if "pwl(" in line)
     assert ramp.split()[7:9] == ["4.833333e-10", "3.3"]          # 0.2 ns plus the ramp
     assert f"integ i(v{pin.lower()})" in deck.text
@@ -449,7 +481,7 @@ def test_leakage_sum_needs_every_source():
 
 
 def test_header_cell_data_and_report(header_plan):
-    outputs = {"capacitance": "EDRIS q_r -5.94E-14\nEDRIS q_f 5.94E-14\n",
+    outputs = {"capacitance": "EDRIS q_r_0 -5.94E-14\nEDRIS q_f_0 5.94E-14\n",
                "leakage": leakage_output(p_0_vin="EDRIS p_0_vin 4.0E-13")}
     results = {deck.key: run.Result(deck.key, outputs[kind], 0.5)
                for kind, _, deck in header_plan.decks[TYPICAL.name]}
@@ -457,7 +489,8 @@ def test_header_cell_data_and_report(header_plan):
 
     assert [(pin.name, pin.direction) for pin in data.pins] == \
         [("EN", "input"), ("VIN", "inout"), ("VVDD", "inout")]
-    assert data.pins[1].rise_capacitance == pytest.approx(0.018)
+    assert data.pins[1].capacitance.rise == pytest.approx(0.018)
+    assert data.pins[1].capacitance.rise_range == pytest.approx((0.018, 0.018))
     assert [when for when, _ in data.leakage] == ["!EN", "EN"]
     assert [power for _, power in data.leakage] == pytest.approx([0.404, 0.005])
     assert "VIN at 1.32 V" in data.comment and "switch open (EN low)" in data.comment
@@ -483,9 +516,9 @@ def test_cell_without_output_or_inout_is_refused(tmp_path, monkeypatch):
 
 
 def switch_cell(**pin_fields) -> writer.CellData:
-    pins = [writer.PinData("EN", "input", rise_capacitance=0.018, fall_capacitance=0.016),
-            writer.PinData("VIN", "inout", rise_capacitance=0.004, fall_capacitance=0.0042,
-                           **pin_fields)]
+    vin = measure.Capacitance((0.004,), (0.0042,))
+    pins = [writer.PinData("EN", "input", capacitance=measure.Capacitance((0.018,), (0.016,))),
+            writer.PinData("VIN", "inout", **{"capacitance": vin, **pin_fields})]
     return writer.CellData("ed_hv_hdrsw_8", 40.95, pins, [("!EN", 0.4), ("EN", 0.01)],
                            comment="VIN capacitance with the switch open")
 
@@ -500,7 +533,9 @@ def test_writer_inout_pin():
                              "      direction : inout;",
                              "      capacitance : 0.0041;",
                              "      rise_capacitance : 0.004;",
+                             "      rise_capacitance_range (0.004, 0.004);",
                              "      fall_capacitance : 0.0042;",
+                             "      fall_capacitance_range (0.0042, 0.0042);",
                              "    }",
                              "  }"]
     assert lines[lines.index("    pin (EN) {") + 1] == "      direction : input;"
@@ -510,6 +545,23 @@ def test_writer_inout_pin():
 def test_writer_refuses_arcs_on_inout_pin():
     with pytest.raises(ValueError, match="inout pin VIN has a function or arcs"):
         writer.cell_lines(switch_cell(function="EN"))
+
+
+def test_writer_refuses_a_pin_without_capacitance():
+    with pytest.raises(ValueError, match="ed_hv_hdrsw_8: inout pin VIN has no capacitance"):
+        writer.cell_lines(switch_cell(capacitance=None))
+
+
+def test_writer_takes_greatest_state_and_range():
+    figures = measure.Capacitance((0.0095, 0.0133), (0.0125, 0.0096))
+    lines = writer.cell_lines(writer.CellData(
+        "ed_hv_x", 8.19, [writer.PinData("A", "input", capacitance=figures)], [("", 1.0)]))
+    start = lines.index("    pin (A) {") + 2
+    assert lines[start:start + 5] == ["      capacitance : 0.0129;",
+                                      "      rise_capacitance : 0.0133;",
+                                      "      rise_capacitance_range (0.0095, 0.0133);",
+                                      "      fall_capacitance : 0.0125;",
+                                      "      fall_capacitance_range (0.0096, 0.0125);"]
 
 
 # ---------------------------------------------------------------------------
@@ -649,7 +701,7 @@ def test_budget_line(total, complete, words):
 
 
 def test_report_sums_cpu_by_kind(header_plan):
-    outputs = {"capacitance": "EDRIS q_r -5.94E-14\nEDRIS q_f 5.94E-14\n",
+    outputs = {"capacitance": "EDRIS q_r_0 -5.94E-14\nEDRIS q_f_0 5.94E-14\n",
                "leakage": leakage_output()}
     results = {deck.key: run.Result(deck.key, outputs[kind], 0.5 if kind == "leakage" else 1.0)
                for kind, _, deck in header_plan.decks[TYPICAL.name]}
@@ -679,6 +731,54 @@ def test_leakage_deck_starts_every_state_afresh(tmp_path, monkeypatch):
     assert len(resets) == 4
     assert all(lines[k + 1].startswith("alter va dc") for k in resets)
     assert lines.count("let b_3 = i(vvdd) + i(vvss) + i(va) + i(vb)") == 1
+
+
+def side_levels(text: str) -> list[dict]:
+    """Levels that each transient of a capacitance deck sets on the side inputs."""
+    states, levels = [], {}
+    for line in text.splitlines():
+        words = line.split()
+        if line.startswith("alter v"):
+            levels[words[1][1:]] = float(words[-1])
+        elif line.startswith("tran "):
+            states.append(levels)
+            levels = {}
+    return states
+
+
+@pytest.mark.parametrize("cell, pin, states", [
+    ("ed_hv_xor3_1", "B", [{"a": 0.0, "c": 0.0}, {"a": 0.0, "c": VDD},
+                           {"a": VDD, "c": 0.0}, {"a": VDD, "c": VDD}]),
+    ("ed_hv_nand2_1", "A", [{"b": 0.0}, {"b": VDD}]),
+    ("ed_hv_inv_1", "A", [{}]),
+    ("ed_hv_dfrbp_1", "RESET_B", [{"clk": 0.0, "d": 0.0}, {"clk": 0.0, "d": VDD},
+                                  {"clk": VDD, "d": 0.0}, {"clk": VDD, "d": VDD}]),
+])
+def test_capacitance_deck_takes_every_side_state(tmp_path, monkeypatch, cell, pin, states):
+    ports = " ".join(CELLS[cell].signal_pins("INPUT") + CELLS[cell].signal_pins("OUTPUT"))
+    netlist = small_netlist(tmp_path, monkeypatch, cell,
+                            f".subckt {cell} {ports} VDD VSS\n"
+                            "X0 VSS A VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ends\n")
+    plan = FlopPlan if CELLS[cell].flop else CellPlan
+    deck = deck_of(plan(CELLS[cell], netlist, [TYPICAL]), "capacitance", pin)
+    assert side_levels(deck.text) == states
+    assert deck.transients == len(states)
+    lines = deck.text.splitlines()
+    assert lines.count("reset") == len(states) - 1
+    assert deck.expected == [f"q_{edge}_{k}" for k in range(len(states)) for edge in "rf"]
+    assert sources(deck.text)[pin.lower()] == "ramp"
+
+
+@pytest.mark.parametrize("sides, words", [([], "no side state"),
+                                          ([{"A": True, "B": False}], r"sets \[.A., .B.\], not")])
+def test_capacitance_deck_refuses_a_wrong_side_state(tmp_path, monkeypatch, sides, words):
+    netlist = small_netlist(tmp_path, monkeypatch, "ed_hv_xor3_1",
+                            ".subckt ed_hv_xor3_1 A B C X VDD VSS\n"
+                            "X0 VSS A VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ends\n")
+    cell = CELLS["ed_hv_xor3_1"]
+    with pytest.raises(DeckError, match=words):
+        decks.capacitance_deck(cell.name, "B", sides, ["A", "B", "C"], ["X"], cell.rails,
+                               TYPICAL, netlist, POINT)
 
 
 @pytest.mark.parametrize("imbalance, fails", [

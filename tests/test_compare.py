@@ -15,7 +15,7 @@ from edris.liberty import LibertyError
 ROOT = Path(__file__).resolve().parent.parent
 
 # One cell with a delay, a slew, an energy, a constraint, leakage and a pin
-# capacitance; every figure is a field to set.
+# capacitance with its range; every figure is a field to set.
 TEXT = """\
 library (part) {{
   time_unit : "1ns";
@@ -36,6 +36,7 @@ library (part) {{
       direction : input;
       capacitance : 0.002;
       rise_capacitance : {cap};
+      rise_capacitance_range ({least}, {most});
       fall_capacitance : 0.002;
       timing () {{
         related_pin : "CLK";
@@ -70,7 +71,8 @@ library (part) {{
 {extra}}}
 """
 
-BASE = {"load": "0.001", "mean": "2", "leak": "2", "cap": "0.002", "setup": "0.1",
+BASE = {"load": "0.001", "mean": "2", "leak": "2", "cap": "0.002", "least": "0.0018",
+        "most": "0.002", "setup": "0.1",
         "delay": "0.05", "long": "2", "slew": "0.03", "energy": "-0.01", "extra": ""}
 
 
@@ -97,6 +99,8 @@ LIMITS = {
     "setup":  (0.1, 0.01),          # 10 % of a constraint
     "leak":   (2.0, 0.02),
     "cap":    (0.002, 0.00002),
+    "least":  (0.0018, 0.000018),   # each end of a capacitance range
+    "most":   (0.002, 0.00002),
 }
 
 
@@ -140,6 +144,15 @@ def test_table_missing_from_either_file_fails():
     end = text.index("}", text.index("values", start)) + 2
     dropped = liberty.parse(text[:start] + text[end:], "dropped.lib")
     assert not compare.compare(library(), dropped).passed
+    assert not compare.compare(dropped, library()).passed
+
+
+def test_range_missing_from_either_file_fails():
+    text = TEXT.format(**BASE)
+    dropped = liberty.parse(text.replace("rise_capacitance_range (0.0018, 0.002);", ""),
+                            "dropped.lib")
+    assert compare.compare(library(), dropped).failures == \
+        ["ed_hv_x pin A/rise_capacitance_range: not in the rebuilt file"]
     assert not compare.compare(dropped, library()).passed
 
 

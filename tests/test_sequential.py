@@ -218,6 +218,10 @@ def test_sides_with_different_edges_fail():
 # Liberty of a flip-flop, read back and modelled
 # ---------------------------------------------------------------------------
 
+def two_states(value: float) -> measure.Capacitance:
+    return measure.Capacitance((value * 0.9, value), (value, value * 0.95))
+
+
 def flop_liberty(tmp_path):
     from edris.charz import setup, writer
     grid = [[0.1 * (r + 1) + 0.01 * c for c in range(5)] for r in range(5)]
@@ -231,18 +235,18 @@ def flop_liberty(tmp_path):
     clear_q = {name: grid for name in ("cell_fall", "fall_transition", "fall_power")}
     clear_qn = {name: grid for name in ("cell_rise", "rise_transition", "rise_power")}
     data.pins += [
-        writer.PinData("CLK", "input", rise_capacitance=0.002, fall_capacitance=0.002,
+        writer.PinData("CLK", "input", capacitance=two_states(0.002),
                        clock=True, checks=[writer.Check("CLK", "min_pulse_width",
                                                         {"rise_constraint": width,
                                                          "fall_constraint": width}, "width_4")]),
-        writer.PinData("D", "input", rise_capacitance=0.002, fall_capacitance=0.002,
+        writer.PinData("D", "input", capacitance=two_states(0.002),
                        checks=[writer.Check("CLK", "setup_rising",
                                             {"rise_constraint": four, "fall_constraint": four},
                                             "constraint_4x4"),
                                writer.Check("CLK", "hold_rising",
                                             {"rise_constraint": four, "fall_constraint": four},
                                             "constraint_4x4")]),
-        writer.PinData("RESET_B", "input", rise_capacitance=0.003, fall_capacitance=0.003,
+        writer.PinData("RESET_B", "input", capacitance=two_states(0.003),
                        checks=[writer.Check("CLK", "recovery_rising", {"rise_constraint": four},
                                             "constraint_4x4"),
                                writer.Check("CLK", "removal_rising", {"rise_constraint": four},
@@ -270,6 +274,8 @@ def test_flop_liberty_reads_back_and_models(tmp_path):
     assert cell.children("ff")
     clock = liberty.find_pin(cell, "CLK")
     assert clock.get("clock") == "true"
+    assert clock.get("rise_capacitance") == "0.002"
+    assert liberty.span(clock, "rise_capacitance_range") == (0.0018, 0.002)
     width = [timing for timing in liberty.timings(clock)
              if timing.get("timing_type") == "min_pulse_width"][0]
     assert liberty.table(width.group("rise_constraint")).values == [[0.2, 0.3, 0.4, 0.5]]

@@ -6,6 +6,7 @@
 from __future__ import annotations
 
 import argparse
+import itertools
 import sys
 from pathlib import Path
 
@@ -39,6 +40,13 @@ class CharzError(RuntimeError):
 
 def area_um2(cell: Cell) -> float:
     return round(ED_HV.width_um(cell.sites) * ED_HV.height_um, 6)
+
+
+def side_states(inputs: list[str], pin: str) -> list[dict]:
+    """Every state of the other inputs, the first as the most significant bit."""
+    others = [other for other in inputs if other != pin]
+    return [dict(zip(others, levels))
+            for levels in itertools.product((False, True), repeat=len(others))]
 
 
 # ---------------------------------------------------------------------------
@@ -75,19 +83,12 @@ class CellPlan:
                                  setup.CAPACITANCE_LOAD_PF * 1e-12)
             for pin in self.inputs:
                 entries.append(("capacitance", pin, decks.capacitance_deck(
-                    cell.name, pin, self.side_for(pin), self.inputs, self.outputs,
-                    cell.rails, corner, netlist, middle)))
+                    cell.name, pin, side_states(self.inputs, pin), self.inputs,
+                    self.outputs, cell.rails, corner, netlist, middle)))
             entries.append(("leakage", None, decks.leakage_deck(
                 cell.name, self.states, self.inputs, self.outputs, cell.rails, corner,
                 netlist)))
             self.decks[corner.name] = entries
-
-    def side_for(self, pin: str) -> dict:
-        """Other inputs at the first state through which the pin switches an output."""
-        for arc in self.arcs:
-            if arc.related == pin:
-                return dict(arc.side)
-        return {other: False for other in self.inputs if other != pin}
 
     def all_decks(self) -> list:
         return [deck for entries in self.decks.values() for _, _, deck in entries]
@@ -106,7 +107,8 @@ class CellPlan:
                 continue
             values = measure.parse(results[deck.key].output, deck.expected, where)
             if kind == "capacitance":
-                capacitances[subject] = measure.capacitance(values, corner.vdd, where)
+                capacitances[subject] = measure.capacitance(values, deck.transients, corner.vdd,
+                                                            where)
             else:
                 measure.balance(values, len(self.states), corner.vdd, where)
                 measure.output_levels(values, self.states, self.function, corner.vdd, where)
@@ -119,9 +121,7 @@ class CellPlan:
                                     f"({decks.ABSTOL:g} A at VDD) is written as that bound")
 
         for pin in self.inputs:
-            rise, fall = capacitances[pin]
-            data.pins.append(writer.PinData(pin, "input", rise_capacitance=rise,
-                                            fall_capacitance=fall))
+            data.pins.append(writer.PinData(pin, "input", capacitance=capacitances[pin]))
         for output in self.outputs:
             pin = writer.PinData(output, "output", function=self.cell.functions[output])
             for related in self.inputs:
@@ -153,10 +153,7 @@ class FlopPlan:
         self.outputs = cell.signal_pins("OUTPUT")
         self.decks   = {}
 
-        pins = self.pins
-        sides = {pins.clock: {pins.data: False, pins.reset: True},
-                 pins.data:  {pins.clock: False, pins.reset: True},
-                 pins.reset: {pins.clock: False, pins.data: False}}
+        pins   = self.pins
         middle = decks.Point(0, setup.CAPACITANCE_SLEW_NS * 1e-9, setup.CAPACITANCE_LOAD_PF * 1e-12)
         kinds = [kind for _, _, group in self.CHECKS for kind in group]
         kinds += [kind for _, group in self.WIDTHS for kind in group]
@@ -172,8 +169,8 @@ class FlopPlan:
                     key, cell.name, corner, form, plans, self.points)))
             for pin in self.inputs:
                 entries.append(("capacitance", pin, decks.capacitance_deck(
-                    cell.name, pin, sides[pin], self.inputs, self.outputs, cell.rails,
-                    corner, netlist, middle)))
+                    cell.name, pin, side_states(self.inputs, pin), self.inputs,
+                    self.outputs, cell.rails, corner, netlist, middle)))
             entries.append(("leakage", None, sequential.leakage_deck(
                 cell.name, pins, cell.rails, corner, netlist, self.states)))
             for kind in kinds:
@@ -199,7 +196,8 @@ class FlopPlan:
                 continue
             values = measure.parse(results[deck.key].output, deck.expected, deck.key)
             if kind == "capacitance":
-                capacitances[subject] = measure.capacitance(values, corner.vdd, deck.key)
+                capacitances[subject] = measure.capacitance(values, deck.transients,
+                                                            corner.vdd, deck.key)
             else:
                 data.leakage = sequential.leakage(values, pins, self.states, corner.vdd, deck.key)
 
@@ -220,10 +218,8 @@ class FlopPlan:
             checks[role[pin_role]].append(writer.Check(role[pin_role], "min_pulse_width",
                                                        tables, "width_4"))
         for pin in self.inputs:
-            rise, fall = capacitances[pin]
-            data.pins.append(writer.PinData(pin, "input", rise_capacitance=rise,
-                                            fall_capacitance=fall, clock=pin == pins.clock,
-                                            checks=checks[pin]))
+            data.pins.append(writer.PinData(pin, "input", capacitance=capacitances[pin],
+                                            clock=pin == pins.clock, checks=checks[pin]))
 
         types = {(pins.clock, pins.q): ("rising_edge", "non_unate"),
                  (pins.clock, pins.q_n): ("rising_edge", "non_unate"),
@@ -268,7 +264,7 @@ class SwitchPlan:
             entries = []
             for pin in self.pins:
                 entries.append(("capacitance", pin, decks.capacitance_deck(
-                    cell.name, pin, sides[pin], self.pins, [], cell.rails, corner,
+                    cell.name, pin, [sides[pin]], self.pins, [], cell.rails, corner,
                     netlist, middle)))
             levels = [level for _, level in self.states(corner)]
             entries.append(("leakage", None, decks.switch_leakage_deck(
@@ -298,7 +294,8 @@ class SwitchPlan:
         for kind, subject, deck in self.decks[corner.name]:
             values = measure.parse(results[deck.key].output, deck.expected, deck.key)
             if kind == "capacitance":
-                capacitances[subject] = measure.capacitance(values, corner.vdd, deck.key)
+                capacitances[subject] = measure.capacitance(values, deck.transients,
+                                                            corner.vdd, deck.key)
             else:
                 states = self.states(corner)
                 powers = measure.source_leakage(values, len(states), self.ports, deck.key)
@@ -306,10 +303,8 @@ class SwitchPlan:
                                 for (condition, _), power in zip(states, powers)]
 
         for pin in self.pins:
-            rise, fall = capacitances[pin]
             direction = "input" if pin in self.inputs else "inout"
-            data.pins.append(writer.PinData(pin, direction, rise_capacitance=rise,
-                                            fall_capacitance=fall))
+            data.pins.append(writer.PinData(pin, direction, capacitance=capacitances[pin]))
         return data
 
 

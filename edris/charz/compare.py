@@ -7,10 +7,11 @@ Every table and figure of each committed cell is compared with the rebuilt
 file, entry by entry. Delays and slews may move by 1 % or 0.5 ps, energy,
 leakage and pin capacitance by 1 %, and a constraint by the resolution of
 its search (10 % of the value or 4 ps), which bounds its final bracket.
-The largest move of each kind is printed as a share of its tolerance. A
-table or figure that one file has and the other lacks, a changed index or
-a file that can't be read fails; a cell that only the rebuilt file holds is
-listed as new and not compared.
+A capacitance range is compared at both ends. The largest move of each
+kind is printed as a share of its tolerance. A table or figure that one
+file has and the other lacks, a changed index or a file that can't be read
+fails; a cell that only the rebuilt file holds is listed as new and not
+compared.
 """
 
 from __future__ import annotations
@@ -43,6 +44,10 @@ FIGURES = {
     "capacitance":        "capacitance",
     "rise_capacitance":   "capacitance",
     "fall_capacitance":   "capacitance",
+}
+RANGES = {
+    "rise_capacitance_range": "capacitance",
+    "fall_capacitance_range": "capacitance",
 }
 ORDER = ("delay", "slew", "energy", "constraint", "leakage", "capacitance")
 
@@ -83,6 +88,9 @@ def entries(library: Group) -> dict:
         for name, kind in FIGURES.items():
             if group.get(name) is not None:
                 add(cell, f"{place}{name}", (kind, [], [], [[_number(group, name)]]))
+        for name, kind in RANGES.items():
+            if group.values_of(name) is not None:
+                add(cell, f"{place}{name}", (kind, [], [], [list(liberty.span(group, name))]))
         if group.kind == "leakage_power":
             add(cell, f"{place}value", ("leakage", [], [], [[_number(group, "value")]]))
         for child in group.groups:

@@ -316,33 +316,54 @@ def timing_deck(key: str, title: str, cell: str, inputs: list[str], outputs: lis
 # Capacitance
 # ---------------------------------------------------------------------------
 
-def capacitance_deck(cell: str, pin: str, side: dict, inputs: list[str], outputs: list[str],
-                     rails: dict, corner: setup.Corner, netlist: Path, point: Point) -> Deck:
-    """Charge into one input over its rise and its fall."""
-    vdd   = corner.vdd
-    deck  = Deck(f"{cell}.{corner.name}.capacitance.{pin}", cell, corner.name, "capacitance")
+def capacitance_name(edge: str, state: int) -> str:
+    return f"q_{edge}_{state}"
+
+
+def capacitance_deck(cell: str, pin: str, sides: list[dict], inputs: list[str],
+                     outputs: list[str], rails: dict, corner: setup.Corner, netlist: Path,
+                     point: Point) -> Deck:
+    """Charge into one input over its rise and its fall, one transient for
+    each state of the other inputs in sides.
+
+    Every state after the first starts from a fresh circuit, so that a
+    flip-flop settles from its own operating point and not from the last
+    state's stored level.
+    """
+    vdd    = corner.vdd
+    deck   = Deck(f"{cell}.{corner.name}.capacitance.{pin}", cell, corner.name, "capacitance")
+    others = [other for other in inputs if other != pin]
+    if not sides:
+        raise DeckError(f"{deck.key}: no side state")
+    for side in sides:
+        if sorted(side) != sorted(others):
+            raise DeckError(f"{deck.key}: side state sets {sorted(side)}, not {sorted(others)}")
 
     lines = preamble(f"{cell} {pin} capacitance at {corner.name}", cell, corner, netlist, rails)
     lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({pwl(ramp_points(point, vdd))})")
-    for other in inputs:
-        if other != pin:
-            lines.append(f"v{other.lower()} {other.lower()} 0 {vdd if side[other] else 0:g}")
+    for other in others:
+        lines.append(f"v{other.lower()} {other.lower()} 0 0")
     for output in outputs:
         lines.append(f"c{output.lower()} {output.lower()} 0 {_number(point.load)}")
     lines.append(OPTIONS)
 
-    lines += [".control",
-              f"tran {_number(setup.MAX_STEP_NS * 1e-9)} {_number(point.stop)} 0 "
-              f"{_number(setup.MAX_STEP_NS * 1e-9)}"]
-    for edge, window in (("r", point.rise), ("f", point.fall)):
-        name = f"q_{edge}"
-        lines.append(f"meas tran {name} integ i(v{pin.lower()}) from={_number(window.start)} "
-                     f"to={_number(window.end)}")
-        lines.append(_echo(name))
-        deck.expected.append(name)
+    step = _number(setup.MAX_STEP_NS * 1e-9)
+    lines.append(".control")
+    for k, side in enumerate(sides):
+        if k:
+            lines.append("reset")
+        lines += [f"alter v{other.lower()} dc = {vdd if side[other] else 0:g}"
+                  for other in others]
+        lines.append(f"tran {step} {_number(point.stop)} 0 {step}")
+        for edge, window in (("r", point.rise), ("f", point.fall)):
+            name = capacitance_name(edge, k)
+            lines.append(f"meas tran {name} integ i(v{pin.lower()}) "
+                         f"from={_number(window.start)} to={_number(window.end)}")
+            lines.append(_echo(name))
+            deck.expected.append(name)
+        deck.transients += 1
     lines += ["quit", ".endc", ".end"]
     deck.text = "\n".join(lines) + "\n"
-    deck.transients = 1
     return deck
 
 

@@ -14,8 +14,8 @@ from dataclasses import dataclass
 
 from edris.charz import setup
 from edris.charz.decks import (
-    ABSTOL, PREFIX, Point, Window, balance_name, edge_names, ladder, ladder_names, level_name,
-    power_name, tail_start,
+    ABSTOL, PREFIX, Point, Window, balance_name, capacitance_name, edge_names, ladder,
+    ladder_names, level_name, power_name, tail_start,
 )
 from edris.charz.function import Arc
 
@@ -280,14 +280,56 @@ def merge(arcs: list[ArcTables], subjects: list[Arc]) -> tuple[str, dict]:
 # Capacitance and leakage
 # ---------------------------------------------------------------------------
 
-def capacitance(values: dict, vdd: float, where: str) -> tuple[float, float]:
-    """Rise and fall capacitance in pF, charge over swing."""
-    rise = -values["q_r"] / vdd * 1e12
-    fall = values["q_f"] / vdd * 1e12
-    for label, value in (("rise", rise), ("fall", fall)):
-        if value <= 0:
-            raise MeasureError(f"{where}: {label} capacitance {value:.4g} pF is not positive")
-    return rise, fall
+@dataclass(frozen=True)
+class Capacitance:
+    """One pin's charge over swing in each side state, pF.
+
+    Liberty takes the greatest state of each edge as its figure, so that
+    STA loads a driver with the most a pin draws, and the least to the
+    greatest as the edge's range.
+    """
+    rises: tuple
+    falls: tuple
+
+    def __post_init__(self):
+        if not self.rises or len(self.rises) != len(self.falls):
+            raise MeasureError(f"{len(self.rises)} rising and {len(self.falls)} falling "
+                               "capacitance states")
+
+    @property
+    def rise(self) -> float:
+        return max(self.rises)
+
+    @property
+    def fall(self) -> float:
+        return max(self.falls)
+
+    @property
+    def rise_range(self) -> tuple[float, float]:
+        return min(self.rises), max(self.rises)
+
+    @property
+    def fall_range(self) -> tuple[float, float]:
+        return min(self.falls), max(self.falls)
+
+
+def capacitance(values: dict, count: int, vdd: float, where: str) -> Capacitance:
+    """Rise and fall charge over swing of each of count side states, pF."""
+    rises, falls = [], []
+    for k in range(count):
+        names = (capacitance_name("r", k), capacitance_name("f", k))
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise MeasureError(f"{where}: side state {k} has no value for {', '.join(missing)}")
+        rise = -values[names[0]] / vdd * 1e12
+        fall = values[names[1]] / vdd * 1e12
+        for label, value in (("rise", rise), ("fall", fall)):
+            if value <= 0:
+                raise MeasureError(f"{where}: side state {k} {label} capacitance "
+                                   f"{value:.4g} pF is not positive")
+        rises.append(rise)
+        falls.append(fall)
+    return Capacitance(tuple(rises), tuple(falls))
 
 
 def leakage(values: dict, count: int, where: str, floor: float = 0.0) -> list[float]:

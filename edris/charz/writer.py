@@ -15,8 +15,7 @@ class PinData:
     name:      str
     direction: str                          # input, output or inout
     function:  str = ""
-    rise_capacitance: float = 0.0           # pF
-    fall_capacitance: float = 0.0
+    capacitance: object = None              # measure.Capacitance of an input or inout
     timings:   list = field(default_factory=list)   # (related, sense, tables)
     clock:     bool = False
     groups:    list = field(default_factory=list)   # output arcs of other types
@@ -165,11 +164,20 @@ def header(library: str, corner: setup.Corner, generator: str) -> list[str]:
 # Cells
 # ---------------------------------------------------------------------------
 
-def _capacitance_lines(pin: PinData) -> list[str]:
-    mean = (pin.rise_capacitance + pin.fall_capacitance) / 2
+def _capacitance_lines(cell: str, pin: PinData) -> list[str]:
+    """The greatest side state of each edge, its range from the least, and
+    their mean, in the order of sg13g2_stdcell."""
+    figures = pin.capacitance
+    if figures is None:
+        raise ValueError(f"{cell}: {pin.direction} pin {pin.name} has no capacitance")
+    mean = (figures.rise + figures.fall) / 2
     return [f"      capacitance : {_number(mean)};",
-            f"      rise_capacitance : {_number(pin.rise_capacitance)};",
-            f"      fall_capacitance : {_number(pin.fall_capacitance)};"]
+            f"      rise_capacitance : {_number(figures.rise)};",
+            f"      rise_capacitance_range ({_number(figures.rise_range[0])}, "
+            f"{_number(figures.rise_range[1])});",
+            f"      fall_capacitance : {_number(figures.fall)};",
+            f"      fall_capacitance_range ({_number(figures.fall_range[0])}, "
+            f"{_number(figures.fall_range[1])});"]
 
 
 def cell_lines(cell: CellData) -> list[str]:
@@ -217,11 +225,11 @@ def cell_lines(cell: CellData) -> list[str]:
             if pin.function or pin.timings or pin.groups or pin.checks:
                 raise ValueError(f"{cell.name}: inout pin {pin.name} has a function or arcs, "
                                  "but only its capacitance is written")
-            lines += _capacitance_lines(pin)
+            lines += _capacitance_lines(cell.name, pin)
         elif pin.direction == "input":
             if pin.clock:
                 lines.append("      clock : true;")
-            lines += _capacitance_lines(pin)
+            lines += _capacitance_lines(cell.name, pin)
             lines.append(f"      max_transition : {_number(setup.SLEWS_NS[-1])};")
             for check in pin.checks:
                 lines += ["      timing () {",
