@@ -884,7 +884,12 @@ whole grid. Its pilots at the heaviest load need 14.14 ns (typical) and
 20 ns (slow) of settling, so their windows are doubled once at
 typ_3p30V_25C (20 ns) and twice at slow_3p00V_125C (40 ns), as the report
 of the CI run of commit 1e13448 (``make charz``, two cores) gives them. The
-overrun stands as a row in ``signoff/pending``.
+overrun stands as a row in ``signoff/pending``. ``make charz-budget`` at
+commit 1efa6ca, which takes pin capacitance in every side state, reported
+"this run 3175.2 s, OVER the budget" on 2026-12-21 (15 min 4 s of wall
+time, beside a two-core CI run on the other cores). Pin capacitance took
+137.0 s of it. Its delay decks are those of the run above, and took
+about 2.3 times the CPU seconds there.
 
 Each lever was measured on the delay tables of ed_hv_mux2_1 and
 ed_hv_dfrbp_1 with the levers after it switched off (every window
