@@ -406,15 +406,21 @@ def _numbers(text: str, what: str, group: Group, line: int) -> list[float]:
     return numbers
 
 
+def _attribute_numbers(attribute: Complex, group: Group) -> list[float]:
+    """Every number of a complex attribute, over all its quoted parts."""
+    numbers = []
+    for text, line in zip(attribute.values, attribute.lines):
+        numbers += _numbers(text, attribute.name, group, line)
+    return numbers
+
+
 def span(group: Group, name: str) -> tuple[float, float]:
     """A complex attribute of two rising numbers, such as
     rise_capacitance_range (0.0025, 0.0029)."""
     attribute = group.values_of(name)
     if attribute is None:
         raise group.error(f"{group.kind} ({group.name}) has no {name}")
-    numbers = []
-    for text, line in zip(attribute.values, attribute.lines):
-        numbers += _numbers(text, name, group, line)
+    numbers = _attribute_numbers(attribute, group)
     if len(numbers) != 2:
         raise group.error(f"{group.kind}: {name} holds {len(numbers)} numbers, not 2",
                           attribute.line)
@@ -430,9 +436,7 @@ def _index(group: Group, shape: Group | None, number: int) -> list[float] | None
         attribute = source.values_of(f"index_{number}") if source is not None else None
         if attribute is None:
             continue
-        index = []
-        for text, line in zip(attribute.values, attribute.lines):
-            index += _numbers(text, f"index_{number}", source, line)
+        index = _attribute_numbers(attribute, source)
         if any(later <= earlier for earlier, later in zip(index, index[1:])):
             raise source.error(f"{source.kind}: index_{number} does not rise", attribute.line)
         return index

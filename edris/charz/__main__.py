@@ -6,7 +6,6 @@
 from __future__ import annotations
 
 import argparse
-import itertools
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ from edris.cells import CELLS, Cell
 from edris.files import write_atomic
 from edris.charz import constraints, decks, measure, run, sequential, setup, timing, writer
 from edris.charz.decks import DeckError
-from edris.charz.function import Function, FunctionError, when
+from edris.charz.function import Function, FunctionError, states_of, when
 from edris.charz.measure import MeasureError
 from edris.charz.run import RunError
 from edris.charz.search import SearchError
@@ -43,10 +42,8 @@ def area_um2(cell: Cell) -> float:
 
 
 def side_states(inputs: list[str], pin: str) -> list[dict]:
-    """Every state of the other inputs, the first as the most significant bit."""
-    others = [other for other in inputs if other != pin]
-    return [dict(zip(others, levels))
-            for levels in itertools.product((False, True), repeat=len(others))]
+    """Every state of the inputs other than pin."""
+    return states_of([other for other in inputs if other != pin])
 
 
 # ---------------------------------------------------------------------------

@@ -68,17 +68,14 @@ class Function:
 
     def states(self) -> list[dict]:
         """Every input state, the first input as the most significant bit."""
-        return [dict(zip(self.inputs, levels))
-                for levels in itertools.product((False, True), repeat=len(self.inputs))]
+        return states_of(self.inputs)
 
     def arcs(self) -> list[Arc]:
         """Every sensitising side state of every input to every output."""
         found = []
         for output in self.outputs:
             for related in self.inputs:
-                others = [pin for pin in self.inputs if pin != related]
-                for levels in itertools.product((False, True), repeat=len(others)):
-                    side = dict(zip(others, levels))
+                for side in states_of([pin for pin in self.inputs if pin != related]):
                     low  = self.value(output, {**side, related: False})
                     high = self.value(output, {**side, related: True})
                     if low == high:
@@ -86,6 +83,12 @@ class Function:
                     sense = "positive_unate" if high else "negative_unate"
                     found.append(Arc(related, output, tuple(side.items()), sense))
         return found
+
+
+def states_of(pins) -> list[dict]:
+    """Every state of the pins, the first as the most significant bit."""
+    return [dict(zip(pins, levels))
+            for levels in itertools.product((False, True), repeat=len(pins))]
 
 
 def when(state: dict) -> str:

@@ -24,7 +24,8 @@ def built(path: Path) -> Path:
 
 
 def deck(case: str, cell: str, key: str = "", fields: dict | None = None,
-         corner: str = "typ_3p30V_25C", expected: list[str] | None = None) -> Deck:
+         corner: str = "typ_3p30V_25C", expected: list[str] | None = None,
+         optional: list[str] | None = None) -> Deck:
     """A hand-written deck of tests/cases/charz on the cell's extracted netlist,
     with {models}, {netlist} and each of fields filled in."""
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
@@ -35,7 +36,8 @@ def deck(case: str, cell: str, key: str = "", fields: dict | None = None,
     left = sorted(set(re.findall(r"\{(\w+)\}", text)))
     if left:
         pytest.fail(f"{case}: no value for {', '.join(left)}")
-    return Deck(key or case.removesuffix(".sp"), cell, corner, "check", text, expected or [])
+    return Deck(key or case.removesuffix(".sp"), cell, corner, "check", text, expected or [],
+                optional or [])
 
 
 def simulate(case: str, cell: str, expected: list[str], folder: Path) -> dict:

@@ -81,25 +81,22 @@ def judge(figures: dict, rises: list[float], falls: list[float],
     state, all in pF."""
     if not rises or len(rises) != len(falls):
         raise ValueError(f"{len(rises)} rising and {len(falls)} falling states")
-    wanted = {
-        "rise_capacitance":       max(rises),
-        "fall_capacitance":       max(falls),
-        "capacitance":            (max(rises) + max(falls)) / 2,
-        "rise_capacitance_range": (min(rises), max(rises)),
-        "fall_capacitance_range": (min(falls), max(falls)),
-    }
+    wanted = [("rise_capacitance", figures["rise_capacitance"], max(rises)),
+              ("fall_capacitance", figures["fall_capacitance"], max(falls)),
+              ("capacitance", figures["capacitance"], (max(rises) + max(falls)) / 2)]
     failures = []
-    for name, target in wanted.items():
+    for name, states in (("rise_capacitance_range", rises), ("fall_capacitance_range", falls)):
         if figures[name] is None:
             failures.append(f"{name} not written")
             continue
-        pairs = zip(figures[name], target) if isinstance(target, tuple) else \
-            [(figures[name], target)]
-        for end, (value, simulated) in zip(("least", "greatest"), pairs):
-            label = f"{name} ({end})" if isinstance(target, tuple) else name
-            if abs(value - simulated) > tolerance * simulated:
-                failures.append(f"{label} {value * 1e3:.3f} fF against "
-                                f"{simulated * 1e3:.3f} fF simulated")
+        least, greatest = figures[name]
+        wanted += [(f"{name} (least)", least, min(states)),
+                   (f"{name} (greatest)", greatest, max(states))]
+
+    for label, value, simulated in wanted:
+        if abs(value - simulated) > tolerance * simulated:
+            failures.append(f"{label} {value * 1e3:.3f} fF against "
+                            f"{simulated * 1e3:.3f} fF simulated")
     return failures
 
 

@@ -10,11 +10,10 @@ same slews. At the Liberty value the deck must meet that bound; 30 % of
 the value further toward failure it must miss it.
 """
 
-import os
 from dataclasses import dataclass
 
 import pytest
-from conftest import CASES, ROOT, TYPICAL, built
+from conftest import ROOT, TYPICAL, built, deck
 
 from edris import liberty
 from edris.charz import measure, run
@@ -127,13 +126,8 @@ def read(output: str, where: str) -> Outcome:
     return Outcome(None if delay is None else delay * 1e9, values["q_final"])
 
 
-def deck(name: str, point: Point, offset: float) -> Deck:
-    models = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
-    netlist = built(ROOT / "build" / "extracted" / f"{CELL}.spice")
-    text = (CASES / CASE).read_text()
-    for key, value in {"models": models, "netlist": netlist, **point.fields(offset)}.items():
-        text = text.replace("{" + key + "}", str(value))
-    return Deck(name, CELL, CORNER, "check", text, ["q_final"], ["clock_to_q"])
+def point_deck(name: str, point: Point, offset: float) -> Deck:
+    return deck(CASE, CELL, name, point.fields(offset), CORNER, ["q_final"], ["clock_to_q"])
 
 
 @pytest.fixture(scope="module")
@@ -151,7 +145,7 @@ def outcomes(values, tmp_path_factory):
         value = values[name]
         for probe, offset in (("clear", point.clear_offset), ("value", value),
                               ("short", value - SHORT * abs(value))):
-            decks.append(deck(f"{name}_{probe}", point, offset))
+            decks.append(point_deck(f"{name}_{probe}", point, offset))
     results = run.run_all(decks, tmp_path_factory.mktemp("flop_constraints"))
     return {key: read(result.output, key) for key, result in results.items()}
 
@@ -251,8 +245,8 @@ def test_level_boundary_of_setup_rise_against_second_deck(report, tmp_path):
     assert level < constraint, "the level boundary lies beyond the constraint"
     point = Point("setup_rising", "rise_constraint", 1, 1, LEVEL_SLEW, LEVEL_SLEW)
     tolerance = max(LEVEL_SHARE * abs(level), FLOOR)
-    decks = [deck("level_takes", point, level + LEVEL_MARGIN),
-             deck("level_fails", point, level - tolerance - LEVEL_MARGIN)]
+    decks = [point_deck("level_takes", point, level + LEVEL_MARGIN),
+             point_deck("level_fails", point, level - tolerance - LEVEL_MARGIN)]
     results = run.run_all(decks, tmp_path)
     takes = read(results["level_takes"].output, "level_takes")
     fails = read(results["level_fails"].output, "level_fails")
