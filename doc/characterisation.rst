@@ -701,15 +701,17 @@ simulation or a hand calculation, as in the following table.
 
 The AC analysis cannot tell rise and fall capacitance apart. Charge over
 swing is the change in the input's charge between two settled states,
-which is the same on the way up and the way down where every node
-returns to its level, so the two figures of ed_hv_inv_1 differ by less
-than 0.1 % and a swap of them is not caught. The decks of the side
-states catch a swap only on B of ed_hv_xor3_1. With A low and C high, its
-rise from the DC operating point draws 12.49 fF and its fall 11.76 fF at
-typ_3p30V_25C. ``benches/probes/xor3_b_second_edge.sp``, run by hand on
-2026-12-21, gives 11.76 fF for a second rise after the fall, so a node of
-the cell leaves its DC level on the first edge and does not return to it
-within the window.
+which is the same on the way up and the way down where every node returns
+to its level. The two figures of ed_hv_inv_1 therefore differ by less than
+0.1 % (0.02 % at typ_3p30V_25C and 0.03 % at slow_3p00V_125C in the
+views/liberty of commit 1efa6ca), and a swap of them is not caught. The
+decks of the side states catch a swap only on B of ed_hv_xor3_1. In the
+same files, with A low and C high, its rise from the DC operating point
+draws 12.50 fF and its fall 11.76 fF at typ_3p30V_25C.
+``benches/probes/xor3_b_second_edge.sp``, run by hand on 2026-12-21 on the
+netlist of that commit, gives 12.49 fF for the first rise and 11.76 fF for
+a second rise after the fall, so a node of the cell leaves its DC level on
+the first edge and does not return to it within the window.
 
 7. Run report
 =============

@@ -350,7 +350,7 @@ architecture. The twenty-five rows are given in the following table.
    * - L1 (Liberty)
      - Pin capacitance came from one side state, for ed_hv_xor3_1's
        inputs and RESET_B the least, which the greatest exceeds by up to
-       41 %.
+       41 % (the test below on the views of aecace9).
      - medium
      - Greatest state, range from the least.
      - ``tests/figures/test_capacitance_states.py``

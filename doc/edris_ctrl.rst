@@ -259,10 +259,10 @@ that must not be buffered in any case.
 ------------
 
 The figures in this section and the next come from ``make block`` on
-2026-12-21, on the tree that takes each input's capacitance in its
-greatest side state, with the views/liberty of its ``make views`` run. The routed block holds the cells
-in the following table, counted in its final netlist (6_final.v) and, for
-taps and fillers, in its final DEF.
+2026-12-21 at commit 1efa6ca, which takes each input's capacitance in its
+greatest side state, with the views/liberty of its ``make views`` run.
+The routed block holds the cells in the following table, counted in its
+final netlist (6_final.v) and, for taps and fillers, in its final DEF.
 
 .. list-table::
    :header-rows: 1
